@@ -1,0 +1,86 @@
+* weicds charge amplifier (CTIA), folded cascode with PMOS inputs
+.subckt weicds_ctia vdda vss vbn vbp pix vref_ctia rst rst_b out
+
+* sink bias
+* one p unit into a diode of the sinks' finger width, so each sink runs at 9 x 10 uA
+xnsd sink_bias sink_bias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=25 l=2 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+* p unit, 10 uA
+xpsb sink_bias vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* NMOS cascode bias
+* W/L 2 puts the sinks' drains near 0.2 V at tt, 0.14 V at ss_cold and 0.29 V at ff_hot
+xncd casc_n casc_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=3 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* p unit, 10 uA
+xpcb casc_n vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* PMOS cascode bias
+* W/L 1 leaves the mirror about 0.45 V, enough for its output resistance
+xpcd casc_p casc_p vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=3 l=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* n unit, 10 uA
+xncb casc_p vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* tail
+* 10 p units, 100 uA
+xtail tail vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=100 l=2 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
+
+* input pair, bodies on the tail for headroom at 0.4 V common mode
+* 160 um2 each for low 1/f noise, L 1 to keep the gate load on pix near 0.25 pF
+xinp fold_l vref_ctia tail tail sky130_fd_pr__pfet_g5v0d10v5 w=160 l=1 nf=8 ad=23.2 as=29 pd=162.3 ps=202.9
+xinn fold_r pix tail tail sky130_fd_pr__pfet_g5v0d10v5 w=160 l=1 nf=8 ad=23.2 as=29 pd=162.3 ps=202.9
+
+* folding sinks, 90 uA
+* 450 um2 each keeps their 1/f noise low, and W/L 112 their saturation voltage near 0.11 V
+xsnl fold_l sink_bias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=225 l=2 nf=9 ad=36.25 as=36.25 pd=252.9 ps=252.9
+xsnr fold_r sink_bias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=225 l=2 nf=9 ad=36.25 as=36.25 pd=252.9 ps=252.9
+
+* NMOS cascodes, 40 uA
+* W/L 80 runs them near weak inversion, so they need about 0.1 V
+xcnl mirror casc_n fold_l vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+xcnr out casc_r fold_r vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+
+* gain boost of the output cascode
+* The 5 V sink and cascode need several times their saturation voltage for a high output
+* resistance, which the 0.4 V reset level does not leave, so an auxiliary amplifier holds
+* fold_r at the level of fold_l. Two PMOS followers lift both nodes into an NMOS pair.
+* followers, W/L 10, bodies on their sources so that both shifts match
+xbfr vss fold_r shift_r shift_r sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xbfl vss fold_l shift_l shift_l sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* p units, 10 uA each
+xbsr shift_r vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xbsl shift_l vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* pair, W/L 2 leaves its tail about 0.35 V
+xbpr casc_r shift_r boost_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbpl boost_load shift_l boost_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* n unit tail, 10 uA
+xbtl boost_tail vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* mirror load, p unit size for gain
+xbll boost_load boost_load vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xblr casc_r boost_load vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* PMOS mirror, low-voltage cascode
+* W/L 20 at L 1, a small gate area keeps the mirror pole well above the loop's crossover
+xpml top_l mirror vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xpmr top_r mirror vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+* W/L 40 keeps the top of the range above 2.3 V at ss_cold
+xpcl mirror casc_p top_l vdda sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xpcr out casc_p top_r vdda sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+
+* integration capacitor
+* 8.8 um square, 160 fF, top plate on the summing node
+xcint pix out sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8
+
+* reset switch
+* W 2 is the smallest that keeps 60 deg in reset, where its resistance and the pix load add a
+* pole to the loop. Its injection, a few mV on out, is a fixed offset that CDS removes.
+xrsn out rst pix vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* same width, so the two gate edges' overlap charges cancel
+xrsp out rst_b pix vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* output compensation
+* 2.6 pF holds the reset-mode crossover near 35 MHz, below the folding and mirror poles
+xccomp out vss sky130_fd_pr__cap_mim_m3_1 w=36 l=36
+
+* wiring estimates
+cwp pix vss 10f
+cwo out vss 10f
+.ends weicds_ctia

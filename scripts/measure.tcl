@@ -1,0 +1,180 @@
+# weicds measurements on simulated records
+
+namespace eval measure {}
+
+# wrdata file: one row a time point, pairs of columns (time value) per vector
+proc measure::read_columns {path count} {
+    if {![file readable $path]} {
+        error "no record at $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set rows {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq ""} continue
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != 2 * $count} {
+            error "$path: expected [expr {2 * $count}] columns, got [llength $words]: $line"
+        }
+        set row {}
+        foreach word $words {
+            if {![string is double -strict $word]} {
+                error "$path: not a number: $word"
+            }
+            lappend row [expr {double($word)}]
+        }
+        lappend rows $row
+    }
+    if {[llength $rows] < 2} {
+        error "$path holds fewer than two points"
+    }
+    return $rows
+}
+
+# settling time after a step
+# The final value is the mean of the last tenth of the record. The result is the last time the
+# waveform lies outside final +- tolerance, less the step time. A waveform still outside the band
+# in that last tenth has not settled in the record, so that is an error, never a short time.
+proc measure::settle_time {times values step tolerance} {
+    set count [llength $times]
+    if {$count != [llength $values] || $count < 10} {
+        error "settle_time needs equal lists of at least 10 points"
+    }
+    set end [lindex $times end]
+    if {$step >= $end} {
+        error "the step at $step lies outside the record"
+    }
+    set window [expr {$end - 0.1 * ($end - $step)}]
+    set sum 0.0
+    set number 0
+    foreach t $times v $values {
+        if {$t >= $window} {
+            set sum [expr {$sum + $v}]
+            incr number
+        }
+    }
+    set final [expr {$sum / $number}]
+    set last $step
+    foreach t $times v $values {
+        if {$t >= $step && abs($v - $final) > $tolerance} {
+            set last $t
+        }
+    }
+    if {$last >= $window} {
+        error "not settled within $tolerance of $final before the end of the record"
+    }
+    return [expr {$last - $step}]
+}
+
+# least-squares line through (x, y)
+proc measure::line_fit {xs ys} {
+    set n [llength $xs]
+    if {$n < 3 || $n != [llength $ys]} {
+        error "line_fit needs equal lists of at least three points"
+    }
+    set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
+    foreach x $xs y $ys {
+        set sx [expr {$sx + $x}]
+        set sy [expr {$sy + $y}]
+        set sxx [expr {$sxx + $x * $x}]
+        set sxy [expr {$sxy + $x * $y}]
+    }
+    set det [expr {$n * $sxx - $sx * $sx}]
+    if {$det == 0} {
+        error "line_fit needs two different x values"
+    }
+    set slope [expr {($n * $sxy - $sx * $sy) / $det}]
+    set offset [expr {($sy - $slope * $sx) / $n}]
+    return [list $slope $offset]
+}
+
+# INL in percent of full scale over the points whose swing lies from low to high of full scale
+# swing is the output's distance from its dark level, so the channel's falling output counts up
+proc measure::inl {charges swings full_scale low high} {
+    set xs {}
+    set ys {}
+    foreach q $charges s $swings {
+        if {$s >= $low * $full_scale && $s <= $high * $full_scale} {
+            lappend xs $q
+            lappend ys $s
+        }
+    }
+    if {[llength $xs] < 3} {
+        error "fewer than three points lie from [expr {$low * 100}]% to [expr {$high * 100}]% of full scale"
+    }
+    lassign [line_fit $xs $ys] slope offset
+    set worst 0.0
+    foreach x $xs y $ys {
+        set error [expr {abs($y - ($slope * $x + $offset))}]
+        if {$error > $worst} {
+            set worst $error
+        }
+    }
+    return [list [expr {100.0 * $worst / $full_scale}] $slope [llength $xs]]
+}
+
+# variance of the difference of two samples T apart, from a one-sided noise density
+# Each interval takes the density at its middle and the exact integral of 2 - 2 cos(2 pi f T),
+# so a coarse logarithmic grid does not alias the CDS ripple.
+proc measure::cds_variance {freqs density interval} {
+    if {[llength $freqs] != [llength $density] || [llength $freqs] < 2} {
+        error "cds_variance needs equal lists of at least two points"
+    }
+    set pi [expr {acos(-1)}]
+    set total 0.0
+    for {set i 1} {$i < [llength $freqs]} {incr i} {
+        set f1 [lindex $freqs [expr {$i - 1}]]
+        set f2 [lindex $freqs $i]
+        if {$f2 <= $f1} {
+            error "frequencies must rise"
+        }
+        set s [expr {0.5 * ([lindex $density [expr {$i - 1}]] + [lindex $density $i])}]
+        if {$interval > 0} {
+            set weight [expr {2.0 * ($f2 - $f1) - (sin(2 * $pi * $f2 * $interval) - sin(2 * $pi * $f1 * $interval)) / ($pi * $interval)}]
+        } else {
+            set weight 0.0
+        }
+        set total [expr {$total + $s * $weight}]
+    }
+    return $total
+}
+
+# variance of one sample, from a one-sided noise density
+proc measure::sample_variance {freqs density} {
+    if {[llength $freqs] != [llength $density] || [llength $freqs] < 2} {
+        error "sample_variance needs equal lists of at least two points"
+    }
+    set total 0.0
+    for {set i 1} {$i < [llength $freqs]} {incr i} {
+        set f1 [lindex $freqs [expr {$i - 1}]]
+        set f2 [lindex $freqs $i]
+        if {$f2 <= $f1} {
+            error "frequencies must rise"
+        }
+        set total [expr {$total + 0.5 * ([lindex $density [expr {$i - 1}]] + [lindex $density $i]) * ($f2 - $f1)}]
+    }
+    return $total
+}
+
+# kT/C terms of the switches that open before the output sample
+# phases: a list of {switch capacitance opens share}, with opens the time the switch opens and
+# share the factor from that capacitor to the output sample (0 where CDS cancels it)
+proc measure::ktc_terms {phases sample kelvin} {
+    set boltzmann 1.380649e-23
+    set terms {}
+    foreach phase $phases {
+        if {[llength $phase] != 4} {
+            error "a phase is {switch capacitance opens share}: $phase"
+        }
+        lassign $phase name capacitance opens share
+        if {![string is double -strict $capacitance] || $capacitance <= 0} {
+            error "phase $name has no capacitance"
+        }
+        if {$opens < $sample} {
+            lappend terms $name [expr {$share * $share * $boltzmann * $kelvin / $capacitance}]
+        }
+    }
+    return $terms
+}

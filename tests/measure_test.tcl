@@ -1,0 +1,138 @@
+# tests of the measurement procedures
+source [file join [file dirname $here] scripts measure.tcl]
+set cases [file join $here cases]
+
+proc record {name} {
+    set rows [measure::read_columns [file join $::cases $name] 1]
+    set times {}
+    set values {}
+    foreach row $rows {
+        lappend times [lindex $row 0]
+        lappend values [lindex $row 1]
+    }
+    return [list $times $values]
+}
+
+# settling: 1 V steps with tau 10 ns and 5 ns reach 1 mV after 6.91 tau
+check settle_rise_tau10 {
+    lassign [record step_rise.txt] t v
+    expr {[measure::settle_time $t $v 100e-9 1e-3] * 1e9}
+} 69.08 0.3
+check settle_fall_tau5 {
+    lassign [record step_fall.txt] t v
+    expr {[measure::settle_time $t $v 100e-9 1e-3] * 1e9}
+} 34.54 0.3
+check settle_wider_band {
+    lassign [record step_rise.txt] t v
+    expr {[measure::settle_time $t $v 100e-9 10e-3] * 1e9}
+} 46.05 0.3
+check_error settle_step_after_record {
+    lassign [record step_rise.txt] t v
+    measure::settle_time $t $v 1e-6 1e-3
+} "*outside the record*"
+check_error settle_unsettled {
+    lassign [record step_rise.txt] t v
+    measure::settle_time [lrange $t 0 450] [lrange $v 0 450] 100e-9 1e-3
+} "not settled*"
+check_error read_garbled {measure::read_columns [file join $cases garbled.txt] 1} "*expected 2 columns*"
+check_error read_missing {measure::read_columns [file join $cases no_such_record.txt] 1} "no record*"
+check_error read_wrong_width {measure::read_columns [file join $cases step_rise.txt] 2} "*expected 4 columns*"
+
+# INL: one point off a straight line by d leaves d (1 - h) at that point, h its leverage
+# The dark point (swing 0.01) lies under 2% of full scale, so nine points from 0.1 to 0.9 count.
+proc bump_case {at offset} {
+    set charges {0.0 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9}
+    set swings {}
+    foreach q $charges {
+        lappend swings [expr {$q == $at ? 0.98 * $q + 0.01 + $offset : 0.98 * $q + 0.01}]
+    }
+    return [list $charges $swings]
+}
+proc bump_expected {at offset} {
+    set h [expr {1.0 / 9 + ($at - 0.5) ** 2 / 0.6}]
+    return [expr {100.0 * abs($offset) * (1 - $h)}]
+}
+check inl_straight_line {
+    lassign [bump_case 0.3 0.0] q s
+    lindex [measure::inl $q $s 1.0 0.02 0.95] 0
+} 0.0 1e-9
+check inl_positive_bump {
+    lassign [bump_case 0.3 0.004] q s
+    lindex [measure::inl $q $s 1.0 0.02 0.95] 0
+} [bump_expected 0.3 0.004] 1e-6
+check inl_negative_bump {
+    lassign [bump_case 0.3 -0.004] q s
+    lindex [measure::inl $q $s 1.0 0.02 0.95] 0
+} [bump_expected 0.3 -0.004] 1e-6
+check inl_bump_low_end {
+    lassign [bump_case 0.2 0.004] q s
+    lindex [measure::inl $q $s 1.0 0.02 0.95] 0
+} [bump_expected 0.2 0.004] 1e-6
+check inl_bump_high_end {
+    lassign [bump_case 0.8 0.004] q s
+    lindex [measure::inl $q $s 1.0 0.02 0.95] 0
+} [bump_expected 0.8 0.004] 1e-6
+check inl_bump_reversed_order {
+    lassign [bump_case 0.2 0.004] q s
+    lindex [measure::inl [lreverse $q] [lreverse $s] 1.0 0.02 0.95] 0
+} [bump_expected 0.2 0.004] 1e-6
+check inl_worst_of_two_bumps {
+    lassign [bump_case 0.2 0.002] q s
+    lset s 7 [expr {[lindex $s 7] - 0.006}]
+    set forward [lindex [measure::inl $q $s 1.0 0.02 0.95] 0]
+    set backward [lindex [measure::inl [lreverse $q] [lreverse $s] 1.0 0.02 0.95] 0]
+    expr {abs($forward - $backward) < 1e-9 && $forward > 0.4}
+} 1
+check inl_slope {
+    lassign [bump_case 0.3 0.0] q s
+    lindex [measure::inl $q $s 1.0 0.02 0.95] 1
+} 0.98 1e-9
+check inl_ignores_points_outside_range {
+    lassign [bump_case 0.3 0.0] q s
+    lappend q 1.0
+    lappend s 0.99
+    lindex [measure::inl $q $s 1.0 0.02 0.95] 2
+} 9
+check_error inl_too_few_points {measure::inl {0.0 0.5 1.0} {0.0 0.5 1.0} 1.0 0.02 0.95} "fewer than three*"
+
+# noise: white noise through one pole, S0 / (1 + (f/fc)^2)
+proc one_pole {fc} {
+    set freqs {}
+    set density {}
+    for {set i 0} {$i <= 2400} {incr i} {
+        set f [expr {10.0 ** ($i / 200.0)}]
+        lappend freqs $f
+        lappend density [expr {1e-16 / (1 + ($f / $fc) ** 2)}]
+    }
+    return [list $freqs $density]
+}
+set pi [expr {acos(-1)}]
+check sample_variance_one_pole {
+    lassign [one_pole 1e6] f s
+    expr {[measure::sample_variance $f $s] / (1e-16 * $pi / 2 * 1e6)}
+} 1.0 0.01
+check cds_variance_long_interval {
+    lassign [one_pole 1e6] f s
+    expr {[measure::cds_variance $f $s 199e-6] / (1e-16 * $pi * 1e6)}
+} 1.0 0.01
+check cds_variance_short_interval {
+    lassign [one_pole 1e6] f s
+    expr {[measure::cds_variance $f $s 100e-9] / (1e-16 * $pi * 1e6 * (1 - exp(-2 * $pi * 1e6 * 100e-9)))}
+} 1.0 0.01
+check_error cds_variance_falling_grid {measure::cds_variance {1 10 5} {1 1 1} 1e-6} "frequencies must rise"
+
+# kT/C: 2 pF at 300 K is 45.5 uV rms; a switch that opens after the sample adds nothing
+check ktc_hold_capacitor {
+    set terms [measure::ktc_terms {{sample 2e-12 1.0 1.0}} 2.0 300.0]
+    expr {sqrt([lindex $terms 1]) * 1e6}
+} 45.51 0.02
+check ktc_after_sample_left_out {
+    measure::ktc_terms {{r 2e-12 1.0 1.0} {sel 30e-15 3.0 1.0}} 2.0 300.0
+} [measure::ktc_terms {{r 2e-12 1.0 1.0}} 2.0 300.0]
+check ktc_cancelled_share {
+    lindex [measure::ktc_terms {{rst 160e-15 0.5 0.0}} 2.0 300.0] 1
+} 0.0 1e-30
+check ktc_share_squared {
+    expr {[lindex [measure::ktc_terms {{pre 30e-15 1.0 0.5}} 2.0 300.0] 1] / [lindex [measure::ktc_terms {{pre 30e-15 1.0 1.0}} 2.0 300.0] 1]}
+} 0.25 1e-9
+check_error ktc_no_capacitance {measure::ktc_terms {{pre {} 1.0 1.0}} 2.0 300.0} "*no capacitance*"

@@ -1,0 +1,79 @@
+# Difference amplifier
+
+The difference amplifier turns the two bus levels into one output,
+vout = vref_out + (21/20)(bus_rst - bus_sig), so vout falls from 2.0 V in the dark to about
+1.0 V at full scale. The 21/20 makes up the gain lost in the source followers.
+
+## Design
+
+The cell is a two-stage Miller OTA (`weicds_diffamp_ota`) around a resistor network
+(`weicds_diffamp_network`). Every resistor is the same res_high_po unit (w=4 l=8, about 752 Ohm).
+Each input leg has 20 units (15.0 kOhm) and each feedback leg 21 units (15.8 kOhm), so the ratio
+does not move with the resistor corner. Two 1.11 pF MIM units sit across each feedback leg, which
+gives an output time constant of 35 ns at tt (about 44 ns at ss_cold and 26 ns at ff_hot, where
+resistors and capacitors move together).
+
+The OTA has an NMOS input pair (160/1, 100 uA each at tt) with its common mode at about 1.8 V, a
+PMOS mirror load, and a PMOS common-source output stage with a 250 uA NMOS sink. The tail and the
+sink are mirrors of vbn (20 and 25 n units), so vbp is not used. Compensation is 2.1 pF with a
+1.45 kOhm zero resistor. At the operating point the cell draws 463 uA at tt.
+
+The OTA loop is kept fast on purpose. When bus_sig steps, vout ramps at about 30 V/us, and the
+inverting input lags by roughly that slope times Cc/gm1. The bus sees this error through 15 kOhm
+against the follower's 500 Ohm, so a 90 mV excursion at the input costs about 3 mV on the bus, which
+decays with the 35 ns output ramp. The bus therefore settles with the OTA loop and not with vout.
+
+## Ports
+
+| Port | Direction | Use |
+|---|---|---|
+| vdda | supply | 3.0 to 3.6 V |
+| vss | supply | ground, also the resistor body |
+| vbn | input | n unit bias voltage |
+| vbp | input | p unit bias voltage, not loaded |
+| bus_rst | input | reset bus, 1.55 to 1.7 V |
+| bus_sig | input | signal bus, bus_rst to bus_rst + 1.0 V |
+| vref_out | input | 2.0 V reference, through 100 Ohm |
+| vout | output | 2.0 V dark to 1.0 V full scale, 2 pF load |
+
+## Benches
+
+`benches/diffamp_loop.sp` breaks the loop between the OTA output and vout with a Middlebrook
+probe (a series voltage source and a shunt current source, two AC runs), so the operating point is
+the closed-loop one and both sides keep their loading. It runs at the dark and full-scale levels
+of bus_sig and prints the worse of the two. It also runs `.noise` at vout over 1 kHz to 1 GHz and
+over 1 kHz to 7.1 MHz (the noise bandwidth of the 35 ns pole). The buses are 500 Ohm to a DC level
+with 3 pF, and the bias is an ideal current into a diode n unit and p unit, scaled 0.65x at
+ss_cold and 1.6x at ff_hot as the reference will be.
+
+`benches/diffamp_step.sp` steps the bus_sig source by 1.0 V up at 50 ns and down at 450 ns,
+through 500 Ohm onto 3 pF, with bus_rst held at 1.6 V. It prints the gain from the settled levels
+and the last time vout and bus_sig are more than 1 mV from their settled values.
+
+## Results
+
+From the schematic, with the benches above.
+
+| Figure | Bench | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Phase margin (deg) | diffamp_loop | 68.5 | 70.7 | 64.5 |
+| Loop unity-gain frequency (MHz) | diffamp_loop | 85.5 | 64.1 | 107.9 |
+| Loop gain at 1 Hz (dB) | diffamp_loop | 66.1 | 67.6 | 63.1 |
+| Supply current (uA) | diffamp_loop | 463 | 308 | 730 |
+| Output noise, 1 kHz to 1 GHz (uV rms) | diffamp_loop | 152 | 133 | 173 |
+| Output noise, 1 kHz to 7.1 MHz (uV rms) | diffamp_loop | 79 | 72 | 87 |
+| Gain | diffamp_step | 1.0492 | 1.0491 | 1.0489 |
+| vout within 1 mV, rise and fall (ns) | diffamp_step | 251 | 308 | 196 |
+| bus_sig within 1 mV, rise (ns) | diffamp_step | 15.1 | 20.7 | 14.7 |
+| bus_sig within 1 mV, fall (ns) | diffamp_step | 9.4 | 16.7 | 9.3 |
+| Inverting input swing, peak to peak (mV) | diffamp_step | 92 | 110 | 87 |
+
+With bus_rst at 1.7 V the bus settles within 22.3 ns at ss_cold and 9.2 ns at ff_hot, and the
+phase margin is 70.2 and 64.4 deg.
+
+vout needs about seven time constants to come within 1 mV, which is longer than the 166.7 ns
+pixel slot. This follows from the 35 ns output pole and not from the OTA.
+
+The wideband noise is above the 100 uV share. The resistors give 85 uV, which is what the 16kTR
+sizing intended, but the OTA adds its own noise over its full loop bandwidth, because the noise
+gain falls to one above the feedback pole (see diffamp-wideband-noise.md).
