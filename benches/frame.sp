@@ -8,14 +8,14 @@ vclk clk_src vss pulse(0 {vddl} 0 1n 1n {slot/2 - 1n} {slot})
 vpd pd_src vss pwl(0 {vddl} 100n {vddl} 101n 0)
 
 * frames: 0 dark (bank A), 1 dark (B), 2 n1 (A), 3 n2 bright (B), 4 dark (A)
-* each charge is a photocurrent pulse 250 ns wide from the start of slot 5, between the
+* each charge is a photocurrent pulse of 250 ns (at half height) from the start of slot 5, between the
 * reset and signal samples; 1e5 electrons is 64 nA for that time
 .param n1=2e5 n2=8e5
 .param i1={n1*1.602177e-19/250n} i2={n2*1.602177e-19/250n}
 .param tq1={t_frame0 + 2*frame_len*slot + 5*slot + 20n}
 .param tq2={t_frame0 + 3*frame_len*slot + 5*slot + 20n}
-ipd pix vss pwl(0 0 {tq1} 0 {tq1+5n} {i1} {tq1+245n} {i1} {tq1+250n} 0
-+ {tq2} 0 {tq2+5n} {i2} {tq2+245n} {i2} {tq2+250n} 0)
+ipd pix vss pwl(0 0 {tq1} 0 {tq1+5n} {i1} {tq1+250n} {i1} {tq1+255n} 0
++ {tq2} 0 {tq2+5n} {i2} {tq2+250n} {i2} {tq2+255n} 0)
 
 .csparam n1={n1}
 .csparam n2={n2}

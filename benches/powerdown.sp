@@ -12,7 +12,7 @@ vpd pd_src vss pwl(0 {vddl} 100n {vddl} 101n 0 {t_sleep} 0 {t_sleep + 1n} {vddl}
 * one half-scale charge so that a pixel is read before power-down
 .param nq=5e5 iq={nq*1.602177e-19/250n}
 ipd pix vss pwl(0 0 {t_frame0 + 5*slot + 20n} 0 {t_frame0 + 5*slot + 25n} {iq}
-+ {t_frame0 + 5*slot + 265n} {iq} {t_frame0 + 5*slot + 270n} 0)
++ {t_frame0 + 5*slot + 270n} {iq} {t_frame0 + 5*slot + 275n} 0)
 
 * currents averaged over the last 2 us of 6 us asleep, on all three supply pins
 .csparam t_pre={t_sleep - 10n}

@@ -2,7 +2,8 @@
 // A slot counter runs through each frame and the sampling bank alternates between A and B frame
 // by frame, so one bank integrates while the other is read. Each read latches its bank and whether
 // that bank holds a pixel at its own read slot, so a read that crosses a frame boundary keeps both.
-// Power-down is taken at once, with no clock, and released through two flip-flops and a wake count.
+// Power-down is taken at once, with no clock, and released through two flip-flops and a wake count,
+// late in which the CTIA, still in reset, presets the hold capacitors of bank A and then bank B.
 
 `timescale 1ns / 1ps
 
@@ -122,11 +123,18 @@ module weicds_seq #(
   wire  [2:0] next_phase = read_starts ? 3'd1 : (phase == 3'd4 || phase == 3'd0) ? 3'd0 : phase + 3'd1;
   wire  read_ok_next = read_starts ? done_pixel : read_ok;
 
+  // The hold capacitors float in power-down. Without a preset the first reset sample starts from
+  // wherever they drifted, and its kick on the CTIA left the first pixel 5 mV off.
+  wire preset_a = wake_count >= 5'(WAKE_CYCLES - 7) && wake_count <= 5'(WAKE_CYCLES - 5);
+  wire preset_b = wake_count >= 5'(WAKE_CYCLES - 4) && wake_count <= 5'(WAKE_CYCLES - 2);
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       {rst_q, r1_q, s1_q, r2_q, s2_q, sel_q, valid_q, ready_q} <= 8'b1000_0000;
-    end else if (asleep || !next_run) begin
+    end else if (asleep) begin
       {rst_q, r1_q, s1_q, r2_q, s2_q, sel_q, valid_q, ready_q} <= 8'b1000_0000;
+    end else if (!next_run) begin
+      {rst_q, r1_q, s1_q, r2_q, s2_q, sel_q, valid_q, ready_q} <= {1'b1, preset_a, preset_a, preset_b, preset_b, 3'b000};
     end else begin
       rst_q   <= reset_slot;
       r1_q    <= r_slot && !next_bank;

@@ -178,3 +178,65 @@ proc measure::ktc_terms {phases sample kelvin} {
     }
     return $terms
 }
+
+# times at which a waveform falls through a threshold, by linear interpolation
+proc measure::falling_edges {times values threshold} {
+    if {[llength $times] != [llength $values] || [llength $times] < 2} {
+        error "falling_edges needs equal lists of at least two points"
+    }
+    set edges {}
+    set previous_t [lindex $times 0]
+    set previous_v [lindex $values 0]
+    foreach t [lrange $times 1 end] v [lrange $values 1 end] {
+        if {$previous_v > $threshold && $v <= $threshold} {
+            lappend edges [expr {$previous_t + ($t - $previous_t) * ($previous_v - $threshold) / ($previous_v - $v)}]
+        }
+        set previous_t $t
+        set previous_v $v
+    }
+    return $edges
+}
+
+# a waveform's value at time t, by linear interpolation
+proc measure::value_at {times values t} {
+    if {$t < [lindex $times 0] || $t > [lindex $times end]} {
+        error "time $t lies outside the record"
+    }
+    set index 0
+    set count [llength $times]
+    while {$index < $count - 1 && [lindex $times [expr {$index + 1}]] < $t} {
+        incr index
+    }
+    set t1 [lindex $times $index]
+    set t2 [lindex $times [expr {$index + 1}]]
+    set v1 [lindex $values $index]
+    set v2 [lindex $values [expr {$index + 1}]]
+    if {$t2 == $t1} {
+        return $v1
+    }
+    return [expr {$v1 + ($v2 - $v1) * ($t - $t1) / ($t2 - $t1)}]
+}
+
+# integral of a waveform from one time to another, trapezoidal
+proc measure::integral {times values from to} {
+    if {$to < $from} {
+        error "integral from $from to $to runs backwards"
+    }
+    set total 0.0
+    set previous_t ""
+    foreach t $times v $values {
+        if {$previous_t ne ""} {
+            set left [expr {max($previous_t, $from)}]
+            set right [expr {min($t, $to)}]
+            if {$right > $left} {
+                set slope [expr {($v - $previous_v) / ($t - $previous_t)}]
+                set v_left [expr {$previous_v + $slope * ($left - $previous_t)}]
+                set v_right [expr {$previous_v + $slope * ($right - $previous_t)}]
+                set total [expr {$total + 0.5 * ($v_left + $v_right) * ($right - $left)}]
+            }
+        }
+        set previous_t $t
+        set previous_v $v
+    }
+    return $total
+}

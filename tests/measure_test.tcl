@@ -136,3 +136,49 @@ check ktc_share_squared {
     expr {[lindex [measure::ktc_terms {{pre 30e-15 1.0 0.5}} 2.0 300.0] 1] / [lindex [measure::ktc_terms {{pre 30e-15 1.0 1.0}} 2.0 300.0] 1]}
 } 0.25 1e-9
 check_error ktc_no_capacitance {measure::ktc_terms {{pre {} 1.0 1.0}} 2.0 300.0} "*no capacitance*"
+
+# edges, values and integrals on records with known answers
+proc square_wave {} {
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 400} {incr i} {
+        set t [expr {$i * 1e-9}]
+        lappend times $t
+        # high from 50 to 150 ns and from 250 to 350 ns, with 10 ns edges
+        set phase [expr {fmod($t * 1e9, 200.0)}]
+        if {$phase < 50} {
+            set v 0.0
+        } elseif {$phase < 60} {
+            set v [expr {1.8 * ($phase - 50) / 10}]
+        } elseif {$phase < 140} {
+            set v 1.8
+        } elseif {$phase < 150} {
+            set v [expr {1.8 * (150 - $phase) / 10}]
+        } else {
+            set v 0.0
+        }
+        lappend values $v
+    }
+    return [list $times $values]
+}
+check falling_edges_square {
+    lassign [square_wave] t v
+    set edges [measure::falling_edges $t $v 0.9]
+    format "%.1f %.1f" [expr {[lindex $edges 0] * 1e9}] [expr {[lindex $edges 1] * 1e9}]
+} "145.0 345.0"
+check falling_edges_not_rising {
+    lassign [square_wave] t v
+    llength [measure::falling_edges $t $v 0.9]
+} 2
+check value_at_ramp {
+    measure::value_at {0 1e-9 2e-9} {0.0 1.0 3.0} 1.5e-9
+} 2.0 1e-12
+check_error value_at_outside {measure::value_at {0 1e-9} {0.0 1.0} 2e-9} "*outside the record*"
+check integral_square_pulse {
+    lassign [square_wave] t v
+    expr {[measure::integral $t $v 0 200e-9] * 1e9}
+} 162.0 1e-6
+check integral_part_interval {
+    expr {[measure::integral {0 1 2} {0.0 2.0 2.0} 0.5 1.5] }
+} 1.75 1e-12
+check_error integral_backwards {measure::integral {0 1} {0 1} 1 0} "*runs backwards*"

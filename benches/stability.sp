@@ -1,0 +1,125 @@
+* weicds stability: CTIA loop in reset and in integration, difference amplifier loop with 2 pF
+.include ../cells/weicds_bias.spice
+.include ../cells/weicds_ctia.spice
+.include ../cells/weicds_diffamp.spice
+
+vvss vss 0 0
+vvdda vdda vss {vdd}
+
+* one reference for each loop, so that no injection reaches another loop through the bias lines
+* each starts from nodesets near its operating point, since a beta multiplier also has a
+* zero-current solution
+xbr vdda vss vss vdda vbn_r vbp_r weicds_bias
+xbi vdda vss vss vdda vbn_i vbp_i weicds_bias
+xba vdda vss vss vdda vbn_a vbp_a weicds_bias
+.nodeset v(xbr.ncore)=1.0 v(xbi.ncore)=1.0 v(xba.ncore)=1.0
+cbn_r vbn_r vss 1.9p
+cbp_r vbp_r vdda 3.6p
+cbn_i vbn_i vss 1.9p
+cbp_i vbp_i vdda 3.6p
+cbn_a vbn_a vss 1.9p
+cbp_a vbp_a vdda 3.6p
+
+* CTIA in reset: unity feedback through the switch, light load
+vref_r ref_r vss 0.4
+rref_r ref_r inp_r 1k
+xreset vdda vss vbn_r vbp_r pix_r inp_r vdda vss out_r weicds_ctia
+cpd_r pix_r vss 0.2p
+cload_r out_r vss 0.3p
+
+* CTIA integrating: feedback through Cint, photodiode on pix, sampling path and hold capacitor
+* on out; the inductor only sets the DC level and is open above a few hundred hertz
+vref_i ref_i vss 0.4
+rref_i ref_i inp_i 1k
+xint vdda vss vbn_i vbp_i pix_i inp_i vss vdda out_i weicds_ctia
+cpd_i pix_i vss 0.2p
+cload_i out_i vss 0.3p
+rsamp_i out_i samp_i 15k
+chold_i samp_i vss 2p
+lfb_i out_i pix_i 1e9
+
+* The CTIA loop closes inside the cell through Cint and the switch, so it can't be cut here.
+* Two AC runs inject a test current at out and then at pix, which gives the 2x2 impedance
+* matrix of the two nodes with every load in place and the closed-loop operating point kept.
+* The loop gain is the return ratio of its non-reciprocal part,
+* T = Zpo (Zpo - Zop) / (Zoo Zpp - Zpo^2).
+iout_r vss out_r dc 0 ac 0
+ipix_r vss pix_r dc 0 ac 0
+iout_i vss out_i dc 0 ac 0
+ipix_i vss pix_i dc 0 ac 0
+
+* difference amplifier at the dark level, buses as their followers' 500 Ohm with 3 pF
+vrst rst_drive vss 1.6
+rrst rst_drive bus_rst 500
+crst bus_rst vss 3p
+vsig sig_drive vss 1.6
+rsig sig_drive bus_sig 500
+csig bus_sig vss 3p
+vrefo refo_drive vss 2.0
+rrefo refo_drive vref_out 100
+
+* The amplifier's loop is broken between the OTA output and vout by a Middlebrook probe, so
+* the deck repeats the top of weicds_diffamp (OTA, network and its wire estimate).
+xota vdda vss vbn_a inp inn ota_out weicds_diffamp_ota
+vprobe vout ota_out dc 0 ac 0
+iprobe vss vout dc 0 ac 0
+xnetwork vss bus_rst bus_sig vref_out vout inp inn weicds_diffamp_network
+cwire_vout vout vss 30f
+cload vout vss 2p
+
+.control
+save v(out_r) v(pix_r) v(out_i) v(pix_i) v(vout) v(ota_out) i(vprobe)
+
+* CTIA, injection at out, then at pix
+alter @iout_r[acmag] = 1
+alter @iout_i[acmag] = 1
+ac dec 40 1 10g
+set ctia_out_plot = $curplot
+alter @iout_r[acmag] = 0
+alter @iout_i[acmag] = 0
+alter @ipix_r[acmag] = 1
+alter @ipix_i[acmag] = 1
+ac dec 40 1 10g
+let zpo_r = {$ctia_out_plot}.v(pix_r)
+let zoo_r = {$ctia_out_plot}.v(out_r)
+let zpo_i = {$ctia_out_plot}.v(pix_i)
+let zoo_i = {$ctia_out_plot}.v(out_i)
+let t_r = zpo_r * (zpo_r - v(out_r)) / (zoo_r * v(pix_r) - zpo_r ^ 2)
+let t_i = zpo_i * (zpo_i - v(out_i)) / (zoo_i * v(pix_i) - zpo_i ^ 2)
+let g_r = db(t_r)
+let g_i = db(t_i)
+let ph_r = cph(t_r) * 180 / pi
+let ph_i = cph(t_i) * 180 / pi
+meas ac ctia_ugf_reset_hz when g_r=0 fall=last
+meas ac ctia_ugf_int_hz when g_i=0 fall=last
+meas ac ctia_phase_reset find ph_r at=ctia_ugf_reset_hz
+meas ac ctia_phase_int find ph_i at=ctia_ugf_int_hz
+let ctia_pm_reset_deg = 180 + ctia_phase_reset
+let ctia_pm_int_deg = 180 + ctia_phase_int
+let ctia_pm_deg = min(ctia_pm_reset_deg, ctia_pm_int_deg)
+let ctia_dc_gain_db = g_r[0]
+print ctia_pm_reset_deg ctia_pm_int_deg ctia_pm_deg ctia_dc_gain_db
+alter @ipix_r[acmag] = 0
+alter @ipix_i[acmag] = 0
+
+* difference amplifier, voltage then current injection
+alter @vprobe[acmag] = 1
+ac dec 40 1 2g
+let tv = -v(ota_out) / v(vout)
+set voltage_plot = $curplot
+alter @vprobe[acmag] = 0
+alter @iprobe[acmag] = 1
+ac dec 40 1 2g
+let ti = i(vprobe) / (1 - i(vprobe))
+let tvc = {$voltage_plot}.tv
+* Middlebrook's combination, exact with loading on both sides of the break
+let t = (tvc * ti - 1) / (tvc + ti + 2)
+let tdb = db(t)
+let tph = cph(t) * 180 / pi
+meas ac diffamp_ugf_hz when tdb=0 fall=1
+meas ac diffamp_phase find tph at=diffamp_ugf_hz
+let diffamp_pm_deg = 180 + diffamp_phase
+let diffamp_dc_gain_db = tdb[0]
+print diffamp_pm_deg diffamp_dc_gain_db
+.endc
+.end

@@ -1,0 +1,191 @@
+# weicds noise estimate: .noise of each phase, CDS weighting and kT/C terms
+# ngspice has no periodic noise analysis and its devices are silent in transient, so this is an
+# estimate. Switches that are on in a phase are replaced by noiseless resistors of their
+# on-resistance, because the kit gives a fully-on nfet_g5v0d10v5 negative thermal noise; the
+# kT/C that each switch leaves when it opens is added as its own term.
+source [file join [file dirname [info script]] measure.tcl]
+
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_TEMP} {
+    if {![info exists env($name)]} {
+        error "$name is not set: run this through signoff"
+    }
+}
+set folder $env(SIGNOFF_DIR)
+set kelvin [expr {$env(SIGNOFF_TEMP) + 273.15}]
+
+# product timing: 1200-slot frames at 6 MHz, read in slot 0
+set slot [expr {1.0 / 6e6}]
+set frame_len 1200
+set read_slot 0
+set cds_interval [expr {($frame_len - 6) * $slot}]
+
+# one ngspice run; a log with an error or without the wanted lines fails the bench
+proc simulate {name body} {
+    global folder env
+    set deck [file join $folder $name.sp]
+    set handle [open $deck w]
+    puts $handle "* weicds noise, $name"
+    puts $handle ".include $env(SIGNOFF_HEADER)"
+    puts $handle ".include $env(SIGNOFF_NETLIST)"
+    puts $handle $body
+    puts $handle ".end"
+    close $handle
+    set log [file join $folder $name.log]
+    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
+        error "ngspice failed on $name: $message"
+    }
+    set handle [open $log r]
+    set text [read $handle]
+    close $handle
+    if {[regexp -line {^(Error|ERROR).*$|Timestep too small|simulation\(s\) aborted} $text line]} {
+        error "ngspice reported on $name: $line"
+    }
+    return $text
+}
+
+proc printed {text name} {
+    if {![regexp -line "^$name\\s*=\\s*(\\S+)" $text -> value] || ![string is double -strict $value]} {
+        error "no $name in the log"
+    }
+    return $value
+}
+
+# reference with its estimated mirror load, started from a nodeset
+set bias {
+vvss vss 0 0
+vvdda vdda vss {vdd}
+xb vdda vss vss vdda vbn vbp weicds_bias
+.nodeset v(xb.ncore)=1.0
+cbn vbn vss 1.9p
+cbp vbp vdda 3.6p
+}
+
+# CTIA integrating into a hold capacitor
+set ctia_text [simulate ctia "$bias
+vref ref vss 0.4
+rref ref vref_ctia 1k
+xctia vdda vss vbn vbp pix vref_ctia vss vdda out weicds_ctia
+cpd pix vss 0.2p
+iin vss pix dc 0 ac 1
+lfb out pix 1e9
+ron out hold 15k noisy=0
+xch1 hold vss sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+xch2 hold vss sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+xch3 hold vss sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+xch4 hold vss sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+.control
+ac lin 1 100k 100k
+let cint_ff = 1e15 / (2 * pi * 100k * mag(v(out)))
+print cint_ff
+noise v(hold) iin dec 20 10 10g
+setplot noise1
+wrdata [file join $folder ctia_noise.txt] onoise_spectrum
+.endc"]
+set cint [expr {[printed $ctia_text cint_ff] * 1e-15}]
+
+# read path: followers with their gates on the hold levels, buses, difference amplifier
+set read_path {
+vhr hr vss 0.42
+rsr hr gate_rst 3k noisy=0
+vhs hs vss dc 0.42 ac 1
+rss hs gate_sig 3k noisy=0
+xsf vdda vss vbn gate_rst gate_sig bus_rst bus_sig vss vdda weicds_sf
+cbr bus_rst vss 3p
+cbs bus_sig vss 3p
+vro ro vss 2.0
+rro ro vref_out 100
+xamp vdda vss vbn vbp bus_rst bus_sig vref_out vout weicds_diffamp
+cload vout vss 2p
+vct ct vss dc 0 ac 1
+xct1 ct vss sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+xct2 ct vss sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+xct3 ct vss sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+xct4 ct vss sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+}
+set read_text [simulate read "$bias$read_path
+.control
+ac lin 1 1meg 1meg
+let read_gain = mag(v(vout)) / mag(v(hs))
+let gate_ff = 1e15 * mag(i(vhs)) / (2 * pi * 1meg)
+let hold_ff = 1e15 * mag(i(vct)) / (2 * pi * 1meg)
+print read_gain gate_ff hold_ff
+noise v(vout) vhs dec 20 1k 10g
+print onoise_total
+.endc"]
+
+# the amplifier alone, its buses driven through the followers' output resistance with no noise
+set amp_text [simulate amplifier "$bias
+vbr br vss 1.6
+rbr br bus_rst 500 noisy=0
+vbs bs vss dc 1.6 ac 1
+rbs bs bus_sig 500 noisy=0
+cbr bus_rst vss 3p
+cbs bus_sig vss 3p
+vro ro vss 2.0
+rro ro vref_out 100
+xamp vdda vss vbn vbp bus_rst bus_sig vref_out vout weicds_diffamp
+cload vout vss 2p
+.control
+noise v(vout) vbs dec 20 1k 10g
+print onoise_total
+.endc"]
+
+# hold and gate capacitances; the bank's gate-line wiring estimate (15 fF) is added to the gate
+set hold [expr {[printed $read_text hold_ff] * 1e-15}]
+set gate [expr {([printed $read_text gate_ff] + 15.0) * 1e-15}]
+set sharing [expr {$hold / ($hold + $gate)}]
+set read_gain [expr {[printed $read_text read_gain] * $sharing}]
+
+# CTIA, CDS-weighted, from its noise density at the hold capacitor
+set rows [measure::read_columns [file join $folder ctia_noise.txt] 1]
+set freqs {}
+set density {}
+foreach row $rows {
+    lappend freqs [lindex $row 0]
+    lappend density [expr {[lindex $row 1] ** 2}]
+}
+set ctia_var [measure::cds_variance $freqs $density $cds_interval]
+
+# kT/C of each switch that opens before the output sample, in slots from the start of the frame
+# in which the pixel integrates; rst's own kT/C lies in both samples and cancels
+set sample [expr {$frame_len + $read_slot + 3}]
+set phases [list \
+    [list rst $cint 2 0.0] \
+    [list r_sample $hold 5 1.0] \
+    [list s_sample $hold [expr {$frame_len - 1}] 1.0] \
+    [list pre_rst $gate [expr {$frame_len + $read_slot + 0.5}] [expr {1 - $sharing}]] \
+    [list pre_sig $gate [expr {$frame_len + $read_slot + 0.5}] [expr {1 - $sharing}]] \
+    [list sel_rst $gate [expr {$frame_len + $read_slot + 3.5}] 1.0] \
+    [list sel_sig $gate [expr {$frame_len + $read_slot + 3.5}] 1.0]]
+set terms [measure::ktc_terms $phases $sample $kelvin]
+
+# output-side terms, referred back to the CTIA output by the read path's gain
+set read_var [expr {([printed $read_text onoise_total] / $read_gain) ** 2}]
+set amp_var [expr {([printed $amp_text onoise_total] / $read_gain) ** 2}]
+set follower_var [expr {max($read_var - $amp_var, 0.0)}]
+
+# each term in uV at the CTIA output, where 1 uV is one electron at 160 fF
+proc line {name variance} {
+    puts [format "%s = %.2f" $name [expr {1e6 * sqrt($variance)}]]
+}
+set total $ctia_var
+line noise_ctia_uv $ctia_var
+foreach {name variance} $terms {
+    line noise_ktc_${name}_uv $variance
+    set total [expr {$total + $variance}]
+}
+foreach phase $phases {
+    lassign $phase name - opens
+    if {$opens >= $sample} {
+        puts "noise_ktc_${name}_uv = 0"
+    }
+}
+line noise_followers_uv $follower_var
+line noise_diffamp_uv $amp_var
+set total [expr {$total + $follower_var + $amp_var}]
+line noise_total_uv $total
+
+puts [format "noise_cint_ff = %.2f" [expr {$cint * 1e15}]]
+puts [format "noise_sharing = %.4f" $sharing]
+puts [format "noise_e = %.1f" [expr {sqrt($total) * $cint / 1.602177e-19}]]
+puts [format "dynamic_range_db = %.2f" [expr {20 * log10(1.0 / sqrt($total))}]]
