@@ -2,14 +2,15 @@
 .subckt weicds_ctia vdda vss vbn vbp pix vref_ctia rst rst_b out
 
 * sink bias
-* one p unit into a diode of the sinks' finger width, so each sink runs at 9 x 10 uA
-xnsd sink_bias sink_bias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=25 l=2 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+* one p unit into a diode at 1/11.25 of the sinks' W/L, so each sink runs at 112 uA
+xnsd sink_bias sink_bias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=28.3 l=1.41 nf=1 ad=8.207 as=8.207 pd=57.18 ps=57.18
 * p unit, 10 uA
 xpsb sink_bias vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * NMOS cascode bias
-* W/L 2 puts the sinks' drains near 0.2 V at tt, 0.14 V at ss_cold and 0.29 V at ff_hot
-xncd casc_n casc_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=3 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* W/L 3 puts the sinks' drains at about 1.6 times their saturation voltage: 0.15 V at tt,
+* 0.10 V at ss_cold and 0.21 V at ff_hot
+xncd casc_n casc_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=9 l=3 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
 * p unit, 10 uA
 xpcb casc_n vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
@@ -20,20 +21,21 @@ xpcd casc_p casc_p vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=3 l=3 nf=1 ad=0.87 a
 xncb casc_p vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * tail
-* 10 p units, 100 uA
-xtail tail vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=100 l=2 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
+* 15 p units, 150 uA, for the input gm that pulls out back after a hold capacitor kick
+xtail tail vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=150 l=2 nf=15 ad=20.3 as=26.1 pd=144.1 ps=185.2
 
 * input pair, bodies on the tail for headroom at 0.4 V common mode
-* 160 um2 each for low 1/f noise, L 1 to keep the gate load on pix near 0.25 pF
-xinp fold_l vref_ctia tail tail sky130_fd_pr__pfet_g5v0d10v5 w=160 l=1 nf=8 ad=23.2 as=29 pd=162.3 ps=202.9
-xinn fold_r pix tail tail sky130_fd_pr__pfet_g5v0d10v5 w=160 l=1 nf=8 ad=23.2 as=29 pd=162.3 ps=202.9
+* 160 um2 each for low 1/f noise and a gate load on pix near 0.25 pF, L 0.6 for gm/Id
+xinp fold_l vref_ctia tail tail sky130_fd_pr__pfet_g5v0d10v5 w=267 l=0.6 nf=8 ad=38.71 as=48.39 pd=269.3 ps=336.6
+xinn fold_r pix tail tail sky130_fd_pr__pfet_g5v0d10v5 w=267 l=0.6 nf=8 ad=38.71 as=48.39 pd=269.3 ps=336.6
 
-* folding sinks, 90 uA
-* 450 um2 each keeps their 1/f noise low, and W/L 112 their saturation voltage near 0.11 V
-xsnl fold_l sink_bias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=225 l=2 nf=9 ad=36.25 as=36.25 pd=252.9 ps=252.9
-xsnr fold_r sink_bias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=225 l=2 nf=9 ad=36.25 as=36.25 pd=252.9 ps=252.9
+* folding sinks, 112 uA
+* 450 um2 each keeps their 1/f noise low, and W/L 225 their saturation voltage at 0.13 V
+* at ff_hot, which leaves the output cascode room at the 0.4 V reset level
+xsnl fold_l sink_bias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=318 l=1.41 nf=9 ad=51.23 as=51.23 pd=356.2 ps=356.2
+xsnr fold_r sink_bias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=318 l=1.41 nf=9 ad=51.23 as=51.23 pd=356.2 ps=356.2
 
-* NMOS cascodes, 40 uA
+* NMOS cascodes, 37 uA
 * W/L 80 runs them near weak inversion, so they need about 0.1 V
 xcnl mirror casc_n fold_l vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 xcnr out casc_r fold_r vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
@@ -77,8 +79,15 @@ xrsn out rst pix vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58
 xrsp out rst_b pix vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * output compensation
-* 2.6 pF holds the reset-mode crossover near 35 MHz, below the folding and mirror poles
-xccomp out vss sky130_fd_pr__cap_mim_m3_1 w=36 l=36
+* The reset loop has four times the integrating loop's feedback factor, so it gets a larger
+* capacitor. Keeping out light while integrating lets it recover quickly from the kick of a
+* hold capacitor closing onto it.
+* 0.5 pF alone while integrating, 66 deg at ss_cold
+xccomp out vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* 5 pF more in reset holds the reset crossover near 30 MHz, below the folding and mirror poles
+xccrst out comp_bot sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* bottom-plate switch, 150 Ohm puts the series zero far above the crossover
+xswc comp_bot rst vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
 * wiring estimates
 cwp pix vss 10f

@@ -1,5 +1,11 @@
 # INL of the inl bench, and the signal follower's bow over the same reads
+# argument: the number of reads the bench makes, the first of them dark
 source [file join [file dirname [info script]] measure.tcl]
+
+if {$argc != 1 || ![string is integer -strict [lindex $argv 0]] || [lindex $argv 0] < 4} {
+    error "usage: inl_post.tcl READS"
+}
+set count [lindex $argv 0]
 
 set rows [measure::read_columns [file join $env(SIGNOFF_DIR) inl_record.txt] 5]
 foreach name {times vout valid gate bus current} {
@@ -17,15 +23,15 @@ foreach row $rows {
 
 # each read samples vout at the end of valid; its charge is the photocurrent since the read before
 set reads [measure::falling_edges $times $valid 0.9]
-if {[llength $reads] < 14} {
-    error "expected 14 reads, found [llength $reads]"
+if {[llength $reads] < $count} {
+    error "expected $count reads, found [llength $reads]"
 }
 set charges {}
 set outputs {}
 set gates {}
 set buses {}
 set from [lindex $times 0]
-foreach t [lrange $reads 0 13] {
+foreach t [lrange $reads 0 [expr {$count - 1}]] {
     lappend charges [expr {abs([measure::integral $times $current $from $t])}]
     lappend outputs [measure::value_at $times $vout $t]
     lappend gates [measure::value_at $times $gate $t]
@@ -45,9 +51,14 @@ foreach v $outputs {
 lassign [measure::inl $charges $swings 1.0 0.02 0.95] inl slope used
 puts [format "inl_pct = %.4f" $inl]
 puts [format "inl_points = %d" $used]
-puts [format "gain_uv_per_e = %.5f" [expr {$slope * 1.602177e-19 * 1e6}]]
-puts [format "swing_low_pct = %.2f" [expr {100 * [lindex $swings 1]}]]
-puts [format "swing_high_pct = %.2f" [expr {100 * [lindex $swings 12]}]]
+set inside {}
+foreach swing $swings {
+    if {$swing >= 0.02 && $swing <= 0.95} {
+        lappend inside [expr {100 * $swing}]
+    }
+}
+puts [format "swing_low_pct = %.2f" [tcl::mathfunc::min {*}$inside]]
+puts [format "swing_high_pct = %.2f" [tcl::mathfunc::max {*}$inside]]
 
 # follower bow: the signal bus against its gate over the reads inside the range
 set xs {}

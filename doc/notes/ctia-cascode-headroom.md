@@ -5,8 +5,7 @@ NMOS cascode share about 0.4 V, and the 5 V devices saturate softly. At 0.2 V ac
 of W/L 65 shows an output resistance near 13 kOhm against more than 200 kOhm at 0.6 V. The loop
 bench (tt, schematic) read 35 to 52 dB of DC gain in reset.
 
-Wider sinks and cascodes helped little, so the output cascode is now regulated by an
-auxiliary amplifier. The branch currents were also cut to 40 uA and the sinks widened to W/L 112,
-which lowers their saturation voltage to about 0.11 V at tt. The reset-mode DC gain is now
-83.5 dB at tt and ss_cold, and 73 dB at ff_hot, where the sinks' drains sit at 0.29 V and leave the
-cascode only 0.11 V (ctia_loop, schematic).
+Wider sinks and cascodes helped little, so the output cascode is regulated by an auxiliary
+amplifier. With it the reset-mode DC gain is 88.7 dB at tt, 88.2 dB at ss_cold and 80.9 dB at
+ff_hot (stability, schematic). The sinks' drain level over corners is covered in the note on the
+low end of the output range.
