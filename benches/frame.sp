@@ -47,6 +47,9 @@ let sel_after_sample_ns = (t_sel_fall - t_sample) * 1e9
 let t_before = t_sample - 20n
 meas tran v_before_sample find v(vout) at=$&t_before
 let sample_drift_mv = (v_n2 - v_before_sample) * 1e3
-print sel_after_sample_ns sample_drift_mv
+let t_after_sel = t_sel_fall + 40n
+meas tran v_after_sel find v(vout) at=$&t_after_sel
+let sel_step_mv = (v_after_sel - v_n2) * 1e3
+print sel_after_sample_ns sample_drift_mv sel_step_mv
 .endc
 .end

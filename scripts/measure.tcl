@@ -2,7 +2,8 @@
 
 namespace eval measure {}
 
-# wrdata file: one row a time point, pairs of columns (time value) per vector
+# wrdata file: one row a time point, pairs of columns (time value) per vector; lines that start
+# with # are comments
 proc measure::read_columns {path count} {
     if {![file readable $path]} {
         error "no record at $path"
@@ -13,7 +14,7 @@ proc measure::read_columns {path count} {
     set rows {}
     foreach line [split $text \n] {
         set line [string trim $line]
-        if {$line eq ""} continue
+        if {$line eq "" || [string index $line 0] eq "#"} continue
         set words [regexp -all -inline {\S+} $line]
         if {[llength $words] != 2 * $count} {
             error "$path: expected [expr {2 * $count}] columns, got [llength $words]: $line"
