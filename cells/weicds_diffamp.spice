@@ -1,36 +1,46 @@
-* weicds_diffamp: resistive difference amplifier, vout = vref_out + (21/20)(bus_rst - bus_sig)
+* weicds_diffamp: resistive difference amplifier, vout = vref_out + (22/20)(bus_rst - bus_sig)
 
 * Two-stage Miller OTA, NMOS input pair
 .subckt weicds_diffamp_ota vdda vss vbn inp inn out
 
+* local bias filter
+* The tail and the sink take their gate from here and not from vbn, because the sink's gate-drain
+* capacitance coupled every output swing into the shared line and moved the followers' loads.
+* 100 kOhm of 0.35 um high-po with 2 pF gives 200 ns, so a 1 V output move stays off vbn
+xrf vbn vbn_quiet vss sky130_fd_pr__res_high_po w=0.35 l=107
+* two 1 pF units, enough to hold the sink gate against its own gate-drain charge
+xcf1 vbn_quiet vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcf2 vbn_quiet vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+
 * input pair
-* 160/1 runs near weak inversion at 100 uA for gm (white noise and loop speed) per current
-xm1 stage1 inp tail vss sky130_fd_pr__nfet_g5v0d10v5 w=160 l=1 nf=16 ad=46.4 as=46.4 pd=169.28 ps=169.28
+* 240/1 keeps 150 uA near weak inversion, for gm against the larger Miller capacitor
+xm1 stage1 inp tail vss sky130_fd_pr__nfet_g5v0d10v5 w=240 l=1 nf=24 ad=69.6 as=69.6 pd=253.92 ps=253.92
 * matched to xm1
-xm2 mirror inn tail vss sky130_fd_pr__nfet_g5v0d10v5 w=160 l=1 nf=16 ad=46.4 as=46.4 pd=169.28 ps=169.28
+xm2 mirror inn tail vss sky130_fd_pr__nfet_g5v0d10v5 w=240 l=1 nf=24 ad=69.6 as=69.6 pd=253.92 ps=253.92
 
 * tail
-* 20 n units, 200 uA at tt, also the slew current into the Miller capacitor
-xm5 tail vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=100 l=2 nf=20 ad=29 as=29 pd=111.6 ps=111.6
+* 30 n units, 300 uA at tt, also the slew current into the Miller capacitor
+xm5 tail vbn_quiet vss vss sky130_fd_pr__nfet_g5v0d10v5 w=150 l=2 nf=30 ad=43.5 as=43.5 pd=167.4 ps=167.4
 
 * mirror load
-* 50/1 keeps its gm well under the input pair's and stage1 near 1.9 V at tt
-xm3 mirror mirror vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 nf=5 ad=14.5 as=14.5 pd=52.9 ps=52.9
+* 75/1 for the same overdrive as before at 150 uA, so stage1 sits near 1.9 V at tt
+xm3 mirror mirror vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=75 l=1 nf=5 ad=21.75 as=21.75 pd=77.9 ps=77.9
 * matched to xm3
-xm4 stage1 mirror vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 nf=5 ad=14.5 as=14.5 pd=52.9 ps=52.9
+xm4 stage1 mirror vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=75 l=1 nf=5 ad=21.75 as=21.75 pd=77.9 ps=77.9
 
 * output stage
-* 2.5 times xm4 for the 250/100 current ratio, so stage1 sits at the mirror voltage
-xm6 out stage1 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=125 l=1 nf=25 ad=36.25 as=36.25 pd=139.5 ps=139.5
-* 25 n units, 250 uA at tt, sinks the falling edge (load, network and Miller currents)
-xm7 out vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=125 l=2 nf=25 ad=36.25 as=36.25 pd=139.5 ps=139.5
+* 7/3 times xm4 for the 350/150 current ratio, so stage1 sits at the mirror voltage
+xm6 out stage1 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=175 l=1 nf=35 ad=50.75 as=50.75 pd=195.3 ps=195.3
+* 35 n units, 350 uA at tt, sinks the falling edge (load, network and Miller currents) at ss_cold
+xm7 out vbn_quiet vss vss sky130_fd_pr__nfet_g5v0d10v5 w=175 l=2 nf=35 ad=50.75 as=50.75 pd=195.3 ps=195.3
 
 * Miller compensation
-* 2.1 pF sets gm1/Cc near 120 MHz, so the virtual ground follows the 35 ns output ramp,
-* and keeps its share of the falling-edge current small enough for the slow-corner sink
-xcc comp out sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-* about 1.45 kOhm, well above 1/gm of xm6, puts the zero in the left half plane below crossover
-xrz stage1 comp vss sky130_fd_pr__res_high_po w=1 l=3.5
+* 3.2 pF with gm1 near 2 mS puts the loop crossover near 75 MHz. The input stage's share of the
+* output noise falls with this capacitor, and the sink still carries its current at ss_cold.
+xcc comp out sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+* About 0.7 kOhm. The zero resistor's own noise and the sink noise it raises at the output were
+* the largest OTA terms at 1.45 kOhm, and the larger capacitor keeps the margin without it.
+xrz stage1 comp vss sky130_fd_pr__res_high_po w=1 l=1.2
 .ends weicds_diffamp_ota
 
 * Matched resistor network and feedback capacitors
@@ -132,12 +142,13 @@ xrfbp21 fbp_20 fbp_21 vss sky130_fd_pr__res_high_po w=4 l=8
 xrfbp22 fbp_21 vref_out vss sky130_fd_pr__res_high_po w=4 l=8
 
 * feedback capacitors
-* two 1.06 pF units per side, 2.12 pF across 16.5 kOhm for a 35 ns output time constant
+* two 1.06 pF units, 2.12 pF across 16.5 kOhm for a 35 ns output time constant
 xcfn1 inn vout sky130_fd_pr__cap_mim_m3_1 w=22.85 l=22.85
 xcfn2 inn vout sky130_fd_pr__cap_mim_m3_1 w=22.85 l=22.85
-* matched to the feedback side
-xcfp1 inp vref_out sky130_fd_pr__cap_mim_m3_1 w=22.85 l=22.85
-xcfp2 inp vref_out sky130_fd_pr__cap_mim_m3_1 w=22.85 l=22.85
+* One unit on the reference side, returned to vss. Returned to vref_out it passed the reference's
+* own source noise to inp over the whole loop bandwidth. With two units inp charged slowly enough
+* that the current into the reset leg held the reset bus off its level for 80 ns at tt.
+xcfp inp vss sky130_fd_pr__cap_mim_m3_1 w=22.85 l=22.85
 .ends weicds_diffamp_network
 
 .subckt weicds_diffamp vdda vss vbn vbp bus_rst bus_sig vref_out vout

@@ -1,22 +1,24 @@
 # Difference amplifier
 
 The difference amplifier turns the two bus levels into one output,
-vout = vref_out + (21/20)(bus_rst - bus_sig), so vout falls from 2.0 V in the dark to about
-1.0 V at full scale. The 21/20 makes up the gain lost in the source followers.
+vout = vref_out + (22/20)(bus_rst - bus_sig), so vout falls from 2.0 V in the dark to about
+1.0 V at full scale. The 22/20 makes up the charge sharing onto the follower gates and the gain
+lost in the source followers.
 
 ## Design
 
 The cell is a two-stage Miller OTA (`weicds_diffamp_ota`) around a resistor network
 (`weicds_diffamp_network`). Every resistor is the same res_high_po unit (w=4 l=8, about 752 Ohm).
-Each input leg has 20 units (15.0 kOhm) and each feedback leg 21 units (15.8 kOhm), so the ratio
-does not move with the resistor corner. Two 1.11 pF MIM units sit across each feedback leg, which
-gives an output time constant of 35 ns at tt (about 44 ns at ss_cold and 26 ns at ff_hot, where
+Each input leg has 20 units (15.0 kOhm) and each feedback leg 22 units (16.5 kOhm), so the ratio
+does not move with the resistor corner. Two 1.06 pF MIM units sit across the feedback leg and one
+from inp to vss (see diffamp-vbn-kick.md), which gives an output time constant of 35 ns at tt (about 44 ns at ss_cold and 26 ns at ff_hot, where
 resistors and capacitors move together).
 
-The OTA has an NMOS input pair (160/1, 100 uA each at tt) with its common mode at about 1.8 V, a
-PMOS mirror load, and a PMOS common-source output stage with a 250 uA NMOS sink. The tail and the
-sink are mirrors of vbn (20 and 25 n units), so vbp is not used. Compensation is 2.1 pF with a
-1.45 kOhm zero resistor. At the operating point the cell draws 463 uA at tt.
+The OTA has an NMOS input pair (240/1, 150 uA each at tt) with its common mode at about 1.8 V, a
+PMOS mirror load, and a PMOS common-source output stage with a 350 uA NMOS sink. The tail and the
+sink are mirrors of vbn (30 and 35 n units) through a local 100 kOhm and 2 pF filter, so the
+output swing does not reach the shared line, and vbp is not used. Compensation is 3.2 pF with a
+0.7 kOhm zero resistor. The cell draws about 655 uA at tt.
 
 The OTA loop is kept fast on purpose. When bus_sig steps, vout ramps at about 30 V/us, and the
 inverting input lags by roughly that slope times Cc/gm1. The bus sees this error through 15 kOhm
@@ -51,6 +53,9 @@ through 500 Ohm onto 3 pF, with bus_rst held at 1.6 V. It prints the gain from t
 and the last time vout and bus_sig are more than 1 mV from their settled values.
 
 ## Results
+
+The table below is from the first cut (2.1 pF, 21/20) and is kept for its history. The current
+figures are in diffamp-noise-floor.md and diffamp-vbn-kick.md.
 
 From the schematic, with the benches above.
 
