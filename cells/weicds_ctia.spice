@@ -2,7 +2,7 @@
 .subckt weicds_ctia vdda vss vbn vbp pix vref_ctia rst rst_b out
 
 * sink bias
-* one p unit into a diode at 1/11.25 of the sinks' W/L, so each sink runs at 112 uA
+* one p unit into a diode at 1/13.7 of the sinks' W/L, so each sink runs at 137 uA
 xnsd sink_bias sink_bias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=28.3 l=1.41 nf=1 ad=8.207 as=8.207 pd=57.18 ps=57.18
 * p unit, 10 uA
 xpsb sink_bias vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -21,19 +21,21 @@ xpcd casc_p casc_p vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=3 l=3 nf=1 ad=0.87 a
 xncb casc_p vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * tail
-* 15 p units, 150 uA, for the input gm that pulls out back after a hold capacitor kick
-xtail tail vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=150 l=2 nf=15 ad=20.3 as=26.1 pd=144.1 ps=185.2
+* 20 p units, 200 uA, for input gm against the folding sinks' noise and for kick recovery
+xtail tail vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=200 l=2 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4
 
-* input pair, bodies on the tail for headroom at 0.4 V common mode
-* 160 um2 each for low 1/f noise and a gate load on pix near 0.25 pF, L 0.6 for gm/Id
-xinp fold_l vref_ctia tail tail sky130_fd_pr__pfet_g5v0d10v5 w=267 l=0.6 nf=8 ad=38.71 as=48.39 pd=269.3 ps=336.6
-xinn fold_r pix tail tail sky130_fd_pr__pfet_g5v0d10v5 w=267 l=0.6 nf=8 ad=38.71 as=48.39 pd=269.3 ps=336.6
+* input pair, bodies on vdda
+* With the bodies on the tail, the gate-to-body capacitance coupled tail noise into pix, and the
+* tail still has 1.2 V left at ss_cold with the body effect.
+* 67 um2 each keeps the gate load on pix and so the noise gain low, W/L 268 keeps weak inversion
+xinp fold_l vref_ctia tail vdda sky130_fd_pr__pfet_g5v0d10v5 w=134 l=0.5 nf=8 ad=19.43 as=24.29 pd=136.3 ps=170.4
+xinn fold_r pix tail vdda sky130_fd_pr__pfet_g5v0d10v5 w=134 l=0.5 nf=8 ad=19.43 as=24.29 pd=136.3 ps=170.4
 
-* folding sinks, 112 uA
-* 450 um2 each keeps their 1/f noise low, and W/L 225 their saturation voltage at 0.13 V
+* folding sinks, 137 uA
+* 546 um2 each keeps their 1/f noise low, and W/L 274 their saturation voltage near 0.13 V
 * at ff_hot, which leaves the output cascode room at the 0.4 V reset level
-xsnl fold_l sink_bias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=318 l=1.41 nf=9 ad=51.23 as=51.23 pd=356.2 ps=356.2
-xsnr fold_r sink_bias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=318 l=1.41 nf=9 ad=51.23 as=51.23 pd=356.2 ps=356.2
+xsnl fold_l sink_bias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=387 l=1.41 nf=12 ad=56.1 as=65.5 pd=390.5 ps=455.6
+xsnr fold_r sink_bias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=387 l=1.41 nf=12 ad=56.1 as=65.5 pd=390.5 ps=455.6
 
 * NMOS cascodes, 37 uA
 * W/L 80 runs them near weak inversion, so they need about 0.1 V
@@ -44,18 +46,23 @@ xcnr out casc_r fold_r vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=1 nf=8 ad=11.6 as
 * The 5 V sink and cascode need several times their saturation voltage for a high output
 * resistance, which the 0.4 V reset level does not leave, so an auxiliary amplifier holds
 * fold_r at the level of fold_l. Two PMOS followers lift both nodes into an NMOS pair.
-* followers, W/L 10, bodies on their sources so that both shifts match
-xbfr vss fold_r shift_r shift_r sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xbfl vss fold_l shift_l shift_l sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* p units, 10 uA each
-xbsr shift_r vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xbsl shift_l vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* pair, W/L 2 leaves its tail about 0.35 V
-xbpr casc_r shift_r boost_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbpl boost_load shift_l boost_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* n unit tail, 10 uA
-xbtl boost_tail vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* mirror load, p unit size for gain
+* The boost's input noise sits in series with fold_r, where it drives the right sink's output
+* conductance (about 100 uS at 0.15 V), so the amplifier runs at 4 times the current of a unit.
+* followers, W/L 20, bodies on their sources so that both shifts match
+xbfr vss fold_r shift_r shift_r sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xbfl vss fold_l shift_l shift_l sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* two p units, 20 uA each
+xbsr shift_r vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xbsl shift_l vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* pair, W/L 40 near weak inversion for the most gm at 20 uA
+xbpr casc_r shift_r boost_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xbpl boost_load shift_l boost_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+* four n units, 40 uA
+xbtl boost_tail vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* boost compensation
+* 0.45 pF holds the faster boost loop below the fold_r pole, which peaked near 100 MHz without it
+xcbst casc_r vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+* mirror load, p unit size, low gm against the pair
 xbll boost_load boost_load vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xblr casc_r boost_load vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
@@ -82,8 +89,8 @@ xrsp out rst_b pix vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0
 * The reset loop has four times the integrating loop's feedback factor, so it gets a larger
 * capacitor. Keeping out light while integrating lets it recover quickly from the kick of a
 * hold capacitor closing onto it.
-* 0.5 pF alone while integrating, 66 deg at ss_cold
-xccomp out vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* 1.8 pF alone while integrating, for margin with the larger input gm and the stronger boost
+xccomp out vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * 5 pF more in reset holds the reset crossover near 30 MHz, below the folding and mirror poles
 xccrst out comp_bot sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 * bottom-plate switch, 150 Ohm puts the series zero far above the crossover

@@ -7,12 +7,16 @@
 * 100 kOhm of 0.35 um high-po with 1 pF gives a 100 ns time constant
 xrf vbn vbn_quiet vss sky130_fd_pr__res_high_po w=0.35 l=107
 xcf vbn_quiet vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-* two n units give 20 uA into a wide diode, so the loads run at a low overdrive and keep
+* four n units give 40 uA into a wide diode, so the loads run at a low overdrive and keep
 * their saturation inside the 0.2 V left above a 2.7 V bus at 3.0 V
+* A bus step kicks load_bias through the loads' gate-drain overlap. With 20 uA in the diode the
+* node recovered slowly enough to hold the reset bus 82 ns from 1 mV at ss_cold; 40 uA gives 66 ns.
 xnb1 load_bias vbn_quiet vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xnb2 load_bias vbn_quiet vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* W/L 40 against 500 in each load sets 12.5 x 20 uA = 250 uA per follower
-xpd load_bias load_bias vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 nf=4 ad=2.9 as=4.35 pd=24.9 ps=29.8
+xnb3 load_bias vbn_quiet vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xnb4 load_bias vbn_quiet vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* W/L 80 against 500 in each load sets 6.25 x 40 uA = 250 uA per follower
+xpd load_bias load_bias vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=80 l=1 nf=8 ad=11.6 as=13.05 pd=98.9 ps=111.5
 * pulls the load gates off in power-down, when the n units stop
 xpo load_bias pd_a_b vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
