@@ -3,7 +3,7 @@
 // by frame, so one bank integrates while the other is read. Each read latches its bank and whether
 // that bank holds a pixel at its own read slot, so a read that crosses a frame boundary keeps both.
 // Power-down is taken at once, with no clock, and released through two flip-flops and a wake count,
-// late in which the CTIA, still in reset, presets the hold capacitors of bank A and then bank B.
+// early in which pre pulls the follower gates down from vdda.
 
 `timescale 1ns / 1ps
 
@@ -123,18 +123,11 @@ module weicds_seq #(
   wire  [2:0] next_phase = read_starts ? 3'd1 : (phase == 3'd4 || phase == 3'd0) ? 3'd0 : phase + 3'd1;
   wire  read_ok_next = read_starts ? done_pixel : read_ok;
 
-  // The hold capacitors float in power-down. Without a preset the first reset sample starts from
-  // wherever they drifted, and its kick on the CTIA left the first pixel 5 mV off.
-  wire preset_a = wake_count >= 5'(WAKE_CYCLES - 7) && wake_count <= 5'(WAKE_CYCLES - 5);
-  wire preset_b = wake_count >= 5'(WAKE_CYCLES - 4) && wake_count <= 5'(WAKE_CYCLES - 2);
-
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       {rst_q, r1_q, s1_q, r2_q, s2_q, sel_q, valid_q, ready_q} <= 8'b1000_0000;
-    end else if (asleep) begin
+    end else if (asleep || !next_run) begin
       {rst_q, r1_q, s1_q, r2_q, s2_q, sel_q, valid_q, ready_q} <= 8'b1000_0000;
-    end else if (!next_run) begin
-      {rst_q, r1_q, s1_q, r2_q, s2_q, sel_q, valid_q, ready_q} <= {1'b1, preset_a, preset_a, preset_b, preset_b, 3'b000};
     end else begin
       rst_q   <= reset_slot;
       r1_q    <= r_slot && !next_bank;
@@ -148,6 +141,8 @@ module weicds_seq #(
   end
 
   // falling-edge controls: pre from mid slot r-1 to mid slot r, sel cut in mid r+3
+  // Early in the wake count pre also pulls the follower gates down from vdda, where power-down
+  // left them; through the off select switches they leaked 1 mV into the first frame's samples.
   logic pre_q, sel_cut;
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -157,7 +152,7 @@ module weicds_seq #(
       pre_q   <= 1'b0;
       sel_cut <= 1'b0;
     end else begin
-      pre_q   <= running && slot == before_read;
+      pre_q   <= running ? slot == before_read : wake_count == 5'd1 || wake_count == 5'd2;
       sel_cut <= phase == 3'd4;
     end
   end
