@@ -9,7 +9,7 @@ into pix, and it corrupted the phase near crossover. Taking the plain node-split
 -Zop Zpo / (Zoo Zpp) from two current injections counts the switch as part of the loop. In
 reset it read 2 dB instead of the amplifier's gain.
 
-ctia_loop now injects a current at out and then at pix, inverts the 2x2 impedance matrix, and
+The loop bench (first `ctia_loop`, now the CTIA part of `benches/stability.sp`) injects a current at out and then at pix, inverts the 2x2 impedance matrix, and
 takes the return ratio of the non-reciprocal part Yop - Ypo. Its low-frequency value equals gm
 times the output resistance. Each copy has its own bias diodes, because the two copies interfered
 through shared bias nodes at the 10 Hz resonance of the DC-feedback inductor with Cint.

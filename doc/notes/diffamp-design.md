@@ -40,11 +40,12 @@ decays with the 35 ns output ramp. The bus therefore settles with the OTA loop a
 
 ## Benches
 
-`benches/diffamp_loop.sp` breaks the loop between the OTA output and vout with a Middlebrook
-probe (a series voltage source and a shunt current source, two AC runs), so the operating point is
-the closed-loop one and both sides keep their loading. It runs at the dark and full-scale levels
-of bus_sig and prints the worse of the two. It also runs `.noise` at vout over 1 kHz to 1 GHz and
-over 1 kHz to 7.1 MHz (the noise bandwidth of the 35 ns pole). The buses are 500 Ohm to a DC level
+The loop bench of the first cut, `diffamp_loop`, broke the loop between the OTA output and vout
+with a Middlebrook probe (a series voltage source and a shunt current source, two AC runs), so the
+operating point was the closed-loop one and both sides kept their loading. It ran at the dark and
+full-scale levels of bus_sig and also ran `.noise` at vout. Its loop-gain part now lives in
+`benches/stability.sp` (dark level, real reference), and the channel's noise estimate
+(`scripts/noise_bench.tcl`) replaced its noise runs. The buses are 500 Ohm to a DC level
 with 3 pF, and the bias is an ideal current into a diode n unit and p unit, scaled 0.65x at
 ss_cold and 1.6x at ff_hot as the reference will be.
 
