@@ -60,7 +60,9 @@ run named (``signoff run`` or ``signoff sim`` at the corner given).
      - The first valid pulse after wake-up read a bank that had sampled nothing.
      - major
      - No sel and no valid for a read that starts before any bank holds a pixel. Each read
-       latches its bank and whether it holds a pixel.
+       latches its bank and whether it holds a pixel. Early in the wake count pre pulls the
+       follower gates down from vdda, because through the off select switches they leaked 1 mV
+       into the first frame's reset samples.
      - wake bench keyed on the first valid pulse; frame_late covers a first read that crosses into
        frame 1.
    * - 7
@@ -77,7 +79,9 @@ run named (``signoff run`` or ``signoff sim`` at the corner given).
      - CTIA sampled thermal noise and small folding sinks' 1/f exceeded the noise line.
      - major
      - About 15 kOhm in each sampling path, folding sinks of 450 um2 each.
-     - noise bench prints the CTIA term on its own line. The row is still open (pending).
+     - noise bench prints the CTIA term on its own line (115 uV at tt, total 198.8 e-). The
+       CTIA also had to stop passing the tail's bias noise into pix through the input pair's
+       gate-to-body capacitance.
    * - 10
      - The offset run on 1200-slot frames would take hours in CI.
      - major

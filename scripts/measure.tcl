@@ -116,14 +116,13 @@ proc measure::inl {charges swings full_scale low high} {
     return [list [expr {100.0 * $worst / $full_scale}] $slope [llength $xs]]
 }
 
-# variance of the difference of two samples T apart, from a one-sided noise density
-# Each interval takes the density at its middle and the exact integral of 2 - 2 cos(2 pi f T),
-# so a coarse logarithmic grid does not alias the CDS ripple.
-proc measure::cds_variance {freqs density interval} {
+# integral of a one-sided noise density against a weight
+# Each interval takes the density at its middle and the exact integral of the weight over the
+# interval, which the command prefix weight returns for the arguments f1 f2.
+proc measure::weighted_integral {freqs density weight} {
     if {[llength $freqs] != [llength $density] || [llength $freqs] < 2} {
-        error "cds_variance needs equal lists of at least two points"
+        error "a noise integral needs equal lists of at least two points"
     }
-    set pi [expr {acos(-1)}]
     set total 0.0
     for {set i 1} {$i < [llength $freqs]} {incr i} {
         set f1 [lindex $freqs [expr {$i - 1}]]
@@ -132,31 +131,32 @@ proc measure::cds_variance {freqs density interval} {
             error "frequencies must rise"
         }
         set s [expr {0.5 * ([lindex $density [expr {$i - 1}]] + [lindex $density $i])}]
-        if {$interval > 0} {
-            set weight [expr {2.0 * ($f2 - $f1) - (sin(2 * $pi * $f2 * $interval) - sin(2 * $pi * $f1 * $interval)) / ($pi * $interval)}]
-        } else {
-            set weight 0.0
-        }
-        set total [expr {$total + $s * $weight}]
+        set total [expr {$total + $s * [{*}$weight $f1 $f2]}]
     }
     return $total
 }
 
-# variance of one sample, from a one-sided noise density
+proc measure::flat_weight {f1 f2} {
+    return [expr {$f2 - $f1}]
+}
+
+# 2 - 2 cos(2 pi f T) integrated exactly, so a coarse logarithmic grid does not alias the ripple
+proc measure::cds_weight {interval f1 f2} {
+    if {$interval <= 0} {
+        return 0.0
+    }
+    set pi [expr {acos(-1)}]
+    return [expr {2.0 * ($f2 - $f1) - (sin(2 * $pi * $f2 * $interval) - sin(2 * $pi * $f1 * $interval)) / ($pi * $interval)}]
+}
+
+# variance of the difference of two samples T apart
+proc measure::cds_variance {freqs density interval} {
+    return [weighted_integral $freqs $density [list measure::cds_weight $interval]]
+}
+
+# variance of one sample
 proc measure::sample_variance {freqs density} {
-    if {[llength $freqs] != [llength $density] || [llength $freqs] < 2} {
-        error "sample_variance needs equal lists of at least two points"
-    }
-    set total 0.0
-    for {set i 1} {$i < [llength $freqs]} {incr i} {
-        set f1 [lindex $freqs [expr {$i - 1}]]
-        set f2 [lindex $freqs $i]
-        if {$f2 <= $f1} {
-            error "frequencies must rise"
-        }
-        set total [expr {$total + 0.5 * ([lindex $density [expr {$i - 1}]] + [lindex $density $i]) * ($f2 - $f1)}]
-    }
-    return $total
+    return [weighted_integral $freqs $density measure::flat_weight]
 }
 
 # kT/C terms of the switches that open before the output sample
@@ -240,4 +240,24 @@ proc measure::integral {times values from to} {
         set previous_v $v
     }
     return $total
+}
+
+# the switches of one pixel's life, as {switch capacitance opens share}, and its output sample
+# Times are in slots from the start of the frame in which the pixel integrates: rst opens at the
+# end of slot 1, the reset sample at the end of slot 4, the signal sample at the end of slot
+# frame_len-2, pre in the middle of the read slot of the next frame and sel half a slot after the
+# sample, which ends valid's slot. rst's kT/C lies in both samples and cancels; pre's reaches the
+# hold capacitor through the charge sharing.
+proc measure::read_phases {frame_len read_slot cint hold gate sharing} {
+    set read [expr {$frame_len + $read_slot}]
+    set sample [expr {$read + 3}]
+    set phases [list \
+        [list rst $cint 2 0.0] \
+        [list r_sample $hold 5 1.0] \
+        [list s_sample $hold [expr {$frame_len - 1}] 1.0] \
+        [list pre_rst $gate [expr {$read + 0.5}] [expr {1 - $sharing}]] \
+        [list pre_sig $gate [expr {$read + 0.5}] [expr {1 - $sharing}]] \
+        [list sel_rst $gate [expr {$read + 3.5}] 1.0] \
+        [list sel_sig $gate [expr {$read + 3.5}] 1.0]]
+    return [list $phases $sample]
 }

@@ -50,6 +50,15 @@ proc printed {text name} {
     return $value
 }
 
+# a 2 pF hold capacitor as the bank draws it, four 0.5 pF MIM units
+proc hold_capacitor {node} {
+    set lines {}
+    foreach unit {1 2 3 4} {
+        lappend lines "x${node}$unit $node vss sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65"
+    }
+    return [join $lines \n]
+}
+
 # reference with its estimated mirror load, started from a nodeset
 set bias {
 vvss vss 0 0
@@ -69,10 +78,7 @@ cpd pix vss 0.2p
 iin vss pix dc 0 ac 1
 lfb out pix 1e9
 ron out hold 15k noisy=0
-xch1 hold vss sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
-xch2 hold vss sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
-xch3 hold vss sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
-xch4 hold vss sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+[hold_capacitor hold]
 .control
 ac lin 1 100k 100k
 let cint_ff = 1e15 / (2 * pi * 100k * mag(v(out)))
@@ -84,7 +90,7 @@ wrdata [file join $folder ctia_noise.txt] onoise_spectrum
 set cint [expr {[printed $ctia_text cint_ff] * 1e-15}]
 
 # read path: followers with their gates on the hold levels, buses, difference amplifier
-set read_path {
+set read_path "
 vhr hr vss 0.42
 rsr hr gate_rst 3k noisy=0
 vhs hs vss dc 0.42 ac 1
@@ -97,11 +103,8 @@ rro ro vref_out 100
 xamp vdda vss vbn vbp bus_rst bus_sig vref_out vout weicds_diffamp
 cload vout vss 2p
 vct ct vss dc 0 ac 1
-xct1 ct vss sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
-xct2 ct vss sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
-xct3 ct vss sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
-xct4 ct vss sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
-}
+[hold_capacitor ct]
+"
 set read_text [simulate read "$bias$read_path
 .control
 ac lin 1 1meg 1meg
@@ -146,17 +149,8 @@ foreach row $rows {
 }
 set ctia_var [measure::cds_variance $freqs $density $cds_interval]
 
-# kT/C of each switch that opens before the output sample, in slots from the start of the frame
-# in which the pixel integrates; rst's own kT/C lies in both samples and cancels
-set sample [expr {$frame_len + $read_slot + 3}]
-set phases [list \
-    [list rst $cint 2 0.0] \
-    [list r_sample $hold 5 1.0] \
-    [list s_sample $hold [expr {$frame_len - 1}] 1.0] \
-    [list pre_rst $gate [expr {$frame_len + $read_slot + 0.5}] [expr {1 - $sharing}]] \
-    [list pre_sig $gate [expr {$frame_len + $read_slot + 0.5}] [expr {1 - $sharing}]] \
-    [list sel_rst $gate [expr {$frame_len + $read_slot + 3.5}] 1.0] \
-    [list sel_sig $gate [expr {$frame_len + $read_slot + 3.5}] 1.0]]
+# kT/C of each switch that opens before the output sample
+lassign [measure::read_phases $frame_len $read_slot $cint $hold $gate $sharing] phases sample
 set terms [measure::ktc_terms $phases $sample $kelvin]
 
 # output-side terms, referred back to the CTIA output by the read path's gain

@@ -182,3 +182,32 @@ check integral_part_interval {
     expr {[measure::integral {0 1 2} {0.0 2.0 2.0} 0.5 1.5] }
 } 1.75 1e-12
 check_error integral_backwards {measure::integral {0 1} {0 1} 1 0} "*runs backwards*"
+
+# the read's phase list: sel opens after the output sample, so it adds no term
+check read_phases_terms {
+    lassign [measure::read_phases 1200 0 160e-15 2e-12 70e-15 0.966] phases sample
+    set names {}
+    foreach {name variance} [measure::ktc_terms $phases $sample 300.0] {
+        lappend names $name
+    }
+    set names
+} {rst r_sample s_sample pre_rst pre_sig}
+check read_phases_sample_slot {
+    lindex [measure::read_phases 1200 5 160e-15 2e-12 70e-15 0.966] 1
+} 1208
+check read_phases_sel_after_sample {
+    lassign [measure::read_phases 10 9 160e-15 2e-12 70e-15 0.966] phases sample
+    set late 1
+    foreach phase $phases {
+        lassign $phase name - opens
+        if {[string match sel_* $name] && $opens <= $sample} {
+            set late 0
+        }
+    }
+    set late
+} 1
+check read_phases_pre_share {
+    lassign [measure::read_phases 1200 0 160e-15 2e-12 70e-15 0.966] phases sample
+    set terms [measure::ktc_terms $phases $sample 300.0]
+    expr {sqrt([dict get $terms pre_sig]) * 1e6}
+} [expr {0.034 * sqrt(1.380649e-23 * 300 / 70e-15) * 1e6}] 0.01
