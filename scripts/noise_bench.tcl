@@ -89,20 +89,24 @@ wrdata [file join $folder ctia_noise.txt] onoise_spectrum
 .endc"]
 set cint [expr {[printed $ctia_text cint_ff] * 1e-15}]
 
-# read path: followers with their gates on the hold levels, buses, difference amplifier
-set read_path "
-vhr hr vss 0.42
-rsr hr gate_rst 3k noisy=0
-vhs hs vss dc 0.42 ac 1
-rss hs gate_sig 3k noisy=0
-xsf vdda vss vbn gate_rst gate_sig bus_rst bus_sig vss vdda weicds_sf
+# buses, reference and the difference amplifier with its load
+set amplifier {
 cbr bus_rst vss 3p
 cbs bus_sig vss 3p
 vro ro vss 2.0
 rro ro vref_out 100
 xamp vdda vss vbn vbp bus_rst bus_sig vref_out vout weicds_diffamp
 cload vout vss 2p
-vct ct vss dc 0 ac 1
+}
+
+# read path: followers with their gates on the hold levels, then the amplifier
+set read_path "
+vhr hr vss 0.42
+rsr hr gate_rst 3k noisy=0
+vhs hs vss dc 0.42 ac 1
+rss hs gate_sig 3k noisy=0
+xsf vdda vss vbn gate_rst gate_sig bus_rst bus_sig vss vdda weicds_sf
+${amplifier}vct ct vss dc 0 ac 1
 [hold_capacitor ct]
 "
 set read_text [simulate read "$bias$read_path
@@ -122,13 +126,7 @@ vbr br vss 1.6
 rbr br bus_rst 500 noisy=0
 vbs bs vss dc 1.6 ac 1
 rbs bs bus_sig 500 noisy=0
-cbr bus_rst vss 3p
-cbs bus_sig vss 3p
-vro ro vss 2.0
-rro ro vref_out 100
-xamp vdda vss vbn vbp bus_rst bus_sig vref_out vout weicds_diffamp
-cload vout vss 2p
-.control
+${amplifier}.control
 noise v(vout) vbs dec 20 1k 10g
 print onoise_total
 .endc"]
