@@ -82,8 +82,8 @@ repository. It runs the benches at every corner and holds each figure to the spe
 Only its last line `SIGNOFF PASS` is signed off. While items stand in signoff/pending the verdict
 is `SIGNOFF OPEN`. CI (`.ci/run`) builds the sequencer, runs `make check`, prints
 signoff/pending and runs `signoff run signoff/weicds.toml` whole. CI's wall time on 8 cores was
-328 s on a clean clone, most of it the 30 mismatch samples of the offset bench and the three
-corners of each channel bench running side by side.
+328 s on a clean clone, with the benches of every corner and the 30 offset samples running side
+by side.
 
 ## Layout of the repository
 
