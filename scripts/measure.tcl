@@ -2,15 +2,32 @@
 
 namespace eval measure {}
 
+# a whole text file
+proc measure::read_text {path} {
+    if {![file readable $path]} {
+        error "no file at $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# the first value that a log prints as "name = number"
+proc measure::printed {text name} {
+    if {![regexp -line "^$name\\s*=\\s*(\\S+)" $text -> value] || ![string is double -strict $value]} {
+        error "no $name in the log"
+    }
+    return $value
+}
+
 # wrdata file: one row a time point, pairs of columns (time value) per vector; lines that start
 # with # are comments
 proc measure::read_columns {path count} {
     if {![file readable $path]} {
         error "no record at $path"
     }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
+    set text [read_text $path]
     set rows {}
     foreach line [split $text \n] {
         set line [string trim $line]
@@ -32,6 +49,19 @@ proc measure::read_columns {path count} {
         error "$path holds fewer than two points"
     }
     return $rows
+}
+
+# rows of read_columns as lists: the times, then each vector's values
+proc measure::columns {rows} {
+    set count [expr {[llength [lindex $rows 0]] / 2}]
+    set result [lrepeat [expr {$count + 1}] {}]
+    foreach row $rows {
+        lset result 0 end+1 [lindex $row 0]
+        for {set k 0} {$k < $count} {incr k} {
+            lset result [expr {$k + 1}] end+1 [lindex $row [expr {2 * $k + 1}]]
+        }
+    }
+    return $result
 }
 
 # settling time after a step

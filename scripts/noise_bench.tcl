@@ -34,20 +34,11 @@ proc simulate {name body} {
     if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
         error "ngspice failed on $name: $message"
     }
-    set handle [open $log r]
-    set text [read $handle]
-    close $handle
+    set text [measure::read_text $log]
     if {[regexp -line {^(Error|ERROR).*$|Timestep too small|simulation\(s\) aborted} $text line]} {
         error "ngspice reported on $name: $line"
     }
     return $text
-}
-
-proc printed {text name} {
-    if {![regexp -line "^$name\\s*=\\s*(\\S+)" $text -> value] || ![string is double -strict $value]} {
-        error "no $name in the log"
-    }
-    return $value
 }
 
 # a 2 pF hold capacitor as the bank draws it, four 0.5 pF MIM units
@@ -87,7 +78,7 @@ noise v(hold) iin dec 20 10 10g
 setplot noise1
 wrdata [file join $folder ctia_noise.txt] onoise_spectrum
 .endc"]
-set cint [expr {[printed $ctia_text cint_ff] * 1e-15}]
+set cint [expr {[measure::printed $ctia_text cint_ff] * 1e-15}]
 
 # buses, reference and the difference amplifier with its load
 set amplifier {
@@ -132,18 +123,16 @@ print onoise_total
 .endc"]
 
 # hold and gate capacitances; the bank's gate-line wiring estimate (15 fF) is added to the gate
-set hold [expr {[printed $read_text hold_ff] * 1e-15}]
-set gate [expr {([printed $read_text gate_ff] + 15.0) * 1e-15}]
+set hold [expr {[measure::printed $read_text hold_ff] * 1e-15}]
+set gate [expr {([measure::printed $read_text gate_ff] + 15.0) * 1e-15}]
 set sharing [expr {$hold / ($hold + $gate)}]
-set read_gain [expr {[printed $read_text read_gain] * $sharing}]
+set read_gain [expr {[measure::printed $read_text read_gain] * $sharing}]
 
 # CTIA, CDS-weighted, from its noise density at the hold capacitor
-set rows [measure::read_columns [file join $folder ctia_noise.txt] 1]
-set freqs {}
+lassign [measure::columns [measure::read_columns [file join $folder ctia_noise.txt] 1]] freqs spectrum
 set density {}
-foreach row $rows {
-    lappend freqs [lindex $row 0]
-    lappend density [expr {[lindex $row 1] ** 2}]
+foreach value $spectrum {
+    lappend density [expr {$value ** 2}]
 }
 set ctia_var [measure::cds_variance $freqs $density $cds_interval]
 
@@ -152,8 +141,8 @@ lassign [measure::read_phases $frame_len $read_slot $cint $hold $gate $sharing] 
 set terms [measure::ktc_terms $phases $sample $kelvin]
 
 # output-side terms, referred back to the CTIA output by the read path's gain
-set read_var [expr {([printed $read_text onoise_total] / $read_gain) ** 2}]
-set amp_var [expr {([printed $amp_text onoise_total] / $read_gain) ** 2}]
+set read_var [expr {([measure::printed $read_text onoise_total] / $read_gain) ** 2}]
+set amp_var [expr {([measure::printed $amp_text onoise_total] / $read_gain) ** 2}]
 set follower_var [expr {max($read_var - $amp_var, 0.0)}]
 
 # each term in uV at the CTIA output, where 1 uV is one electron at 160 fF

@@ -2,14 +2,9 @@
 source [file join [file dirname [info script]] measure.tcl]
 
 set folder $env(SIGNOFF_DIR)
-set handle [open [file join $folder run.log] r]
-set log [read $handle]
-close $handle
+set log [measure::read_text [file join $folder run.log]]
 foreach name {t_signal_rise t_signal_fall t_reset_rise t_reset_fall} {
-    if {![regexp -line "^$name\\s*=\\s*(\\S+)" $log -> value] || ![string is double -strict $value]} {
-        error "run.log has no $name"
-    }
-    set edges($name) $value
+    set edges($name) [measure::printed $log $name]
 }
 
 set rows [measure::read_columns [file join $folder settle_buses.txt] 2]

@@ -1,5 +1,7 @@
 # make sim: the channel over one 1200-slot frame at any process, temperature and supply
 # usage: tclsh scripts/sim.tcl CORNER TEMP VDD VDDL
+source [file join [file dirname [info script]] measure.tcl]
+
 if {$argc != 4} {
     error "usage: sim.tcl CORNER TEMP VDD VDDL"
 }
@@ -21,9 +23,7 @@ set kit [file join $env(PDK_ROOT) sky130A]
 # the bench with the project's includes read in, as signoff reads a deck
 proc inline {path} {
     global root
-    set handle [open $path r]
-    set text [string map [list {$ROOT} $root] [read $handle]]
-    close $handle
+    set text [string map [list {$ROOT} $root] [measure::read_text $path]]
     set lines {}
     foreach line [split $text \n] {
         if {[regexp -nocase {^\.include\s+(\S+)} $line -> name] && ![string match /* $name]} {
@@ -61,9 +61,7 @@ set log [file join $folder sim.log]
 if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
     error "ngspice failed, see $log: $message"
 }
-set handle [open $log r]
-set text [read $handle]
-close $handle
+set text [measure::read_text $log]
 if {[regexp -line {^(Error|ERROR).*$} $text line]} {
     error "ngspice reported: $line (see $log)"
 }

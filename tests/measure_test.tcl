@@ -3,14 +3,7 @@ source [file join [file dirname $here] scripts measure.tcl]
 set cases [file join $here cases]
 
 proc record {name} {
-    set rows [measure::read_columns [file join $::cases $name] 1]
-    set times {}
-    set values {}
-    foreach row $rows {
-        lappend times [lindex $row 0]
-        lappend values [lindex $row 1]
-    }
-    return [list $times $values]
+    return [measure::columns [measure::read_columns [file join $::cases $name] 1]]
 }
 
 # settling: 1 V steps with tau 10 ns and 5 ns reach 1 mV after 6.91 tau
@@ -211,3 +204,14 @@ check read_phases_pre_share {
     set terms [measure::ktc_terms $phases $sample 300.0]
     expr {sqrt([dict get $terms pre_sig]) * 1e6}
 } [expr {0.034 * sqrt(1.380649e-23 * 300 / 70e-15) * 1e6}] 0.01
+
+# log values and columns
+check printed_first_value {
+    measure::printed "x = 1\nnoise_e = 198.8\nnoise_e = 3" noise_e
+} 198.8 1e-9
+check_error printed_missing {measure::printed "noise = 1" noise_e} "no noise_e*"
+check_error printed_garbled {measure::printed "noise_e = none" noise_e} "no noise_e*"
+check columns_split {
+    measure::columns {{0 1.0 0 5.0} {1 2.0 1 6.0}}
+} {{0 1} {1.0 2.0} {5.0 6.0}}
+check_error read_text_missing {measure::read_text [file join $cases no_such_log.txt]} "no file at*"
