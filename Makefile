@@ -7,7 +7,7 @@ VDDL ?= 1.8
 CONFIG := signoff/weicds.toml
 VVP := build/rtl/weicds_seq.vvp
 
-.PHONY: build sim noise wake check signoff layout drc lvs pex model-check clean
+.PHONY: build sim noise wake check signoff crossings crossing-runs layout layout-png drc lvs pex model-check clean
 
 build: $(VVP)
 
@@ -31,8 +31,52 @@ check: build
 signoff: build
 	signoff run $(CONFIG)
 
-layout drc lvs pex:
-	@echo "make $@: the drawn core is not built yet (listed in signoff/pending)"; exit 1
+# each block's shortest bench at the crossings of process, supply, temperature and passives
+CROSSINGS_CONFIG := benches/crossings.toml
+CROSSINGS := ss_cold ff_hot_low_supply ss_cold_low_passives ff_hot_high_passives
+CROSSING_BENCHES := ls startup ctia_dc stability diffamp_step settle powerdown
+CROSSING_EXTRAS := ss_cold_low_passives/inl_light
+# the long inl_light run goes first, so the short ones fill the other two slots beside it
+CROSSING_LOGS := $(CROSSING_EXTRAS:%=build/crossings/%.log) \
+	$(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(corner)/$(bench).log))
+
+crossings: build
+	rm -rf build/crossings
+	start=$$(date +%s); $(MAKE) --no-print-directory -j3 crossing-runs; \
+	echo "wall time $$(( $$(date +%s) - start )) s" > build/crossings/wall_time.txt
+	tclsh scripts/crossings_table.tcl build/crossings runs/crossings.md "$(CROSSINGS)" "$(CROSSING_BENCHES)" "$(CROSSING_EXTRAS)"
+
+crossing-runs: $(CROSSING_LOGS)
+
+# A run that fails still leaves its log and exit status, so the table shows it.
+build/crossings/%.log:
+	@mkdir -p $(@D)
+	@command="signoff sim $(CROSSINGS_CONFIG) $(*F) --corner $(*D) --out build/crossings/$*"; \
+	echo "$$command"; echo "command: $$command" > $@; \
+	$$command >> $@ 2>&1; echo "exit: $$?" >> $@
+
+CORE_CONFIG := signoff/weicds_core.toml
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+# the drawn core, from the Magic script; a failed draw leaves no GDS behind
+layout:
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/weicds_core.tcl < /dev/null > magic.log 2>&1 \
+		|| { tail -20 magic.log; rm -f weicds_core.gds; exit 1; }
+	@test -s build/layout/weicds_core.gds || { tail -20 build/layout/magic.log; echo "make layout: no GDS written"; exit 1; }
+
+layout-png: layout
+	klayout -zz -r layout/draw_png.py
+
+drc:
+	signoff run $(CORE_CONFIG) --only drc
+
+lvs:
+	signoff run $(CORE_CONFIG) --only lvs
+
+pex:
+	signoff extract $(CORE_CONFIG) weicds_core
 
 model-check:
 	@echo "make model-check: the real-number model is not built yet (listed in signoff/pending)"; exit 1

@@ -1,18 +1,17 @@
 CTIA ramp linearity and supply current
+.include ../cells/weicds_bias.spice
 .include ../cells/weicds_ctia.spice
 
 * supplies, the CTIA under test on its own for the current
 vsup vdda 0 {vdd}
 vsup_main vdda_main 0 {vdd}
 
-* bias, 10 uA scaled to the reference's own corner current (0.65x slow, 1.6x fast)
-.param ibias = {vdd < 3.15 ? 6.5u : (vdd > 3.45 ? 16u : 10u)}
-ibn vdda vbn {ibias}
-xbn vbn vbn 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-ibp vbp 0 {ibias}
-xbp vbp vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-cbn vbn 0 50f
-cbp vbp 0 50f
+* bias from the channel's reference, so the current follows the process and the
+* resistors at every corner and crossing, with the channel's mirror load on both lines
+xbias vdda 0 0 vdda vbn vbp weicds_bias
+.nodeset v(xbias.ncore)=1.0
+cbn vbn 0 1.9p
+cbp vbp vdda 3.6p
 
 * reset for 0.3 us, level-shifted lines with 2 ns edges
 vrst rst 0 pulse({vdd} 0 0.3u 2n 2n 10u 20u)

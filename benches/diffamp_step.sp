@@ -1,18 +1,16 @@
 Difference amplifier step response, bus_sig rising and falling by 1.0 V
+.include ../cells/weicds_bias.spice
 .include ../cells/weicds_diffamp.spice
 
-* Bias current follows the reference's corner spread (0.65x slow, 1.6x fast), read from the supply.
-.param ibias = {vdd < 3.15 ? 6.5u : (vdd > 3.45 ? 16u : 10u)}
-
-* supplies
-vbias vbias 0 {vdd}
+* supply
 vdda vdda 0 {vdd}
 
-* bias
-ibn vbias vbn {ibias}
-xmbn vbn vbn 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-ibp vbp 0 {ibias}
-xmbp vbp vbp vbias vbias sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* bias from the channel's reference, so the current follows the process and the
+* resistors at every corner and crossing, with the channel's mirror load on both lines
+xbias vdda 0 0 vdda vbn vbp weicds_bias
+.nodeset v(xbias.ncore)=1.0
+cbn vbn 0 1.9p
+cbp vbp vdda 3.6p
 
 * buses, follower output impedance
 vrst rst_drive 0 1.6
