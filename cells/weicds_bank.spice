@@ -36,11 +36,6 @@ xsra ra sel_a sel_a_b gate_rst vdda vss weicds_tgate
 xssa sa sel_a sel_a_b gate_sig vdda vss weicds_tgate
 xsrb rb sel_b sel_b_b gate_rst vdda vss weicds_tgate
 xssb sb sel_b sel_b_b gate_sig vdda vss weicds_tgate
-
-* wiring estimate, sampling node and the two gate lines
-cws sample vss 40f
-cwr gate_rst vss 15f
-cwg gate_sig vss 15f
 .ends weicds_bank
 
 * transmission gate
