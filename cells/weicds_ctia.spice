@@ -3,7 +3,7 @@
 
 * sink bias
 * one p unit into a diode at 1/13.7 of the sinks' W/L, so each sink runs at 137 uA
-xnsd sink_bias sink_bias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=28.3 l=1.41 nf=1 ad=8.207 as=8.207 pd=57.18 ps=57.18
+xnsd sink_bias sink_bias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=28.3 l=2 nf=1 ad=8.207 as=8.207 pd=57.18 ps=57.18
 * p unit, 10 uA
 xpsb sink_bias vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
@@ -32,10 +32,10 @@ xinp fold_l vref_ctia tail vdda sky130_fd_pr__pfet_g5v0d10v5 w=134 l=0.5 nf=8 ad
 xinn fold_r pix tail vdda sky130_fd_pr__pfet_g5v0d10v5 w=134 l=0.5 nf=8 ad=19.43 as=24.29 pd=136.3 ps=170.4
 
 * folding sinks, 137 uA
-* 546 um2 each keeps their 1/f noise low, and W/L 274 their saturation voltage near 0.13 V
-* at ff_hot, which leaves the output cascode room at the 0.4 V reset level
-xsnl fold_l sink_bias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=387 l=1.41 nf=12 ad=56.1 as=65.5 pd=390.5 ps=455.6
-xsnr fold_r sink_bias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=387 l=1.41 nf=12 ad=56.1 as=65.5 pd=390.5 ps=455.6
+* 774 um2 each keeps their 1/f noise low. W/L 194 lowers their gm, and with it their thermal
+* noise at the input, while the drains still sit near 0.2 V at ff_hot for the output cascode.
+xsnl fold_l sink_bias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=387 l=2 nf=12 ad=56.1 as=65.5 pd=390.5 ps=455.6
+xsnr fold_r sink_bias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=387 l=2 nf=12 ad=56.1 as=65.5 pd=390.5 ps=455.6
 
 * NMOS cascodes, 37 uA
 * W/L 80 runs them near weak inversion, so they need about 0.1 V
@@ -89,8 +89,9 @@ xrsp out rst_b pix vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0
 * The reset loop has four times the integrating loop's feedback factor, so it gets a larger
 * capacitor. Keeping out light while integrating lets it recover quickly from the kick of a
 * hold capacitor closing onto it.
-* 1.8 pF alone while integrating, for margin with the larger input gm and the stronger boost
-xccomp out vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* 2.7 pF alone while integrating. It narrows the band of the wideband noise that reaches the
+* hold capacitor and keeps the margin that the longer sinks' drain capacitance took.
+xccomp out vss sky130_fd_pr__cap_mim_m3_1 w=36.7 l=36.7
 * 5 pF more in reset holds the reset crossover near 30 MHz, below the folding and mirror poles
 xccrst out comp_bot sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 * bottom-plate switch, 150 Ohm puts the series zero far above the crossover

@@ -4,19 +4,20 @@
 .subckt weicds_diffamp_ota vdda vss vbn inp inn out
 
 * local bias filter
-* The tail and the sink take their gate from here and not from vbn, because the sink's gate-drain
-* capacitance coupled every output swing into the shared line and moved the followers' loads.
+* The tail and the sink bias take their gate from here and not from vbn, because every output
+* swing coupled into the shared line and moved the followers' loads.
 * 100 kOhm of 0.35 um high-po with 2 pF gives 200 ns, so a 1 V output move stays off vbn
 xrf vbn vbn_quiet vss sky130_fd_pr__res_high_po w=0.35 l=107
-* two 1 pF units, enough to hold the sink gate against its own gate-drain charge
+* two 1 pF units
 xcf1 vbn_quiet vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xcf2 vbn_quiet vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * input pair
-* 240/1 keeps 150 uA near weak inversion, for gm against the larger Miller capacitor
-xm1 stage1 inp tail vss sky130_fd_pr__nfet_g5v0d10v5 w=240 l=1 nf=24 ad=69.6 as=69.6 pd=253.92 ps=253.92
+* 480/0.5 has the gate area of 240/1 but runs deeper in weak inversion at 150 uA, so gm rises
+* from 2.3 to 2.75 mS at tt and the input stage's noise at vout falls with it
+xm1 stage1 inp tail vss sky130_fd_pr__nfet_g5v0d10v5 w=480 l=0.5 nf=48 ad=139.2 as=139.2 pd=507.84 ps=507.84
 * matched to xm1
-xm2 mirror inn tail vss sky130_fd_pr__nfet_g5v0d10v5 w=240 l=1 nf=24 ad=69.6 as=69.6 pd=253.92 ps=253.92
+xm2 mirror inn tail vss sky130_fd_pr__nfet_g5v0d10v5 w=480 l=0.5 nf=48 ad=139.2 as=139.2 pd=507.84 ps=507.84
 
 * tail
 * 30 n units, 300 uA at tt, also the slew current into the Miller capacitor
@@ -29,24 +30,64 @@ xm3 mirror mirror vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=75 l=1 nf=5 ad=21.75 
 xm4 stage1 mirror vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=75 l=1 nf=5 ad=21.75 as=21.75 pd=77.9 ps=77.9
 
 * output stage
-* 7/3 times xm4 for the 350/150 current ratio, so stage1 sits at the mirror voltage
+* 175/1 at 550 uA leaves stage1 80 mV under the mirror voltage, a systematic offset of 3 mV at
+* tt that the dark level absorbs. A wider device raised the output noise through its gate
+* capacitance.
 xm6 out stage1 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=175 l=1 nf=35 ad=50.75 as=50.75 pd=195.3 ps=195.3
-* 35 n units, 350 uA at tt, sinks the falling edge (load, network and Miller currents) at ss_cold
-xm7 out vbn_quiet vss vss sky130_fd_pr__nfet_g5v0d10v5 w=175 l=2 nf=35 ad=50.75 as=50.75 pd=195.3 ps=195.3
+* 55 units of 2/4, 550 uA at tt, for the falling edge at ss_cold with the larger Miller and
+* output capacitors (45 units slewed there). At about 0.5 V overdrive its gm is half that of an
+* n-unit mirror at the same current, and the sink's noise on the output falls with it.
+xm7 out sink_gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=110 l=4 nf=55 ad=31.9 as=31.9 pd=141.9 ps=141.9
+
+* sink bias
+* n unit, 10 uA
+xbn bias_p vbn_quiet vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* p units, 1:1 mirror
+xbp bias_p bias_p vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xbpo sink_diode bias_p vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* one sink unit as the diode, W/L 0.5 for the high overdrive
+xbd sink_diode sink_diode vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The sink's gate has its own filter, so its gate-drain charge stays off vbn_quiet and vbn. On
+* the shared node it held the signal bus about 1 mV off for 100 ns at ss_cold.
+* About 40 kOhm with 2 pF keeps the diode's noise off the sink above a few MHz. 100 kOhm left
+* the gate 0.1 V short 2 us after power-down release at ss_cold, and the sink slewed.
+xrs sink_diode sink_gate vss sky130_fd_pr__res_high_po w=0.35 l=43
+xcs1 sink_gate vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcs2 sink_gate vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+
+* sink off in power-down
+* The sink diode alone would let the gate decay in subthreshold for microseconds after vbn
+* falls, and the output stage drew 2.7 uA in the powerdown bench (ff_hot). An inverter on
+* vbn_quiet pulls the gate down once the reference is off.
+* weak pull-up, 1.2 uA at tt and 1.6 uA at ff_hot against the n side in operation
+xps pd_sense vbn_quiet vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* two n units, well above the pull-up while vbn is up
+xns pd_sense vbn_quiet vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* pull-down, small, so its leakage stays far under the sink diode's current
+xnpd sink_gate pd_sense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Miller compensation
-* 3.2 pF with gm1 near 2 mS puts the loop crossover near 75 MHz. The input stage's share of the
-* output noise falls with this capacitor, and the sink still carries its current at ss_cold.
-xcc comp out sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+* 4.8 pF with gm1 near 2.75 mS puts the loop crossover near 50 MHz. The input stage's share of
+* the output noise falls with this capacitor.
+xcc comp out sky130_fd_pr__cap_mim_m3_1 w=49 l=49
 * About 0.7 kOhm. The zero resistor's own noise and the sink noise it raises at the output were
-* the largest OTA terms at 1.45 kOhm, and the larger capacitor keeps the margin without it.
+* the largest OTA terms at 1.45 kOhm.
 xrz stage1 comp vss sky130_fd_pr__res_high_po w=1 l=1.2
+
+* output capacitor
+* 2 pF beside the 2 pF load lowers the output stage's noise above the loop crossover, where it
+* acts like kT/C on the output node
+xcout out vss sky130_fd_pr__cap_mim_m3_1 w=31.4 l=31.4
 .ends weicds_diffamp_ota
 
 * Matched resistor network and feedback capacitors
-* Every resistor is the same 4/8 unit of about 752 Ohm, 20 in each input leg and 22 in each
-* feedback leg, so the 22/20 ratio holds across corners and mismatch stays low. The 22nd unit
+* The signal side uses a 4/8 unit of about 752 Ohm, 20 in the input leg and 22 in the feedback
+* leg. The reference side uses an 8/8 unit of half that, 10 and 11 of them. Each side's ratio is
+* exactly 22/20 and holds across corners, and only the ratios set the transfer. The 22nd unit
 * makes up the charge sharing onto the follower gates (0.968) and the loaded followers (0.95).
+* The reference side runs at a quarter of the signal side's impedance, because its resistors'
+* noise reaches vout through inp with the full non-inverting gain. The lower impedance also
+* settles the reset bus faster.
 .subckt weicds_diffamp_network vss bus_rst bus_sig vref_out vout inp inn
 
 * input leg, bus_sig to inn, 20 units for 15.0 kOhm
@@ -95,60 +136,39 @@ xrfbn20 fbn_19 fbn_20 vss sky130_fd_pr__res_high_po w=4 l=8
 xrfbn21 fbn_20 fbn_21 vss sky130_fd_pr__res_high_po w=4 l=8
 xrfbn22 fbn_21 vout vss sky130_fd_pr__res_high_po w=4 l=8
 
-* input leg, bus_rst to inp, 20 units
-xrrst1 bus_rst rst_1 vss sky130_fd_pr__res_high_po w=4 l=8
-xrrst2 rst_1 rst_2 vss sky130_fd_pr__res_high_po w=4 l=8
-xrrst3 rst_2 rst_3 vss sky130_fd_pr__res_high_po w=4 l=8
-xrrst4 rst_3 rst_4 vss sky130_fd_pr__res_high_po w=4 l=8
-xrrst5 rst_4 rst_5 vss sky130_fd_pr__res_high_po w=4 l=8
-xrrst6 rst_5 rst_6 vss sky130_fd_pr__res_high_po w=4 l=8
-xrrst7 rst_6 rst_7 vss sky130_fd_pr__res_high_po w=4 l=8
-xrrst8 rst_7 rst_8 vss sky130_fd_pr__res_high_po w=4 l=8
-xrrst9 rst_8 rst_9 vss sky130_fd_pr__res_high_po w=4 l=8
-xrrst10 rst_9 rst_10 vss sky130_fd_pr__res_high_po w=4 l=8
-xrrst11 rst_10 rst_11 vss sky130_fd_pr__res_high_po w=4 l=8
-xrrst12 rst_11 rst_12 vss sky130_fd_pr__res_high_po w=4 l=8
-xrrst13 rst_12 rst_13 vss sky130_fd_pr__res_high_po w=4 l=8
-xrrst14 rst_13 rst_14 vss sky130_fd_pr__res_high_po w=4 l=8
-xrrst15 rst_14 rst_15 vss sky130_fd_pr__res_high_po w=4 l=8
-xrrst16 rst_15 rst_16 vss sky130_fd_pr__res_high_po w=4 l=8
-xrrst17 rst_16 rst_17 vss sky130_fd_pr__res_high_po w=4 l=8
-xrrst18 rst_17 rst_18 vss sky130_fd_pr__res_high_po w=4 l=8
-xrrst19 rst_18 rst_19 vss sky130_fd_pr__res_high_po w=4 l=8
-xrrst20 rst_19 inp vss sky130_fd_pr__res_high_po w=4 l=8
+* reference side, bus_rst to inp, 10 units of twice the width (3.77 kOhm)
+xrrst1 bus_rst rst_1 vss sky130_fd_pr__res_high_po w=8 l=8
+xrrst2 rst_1 rst_2 vss sky130_fd_pr__res_high_po w=8 l=8
+xrrst3 rst_2 rst_3 vss sky130_fd_pr__res_high_po w=8 l=8
+xrrst4 rst_3 rst_4 vss sky130_fd_pr__res_high_po w=8 l=8
+xrrst5 rst_4 rst_5 vss sky130_fd_pr__res_high_po w=8 l=8
+xrrst6 rst_5 rst_6 vss sky130_fd_pr__res_high_po w=8 l=8
+xrrst7 rst_6 rst_7 vss sky130_fd_pr__res_high_po w=8 l=8
+xrrst8 rst_7 rst_8 vss sky130_fd_pr__res_high_po w=8 l=8
+xrrst9 rst_8 rst_9 vss sky130_fd_pr__res_high_po w=8 l=8
+xrrst10 rst_9 inp vss sky130_fd_pr__res_high_po w=8 l=8
 
-* reference leg, inp to vref_out, 22 units
-xrfbp1 inp fbp_1 vss sky130_fd_pr__res_high_po w=4 l=8
-xrfbp2 fbp_1 fbp_2 vss sky130_fd_pr__res_high_po w=4 l=8
-xrfbp3 fbp_2 fbp_3 vss sky130_fd_pr__res_high_po w=4 l=8
-xrfbp4 fbp_3 fbp_4 vss sky130_fd_pr__res_high_po w=4 l=8
-xrfbp5 fbp_4 fbp_5 vss sky130_fd_pr__res_high_po w=4 l=8
-xrfbp6 fbp_5 fbp_6 vss sky130_fd_pr__res_high_po w=4 l=8
-xrfbp7 fbp_6 fbp_7 vss sky130_fd_pr__res_high_po w=4 l=8
-xrfbp8 fbp_7 fbp_8 vss sky130_fd_pr__res_high_po w=4 l=8
-xrfbp9 fbp_8 fbp_9 vss sky130_fd_pr__res_high_po w=4 l=8
-xrfbp10 fbp_9 fbp_10 vss sky130_fd_pr__res_high_po w=4 l=8
-xrfbp11 fbp_10 fbp_11 vss sky130_fd_pr__res_high_po w=4 l=8
-xrfbp12 fbp_11 fbp_12 vss sky130_fd_pr__res_high_po w=4 l=8
-xrfbp13 fbp_12 fbp_13 vss sky130_fd_pr__res_high_po w=4 l=8
-xrfbp14 fbp_13 fbp_14 vss sky130_fd_pr__res_high_po w=4 l=8
-xrfbp15 fbp_14 fbp_15 vss sky130_fd_pr__res_high_po w=4 l=8
-xrfbp16 fbp_15 fbp_16 vss sky130_fd_pr__res_high_po w=4 l=8
-xrfbp17 fbp_16 fbp_17 vss sky130_fd_pr__res_high_po w=4 l=8
-xrfbp18 fbp_17 fbp_18 vss sky130_fd_pr__res_high_po w=4 l=8
-xrfbp19 fbp_18 fbp_19 vss sky130_fd_pr__res_high_po w=4 l=8
-xrfbp20 fbp_19 fbp_20 vss sky130_fd_pr__res_high_po w=4 l=8
-xrfbp21 fbp_20 fbp_21 vss sky130_fd_pr__res_high_po w=4 l=8
-xrfbp22 fbp_21 vref_out vss sky130_fd_pr__res_high_po w=4 l=8
+* reference side, inp to vref_out, 11 units (4.15 kOhm)
+xrfbp1 inp fbp_1 vss sky130_fd_pr__res_high_po w=8 l=8
+xrfbp2 fbp_1 fbp_2 vss sky130_fd_pr__res_high_po w=8 l=8
+xrfbp3 fbp_2 fbp_3 vss sky130_fd_pr__res_high_po w=8 l=8
+xrfbp4 fbp_3 fbp_4 vss sky130_fd_pr__res_high_po w=8 l=8
+xrfbp5 fbp_4 fbp_5 vss sky130_fd_pr__res_high_po w=8 l=8
+xrfbp6 fbp_5 fbp_6 vss sky130_fd_pr__res_high_po w=8 l=8
+xrfbp7 fbp_6 fbp_7 vss sky130_fd_pr__res_high_po w=8 l=8
+xrfbp8 fbp_7 fbp_8 vss sky130_fd_pr__res_high_po w=8 l=8
+xrfbp9 fbp_8 fbp_9 vss sky130_fd_pr__res_high_po w=8 l=8
+xrfbp10 fbp_9 fbp_10 vss sky130_fd_pr__res_high_po w=8 l=8
+xrfbp11 fbp_10 vref_out vss sky130_fd_pr__res_high_po w=8 l=8
 
 * feedback capacitors
 * two 1.06 pF units, 2.12 pF across 16.5 kOhm for a 35 ns output time constant
 xcfn1 inn vout sky130_fd_pr__cap_mim_m3_1 w=22.85 l=22.85
 xcfn2 inn vout sky130_fd_pr__cap_mim_m3_1 w=22.85 l=22.85
-* One unit on the reference side, returned to vss. Returned to vref_out it passed the reference's
-* own source noise to inp over the whole loop bandwidth. With two units inp charged slowly enough
-* that the current into the reset leg held the reset bus off its level for 80 ns at tt.
-xcfp inp vss sky130_fd_pr__cap_mim_m3_1 w=22.85 l=22.85
+* 2.1 pF on the reference side, returned to vss. Returned to vref_out it passed the reference's
+* own source noise to inp over the whole loop bandwidth. The low-impedance legs charge it in
+* 4.2 ns. With full-impedance legs, 2.12 pF held the reset bus off its level for 80 ns at tt.
+xcfp inp vss sky130_fd_pr__cap_mim_m3_1 w=32.3 l=32.3
 .ends weicds_diffamp_network
 
 .subckt weicds_diffamp vdda vss vbn vbp bus_rst bus_sig vref_out vout

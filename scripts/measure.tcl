@@ -189,6 +189,44 @@ proc measure::sample_variance {freqs density} {
     return [weighted_integral $freqs $density measure::flat_weight]
 }
 
+# a noise record must begin at the frequency its sweep asked for
+proc measure::check_start {first start} {
+    if {![string is double -strict $first] || ![string is double -strict $start] || $start <= 0} {
+        error "no start frequency to check: $first against $start"
+    }
+    if {abs($first / $start - 1) > 1e-3} {
+        error "the record starts at $first Hz, not at $start Hz"
+    }
+}
+
+# variance under a sweep's start, from a density that rises as 1/f below it down to low
+proc measure::flicker_below {start density low} {
+    foreach value [list $start $density $low] {
+        if {![string is double -strict $value]} {
+            error "flicker_below needs numbers: $value"
+        }
+    }
+    if {$density < 0 || $low <= 0 || $low >= $start} {
+        error "flicker_below needs a density of at least 0 and 0 < low < start"
+    }
+    return [expr {$density * $start * log($start / $low)}]
+}
+
+# the same 1/f extrapolation under the CDS weight, from 0 Hz to the start
+# 2 - 2 cos(2 pi f T) never exceeds (2 pi f T)^2, so the result bounds the variance from above.
+proc measure::cds_below {start density interval} {
+    foreach value [list $start $density $interval] {
+        if {![string is double -strict $value]} {
+            error "cds_below needs numbers: $value"
+        }
+    }
+    if {$density < 0 || $start <= 0 || $interval <= 0} {
+        error "cds_below needs a density of at least 0, a start and an interval above 0"
+    }
+    set pi [expr {acos(-1)}]
+    return [expr {$density * $start * (2 * $pi * $interval * $start) ** 2 / 2}]
+}
+
 # kT/C terms of the switches that open before the output sample
 # phases: a list of {switch capacitance opens share}, with opens the time the switch opens and
 # share the factor from that capacitor to the output sample (0 where CDS cancels it)

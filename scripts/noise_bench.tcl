@@ -19,6 +19,16 @@ set frame_len 1200
 set read_slot 0
 set cds_interval [expr {($frame_len - 6) * $slot}]
 
+# sweep starts and the lowest frequency counted
+# The CTIA deck sets its DC level with a 1 GH inductor, which resonates with Cint near 13 Hz and
+# closes the loop below it, so its density is the circuit's only from about a decade above that.
+# Below the start the CTIA's share is bounded with the CDS weight. The read path has no such
+# element and is swept from 0.1 Hz. Its 1/f noise is extrapolated down to 1 mHz, about a
+# quarter hour of reading, because nothing in the channel removes the amplifier's slow drift.
+set ctia_start 100.0
+set read_start 0.1
+set lowest 1e-3
+
 # one ngspice run; a log with an error or without the wanted lines fails the bench
 proc simulate {name body} {
     global folder env
@@ -74,7 +84,7 @@ ron out hold 15k noisy=0
 ac lin 1 100k 100k
 let cint_ff = 1e15 / (2 * pi * 100k * mag(v(out)))
 print cint_ff
-noise v(hold) iin dec 20 10 10g
+noise v(hold) iin dec 20 $ctia_start 10g
 setplot noise1
 wrdata [file join $folder ctia_noise.txt] onoise_spectrum
 .endc"]
@@ -107,8 +117,10 @@ let read_gain = mag(v(vout)) / mag(v(hs))
 let gate_ff = 1e15 * mag(i(vhs)) / (2 * pi * 1meg)
 let hold_ff = 1e15 * mag(i(vct)) / (2 * pi * 1meg)
 print read_gain gate_ff hold_ff
-noise v(vout) vhs dec 20 1k 10g
+noise v(vout) vhs dec 20 $read_start 10g
 print onoise_total
+setplot noise1
+wrdata [file join $folder read_noise.txt] onoise_spectrum
 .endc"]
 
 # the amplifier alone, its buses driven through the followers' output resistance with no noise
@@ -118,8 +130,10 @@ rbr br bus_rst 500 noisy=0
 vbs bs vss dc 1.6 ac 1
 rbs bs bus_sig 500 noisy=0
 ${amplifier}.control
-noise v(vout) vbs dec 20 1k 10g
+noise v(vout) vbs dec 20 $read_start 10g
 print onoise_total
+setplot noise1
+wrdata [file join $folder amplifier_noise.txt] onoise_spectrum
 .endc"]
 
 # hold and gate capacitances; the bank's gate-line wiring estimate (15 fF) is added to the gate
@@ -135,6 +149,8 @@ foreach value $spectrum {
     lappend density [expr {$value ** 2}]
 }
 set ctia_var [measure::cds_variance $freqs $density $cds_interval]
+measure::check_start [lindex $freqs 0] $ctia_start
+set ctia_below [measure::cds_below [lindex $freqs 0] [lindex $density 0] $cds_interval]
 
 # kT/C of each switch that opens before the output sample
 lassign [measure::read_phases $frame_len $read_slot $cint $hold $gate $sharing] phases sample
@@ -145,12 +161,23 @@ set read_var [expr {([measure::printed $read_text onoise_total] / $read_gain) **
 set amp_var [expr {([measure::printed $amp_text onoise_total] / $read_gain) ** 2}]
 set follower_var [expr {max($read_var - $amp_var, 0.0)}]
 
+# read path under its sweep, as 1/f from the density at the start
+proc below_start {record} {
+    global read_start lowest read_gain
+    lassign [lindex [measure::read_columns [file join $::folder $record] 1] 0] start value
+    measure::check_start $start $read_start
+    return [expr {[measure::flicker_below $start [expr {$value ** 2}] $lowest] / $read_gain ** 2}]
+}
+set read_below [below_start read_noise.txt]
+set amp_below [below_start amplifier_noise.txt]
+
 # each term in uV at the CTIA output, where 1 uV is one electron at 160 fF
 proc line {name variance} {
     puts [format "%s = %.2f" $name [expr {1e6 * sqrt($variance)}]]
 }
-set total $ctia_var
+set total [expr {$ctia_var + $ctia_below}]
 line noise_ctia_uv $ctia_var
+line noise_ctia_below_uv $ctia_below
 foreach {name variance} $terms {
     line noise_ktc_${name}_uv $variance
     set total [expr {$total + $variance}]
@@ -163,7 +190,9 @@ foreach phase $phases {
 }
 line noise_followers_uv $follower_var
 line noise_diffamp_uv $amp_var
-set total [expr {$total + $follower_var + $amp_var}]
+line noise_read_below_uv $read_below
+line noise_diffamp_below_uv $amp_below
+set total [expr {$total + $follower_var + $amp_var + $read_below}]
 line noise_total_uv $total
 
 puts [format "noise_cint_ff = %.2f" [expr {$cint * 1e15}]]

@@ -215,3 +215,44 @@ check columns_split {
     measure::columns {{0 1.0 0 5.0} {1 2.0 1 6.0}}
 } {{0 1} {1.0 2.0} {5.0 6.0}}
 check_error read_text_missing {measure::read_text [file join $cases no_such_log.txt]} "no file at*"
+
+# noise under a sweep's start: 1/f from 1e-12 V^2/Hz at 1 Hz down to 1 mHz is 1e-12 ln(1000)
+check flicker_below_three_decades {
+    expr {[measure::flicker_below 1.0 1e-12 1e-3] / 1e-12}
+} [expr {log(1000.0)}] 1e-9
+check flicker_below_scales_with_start {
+    expr {[measure::flicker_below 10.0 1e-12 1e-3] / [measure::flicker_below 1.0 1e-12 1e-4]}
+} 10.0 1e-9
+check_error flicker_below_low_above_start {measure::flicker_below 1e-3 1e-12 1.0} "*0 < low < start*"
+check_error flicker_below_negative_density {measure::flicker_below 1.0 -1e-12 1e-3} "*at least 0*"
+check_error flicker_below_garbled {measure::flicker_below 1.0 nan? 1e-3} "*needs numbers*"
+
+# under the CDS weight: 1e-12 V^2/Hz at 100 Hz as 1/f, T = 199 us, against a fine integral
+proc flicker_cds {start density interval} {
+    set freqs {}
+    set values {}
+    for {set i 0} {$i <= 4000} {incr i} {
+        set f [expr {$start * 10.0 ** (($i - 4000) / 400.0)}]
+        lappend freqs $f
+        lappend values [expr {$density * $start / $f}]
+    }
+    return [measure::cds_variance $freqs $values $interval]
+}
+check cds_below_known {
+    expr {[measure::cds_below 100.0 1e-12 199e-6] / (1e-12 * 100.0 * (2 * acos(-1) * 199e-6 * 100.0) ** 2 / 2)}
+} 1.0 1e-9
+check cds_below_bounds_the_integral {
+    set bound [measure::cds_below 100.0 1e-12 199e-6]
+    set exact [flicker_cds 100.0 1e-12 199e-6]
+    expr {$bound >= $exact && $bound < 1.01 * $exact}
+} 1
+check cds_below_cubic_in_start {
+    expr {[measure::cds_below 200.0 1e-12 199e-6] / [measure::cds_below 100.0 1e-12 199e-6]}
+} 8.0 1e-9
+check_error cds_below_no_interval {measure::cds_below 100.0 1e-12 0} "*above 0*"
+check_error cds_below_garbled {measure::cds_below 100.0 {} 199e-6} "*needs numbers*"
+
+# a record must start where its sweep was asked to
+check check_start_match {measure::check_start 0.1 0.1} ""
+check_error check_start_late {measure::check_start 1000.0 0.1} "*not at 0.1 Hz*"
+check_error check_start_garbled {measure::check_start x 0.1} "no start frequency*"

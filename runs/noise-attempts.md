@@ -34,3 +34,104 @@ a local bias filter.
 | total (e-) | 269.5 | 198.8 |
 
 Met at tt after it, with little margin.
+
+# noise, attempt 3: amplifier reference side at a quarter of the impedance, short input pair, slower loop
+
+Run: `signoff sim signoff/weicds.toml noise --corner tt --out build/noise_helper/a3_noise_tt`,
+schematic, with the CTIA unchanged. The amplifier's reference side went to 10 and 11 units of an
+8/8 resistor (3.77 and 4.15 kOhm) with 2.1 pF on inp, the input pair to 480/0.5, the Miller
+capacitor to 4.8 pF, a 2 pF capacitor went on vout, and the sink to 45 units of 2/4 on its own
+diode at about 0.5 V overdrive, behind 100 kOhm and 2 pF.
+
+| Line | Attempt 2 (uV) | Attempt 3 (uV) |
+|---|---|---|
+| CTIA, CDS-weighted | 115.37 | 115.37 |
+| kT/C of r and s samples, each | 45.55 | 45.55 |
+| precharge kT/C after sharing, each gate | 8.05 | 8.04 |
+| followers and buses | 18.16 | 21.77 |
+| difference amplifier | 147.02 | 105.81 |
+| total (e-) | 198.8 | 171.1 |
+
+Failed elsewhere: powerdown at ff_hot read 2.95 uA against 2 (the sink's gate decayed in
+subthreshold, see doc/notes/diffamp-sink-powerdown.md), and settle at ss_cold read
+signal_rise_ns = 73.6 against 75 (the sink slewed, see doc/notes/diffamp-sink-slew-cc.md).
+
+Side runs before it (decks rerun by hand, amplifier deck at tt, noise at vout, not signoff
+figures) that did not make it: a 6.4 pF Miller capacitor alone (132 uV, bus 44 ns in the step
+deck), more tail current with a larger Miller capacitor and the old sink (signal bus slewed,
+over 110 ns), a 0.78x unit on the signal side (signal settling near 75 ns), 2.12 pF on inp with
+half-impedance legs (reset settling 8 ns longer), a wider output PMOS (no gain).
+
+# noise, attempt 4: larger sink and a power-down pull-down on its gate
+
+Run: `signoff sim signoff/weicds.toml noise --corner tt --out build/noise_helper/a4_noise_tt`,
+schematic. The sink went to 55 units (550 uA at tt), and an inverter on vbn_quiet pulls its gate
+to vss in power-down.
+
+| Line | Attempt 3 (uV) | Attempt 4 (uV) |
+|---|---|---|
+| CTIA, CDS-weighted | 115.37 | 115.37 |
+| kT/C of r and s samples, each | 45.55 | 45.55 |
+| precharge kT/C after sharing, each gate | 8.04 | 8.04 |
+| followers and buses | 21.77 | 21.76 |
+| difference amplifier | 105.81 | 106.66 |
+| total (e-) | 171.1 | 171.6 |
+
+powerdown at ff_hot read 0.266 uA. Failed: settle at ss_cold read signal_rise_ns = 129.9,
+because the sink's gate was still 0.1 V short at the first step (doc/notes/diffamp-sink-gate-wake.md).
+
+# noise, attempt 5: faster filter on the sink's gate
+
+Run: `signoff sim signoff/weicds.toml noise --corner tt --out build/noise_helper/a5_noise_tt`,
+schematic. The sink's gate resistor went from 100 to about 40 kOhm.
+
+| Line | Attempt 4 (uV) | Attempt 5 (uV) |
+|---|---|---|
+| CTIA, CDS-weighted | 115.37 | 115.37 |
+| kT/C of r and s samples, each | 45.55 | 45.55 |
+| precharge kT/C after sharing, each gate | 8.04 | 8.04 |
+| followers and buses | 21.76 | 21.92 |
+| difference amplifier | 106.66 | 106.72 |
+| total (e-) | 171.6 | 171.7 |
+
+Met at tt, and every other row rerun was met (settle, frame, power, powerdown, wake, inl,
+stability; figures in attempt 6, which did not change the amplifier).
+
+# noise, attempt 6: CTIA sinks at L 2 with 2.7 pF on out
+
+Run: `signoff sim signoff/weicds.toml noise --corner CORNER --out build/noise_helper/a6_noise_CORNER`,
+schematic. The folding sinks and their bias diode went from L 1.41 to L 2 at the same W, and the
+capacitor that stays on out while integrating from 1.8 to 2.7 pF (doc/notes/ctia-sink-length.md).
+
+| Line | Attempt 5, tt (uV) | tt (uV) | ss_cold (uV) | ff_hot (uV) |
+|---|---|---|---|---|
+| CTIA, CDS-weighted | 115.37 | 109.44 | 94.88 | 129.75 |
+| kT/C of r and s samples, each | 45.55 | 45.55 | 39.38 | 53.06 |
+| precharge kT/C after sharing, each gate | 8.04 | 8.04 | 6.48 | 10.12 |
+| followers and buses | 21.92 | 21.92 | 18.99 | 26.14 |
+| difference amplifier | 106.72 | 106.72 | 94.41 | 122.31 |
+| total (e-) | 171.7 | 167.7 | 166.9 | 170.6 |
+| dynamic range (dB) | 75.31 | 75.51 | 76.68 | 74.17 |
+
+Met at tt. The noise stretch row (140 e-) is still missed, and the dynamic range stretch row
+(74 dB) is met at every corner.
+
+# noise, attempt 7: the bench's sweeps and what lies under them
+
+Run: `signoff sim signoff/weicds.toml noise --corner CORNER --out build/noise_helper/a7_noise_CORNER`,
+schematic, same cells as attempt 6. The CTIA sweep starts at 100 Hz with a CDS-weighted bound
+under it, and the read path sweeps from 0.1 Hz with a 1/f extrapolation down to 1 mHz, both
+added to the total (doc/notes/noise-bench-low-frequencies.md). This changes the estimate, not
+the design.
+
+| Line | tt (uV) | ss_cold (uV) | ff_hot (uV) |
+|---|---|---|---|
+| CTIA, CDS-weighted, from 100 Hz | 108.89 | 94.88 | 129.74 |
+| CTIA under 100 Hz | 0.70 | 0.62 | 0.84 |
+| kT/C of r and s samples, each | 45.55 | 39.38 | 53.06 |
+| precharge kT/C after sharing, each gate | 8.04 | 6.48 | 10.12 |
+| followers and buses, from 0.1 Hz | 22.59 | 19.66 | 26.86 |
+| difference amplifier, from 0.1 Hz | 108.38 | 96.02 | 124.07 |
+| read path from 1 mHz to 0.1 Hz | 10.53 | 9.74 | 11.64 |
+| total (e-) | 168.8 | 168.5 | 171.9 |
+| dynamic range (dB) | 75.45 | 76.60 | 74.10 |
