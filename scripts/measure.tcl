@@ -189,6 +189,58 @@ proc measure::sample_variance {freqs density} {
     return [weighted_integral $freqs $density measure::flat_weight]
 }
 
+# a SPICE value with an optional scale suffix (1.5e-14, 15f, 2.2p), in base units
+proc measure::spice_value {text} {
+    array set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3}
+    if {[string is double -strict $text]} {
+        return [expr {double($text)}]
+    }
+    if {![regexp -nocase {^([-+0-9.eE]+)([fpnumk])[a-z]*$} $text -> number suffix]
+            || ![string is double -strict $number]} {
+        error "not a value: $text"
+    }
+    return [expr {$number * $scale([string tolower $suffix])}]
+}
+
+# Capacitors of an extracted cell that touch any of the given nets, as {node node farads}.
+# Every net asked for must carry wiring, because an extraction that lost a net would
+# otherwise read as a light one.
+proc measure::wiring_capacitors {text cell nets} {
+    if {![regexp -nocase -line "^\\.subckt\\s+$cell\\s.*\$" $text]} {
+        error "no subcircuit $cell in the netlist"
+    }
+    set found {}
+    set touched {}
+    set inside 0
+    foreach line [split $text \n] {
+        if {[regexp -nocase "^\\.subckt\\s+$cell\\s" $line]} {
+            set inside 1
+            continue
+        }
+        if {$inside && [regexp -nocase {^\.ends} $line]} {
+            break
+        }
+        if {!$inside || ![regexp -nocase {^c} $line]} {
+            continue
+        }
+        if {[llength $line] < 4} {
+            error "short capacitor line: $line"
+        }
+        lassign $line - first second value
+        if {[lsearch -exact $nets $first] < 0 && [lsearch -exact $nets $second] < 0} {
+            continue
+        }
+        lappend found [list $first $second [spice_value $value]]
+        lappend touched $first $second
+    }
+    foreach net $nets {
+        if {[lsearch -exact $touched $net] < 0} {
+            error "no wiring on $net in $cell"
+        }
+    }
+    return $found
+}
+
 # a noise record must begin at the frequency its sweep asked for
 proc measure::check_start {first start} {
     if {![string is double -strict $first] || ![string is double -strict $start] || $start <= 0} {

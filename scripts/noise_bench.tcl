@@ -100,13 +100,42 @@ xamp vdda vss vbn vbp bus_rst bus_sig vref_out vout weicds_diffamp
 cload vout vss 2p
 }
 
+# gate and bus wiring
+# The extracted core is one flat cell with no node for a hold level, so the read deck takes
+# the followers' schematic, the devices that LVS matched, and adds the extracted wiring of the
+# gate lines and buses as it stands. Nets outside the read path are AC grounds in this phase.
+set netlist [measure::read_text $env(SIGNOFF_NETLIST)]
+set read_nets {gate_rst gate_sig bus_rst bus_sig}
+if {[regexp -nocase -line {^\.subckt\s+weicds_sf\s} $netlist]} {
+    set followers ""
+    set wiring "cwr gate_rst vss 15f\ncwg gate_sig vss 15f"
+    set wiring_source 0
+} else {
+    set followers ".include [file normalize cells/weicds_sf.spice]"
+    set wiring {}
+    set index 0
+    foreach capacitor [measure::wiring_capacitors $netlist weicds_core $read_nets] {
+        lassign $capacitor first second farads
+        foreach node {first second} {
+            if {[lsearch -exact [concat $read_nets vdda vss] [set $node]] < 0} {
+                set $node vss
+            }
+        }
+        lappend wiring "cwire[incr index] $first $second $farads"
+    }
+    set wiring [join $wiring \n]
+    set wiring_source 1
+}
+
 # read path: followers with their gates on the hold levels, then the amplifier
 set read_path "
+$followers
 vhr hr vss 0.42
 rsr hr gate_rst 3k noisy=0
 vhs hs vss dc 0.42 ac 1
 rss hs gate_sig 3k noisy=0
 xsf vdda vss vbn gate_rst gate_sig bus_rst bus_sig vss vdda weicds_sf
+$wiring
 ${amplifier}vct ct vss dc 0 ac 1
 [hold_capacitor ct]
 "
@@ -136,9 +165,9 @@ setplot noise1
 wrdata [file join $folder amplifier_noise.txt] onoise_spectrum
 .endc"]
 
-# hold and gate capacitances; the bank's gate-line wiring estimate (15 fF) is added to the gate
+# hold and gate capacitances, the gate with its wiring
 set hold [expr {[measure::printed $read_text hold_ff] * 1e-15}]
-set gate [expr {([measure::printed $read_text gate_ff] + 15.0) * 1e-15}]
+set gate [expr {[measure::printed $read_text gate_ff] * 1e-15}]
 set sharing [expr {$hold / ($hold + $gate)}]
 set read_gain [expr {[measure::printed $read_text read_gain] * $sharing}]
 
@@ -197,5 +226,7 @@ line noise_total_uv $total
 
 puts [format "noise_cint_ff = %.2f" [expr {$cint * 1e15}]]
 puts [format "noise_sharing = %.4f" $sharing]
+puts [format "noise_gate_ff = %.1f" [expr {$gate * 1e15}]]
+puts "noise_wiring_extracted = $wiring_source"
 puts [format "noise_e = %.1f" [expr {sqrt($total) * $cint / 1.602177e-19}]]
 puts [format "dynamic_range_db = %.2f" [expr {20 * log10(1.0 / sqrt($total))}]]

@@ -256,3 +256,40 @@ check_error cds_below_garbled {measure::cds_below 100.0 {} 199e-6} "*needs numbe
 check check_start_match {measure::check_start 0.1 0.1} ""
 check_error check_start_late {measure::check_start 1000.0 0.1} "*not at 0.1 Hz*"
 check_error check_start_garbled {measure::check_start x 0.1} "no start frequency*"
+
+# extracted wiring: gate_rst carries 15 + 60 fF, gate_sig 25 + 20 fF; the other cell's 1 pF
+# on gate_rst must not count
+proc wiring_on {net nets} {
+    set text [measure::read_text [file join $::cases extracted_core.spice]]
+    set total 0.0
+    foreach capacitor [measure::wiring_capacitors $text weicds_core $nets] {
+        lassign $capacitor first second farads
+        if {$first eq $net || $second eq $net} {
+            set total [expr {$total + $farads}]
+        }
+    }
+    return [expr {$total * 1e15}]
+}
+check wiring_gate_rst {wiring_on gate_rst {gate_rst gate_sig}} 75.0 0.01
+check wiring_gate_sig {wiring_on gate_sig {gate_rst gate_sig}} 45.0 0.01
+check wiring_nets_swapped {wiring_on gate_rst {gate_sig gate_rst}} 75.0 0.01
+check wiring_count {
+    llength [measure::wiring_capacitors [measure::read_text [file join $cases extracted_core.spice]] \
+        weicds_core {gate_rst gate_sig}]
+} 4
+check spice_value_suffix {expr {[measure::spice_value 2.2p] * 1e12}} 2.2 1e-9
+check spice_value_plain {expr {[measure::spice_value 1.5e-14] * 1e15}} 15.0 1e-9
+check_error spice_value_garbled {measure::spice_value sixty} "not a value*"
+check_error wiring_garbled {
+    measure::wiring_capacitors [measure::read_text [file join $cases extracted_garbled.spice]] \
+        weicds_core {gate_rst}
+} "not a value*"
+check_error wiring_missing_net {
+    measure::wiring_capacitors [measure::read_text [file join $cases extracted_core.spice]] \
+        weicds_core {gate_rst bus_sig}
+} "no wiring on bus_sig*"
+check_error wiring_missing_cell {
+    measure::wiring_capacitors [measure::read_text [file join $cases extracted_core.spice]] \
+        weicds_sf {gate_rst}
+} "no subcircuit weicds_sf*"
+check_error wiring_missing_file {measure::read_text [file join $cases no_such_netlist.spice]} "no file*"
