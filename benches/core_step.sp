@@ -4,11 +4,13 @@
 vvss vss 0 0
 vvdda vdda vss {vdd}
 
-* the CTIA output as a source: 1.54 V while a hold capacitor takes the high level, so a bus
-* step is just over 1.0 V after charge sharing and the follower's gain
+* the CTIA output as a source, high while a hold capacitor takes the high level
+* Each level gives a bus step just over 1.0 V after charge sharing and the follower's gain,
+* which is lower on the reset side in this sequence, so its step needs the higher level.
 * its 10 Ohm stands for the closed-loop output impedance of the CTIA
-vctia ctia_src vss pwl(0 0.4 0.95u 0.4 0.96u 1.54 1.2u 1.54 1.21u 0.4
-+ 2.85u 0.4 2.86u 1.54 3.5u 1.54 3.51u 0.4)
+.param high_signal=1.54 high_reset=1.62
+vctia ctia_src vss pwl(0 0.4 0.95u 0.4 0.96u {high_signal} 1.2u {high_signal} 1.21u 0.4
++ 2.85u 0.4 2.86u {high_reset} 3.5u {high_reset} 3.51u 0.4)
 rctia ctia_src ctia_out 10
 
 * Controls swing 0 to vdda with 2 ns edges through 1 kOhm, about what a level shifter drives.

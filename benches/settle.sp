@@ -9,11 +9,14 @@ rrefc refc_src vref_ctia 1k
 vrefo refo_src vss 2.0
 rrefo refo_src vref_out 100
 
-* the CTIA output as a source: 1.54 V while a hold capacitor takes the high level, so a bus
-* step is just over 1.0 V after charge sharing and the follower's gain
+* the CTIA output as a source, high while a hold capacitor takes the high level
+* Each level gives a bus step just over 1.0 V after charge sharing and the follower's gain. The
+* reset follower also feeds the amplifier's reference side, whose current bends it, so its
+* step needs the higher level.
 * its 10 Ohm stands for the closed-loop output impedance of the CTIA
-vctia ctia_src vss pwl(0 0.4 0.95u 0.4 0.96u 1.54 1.2u 1.54 1.21u 0.4
-+ 2.85u 0.4 2.86u 1.54 3.5u 1.54 3.51u 0.4)
+.param high_signal=1.54 high_reset=1.64
+vctia ctia_src vss pwl(0 0.4 0.95u 0.4 0.96u {high_signal} 1.2u {high_signal} 1.21u 0.4
++ 2.85u 0.4 2.86u {high_reset} 3.5u {high_reset} 3.51u 0.4)
 rctia ctia_src ctia_out 10
 
 * controls at vddl, each through a kit buffer and a level shifter

@@ -7,26 +7,33 @@
 * 100 kOhm of 0.35 um high-po with 1 pF gives a 100 ns time constant
 xrf vbn vbn_quiet vss sky130_fd_pr__res_high_po w=0.35 l=107
 xcf vbn_quiet vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-* four n units give 40 uA into a wide diode, so the loads run at a low overdrive and keep
+* eight n units give 80 uA into a wide diode, so the loads run at a low overdrive and keep
 * their saturation inside the 0.2 V left above a 2.7 V bus at 3.0 V
-* A bus step kicks load_bias through the loads' gate-drain overlap. With 20 uA in the diode the
-* node recovered slowly enough to hold the reset bus 82 ns from 1 mV at ss_cold; 40 uA gives 66 ns.
+* A bus step kicks load_bias through the loads' gate-drain overlap, and the diode's resistance
+* sets how long both buses feel it. At 40 uA the kick still held the reset bus 1 mV off for
+* about 60 ns at ss_cold on the drawn core, and 80 uA halves that resistance.
 xnb1 load_bias vbn_quiet vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xnb2 load_bias vbn_quiet vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xnb3 load_bias vbn_quiet vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xnb4 load_bias vbn_quiet vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* W/L 80 against 500 in each load sets 6.25 x 40 uA = 250 uA per follower
-xpd load_bias load_bias vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=80 l=1 nf=8 ad=11.6 as=13.05 pd=98.9 ps=111.5
+xnb5 load_bias vbn_quiet vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xnb6 load_bias vbn_quiet vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xnb7 load_bias vbn_quiet vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xnb8 load_bias vbn_quiet vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* W/L 160 against 750 in each load sets 4.7 x 80 uA = 375 uA per follower
+xpd load_bias load_bias vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=160 l=1 nf=16 ad=23.2 as=24.65 pd=197.8 ps=210.4
 * pulls the load gates off in power-down, when the n units stop
 xpo load_bias pd_a_b vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * reset follower
-xlr bus_rst load_bias vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=500 l=1 nf=20 ad=72.5 as=79.75 pd=540 ps=580
-* W/L 400 keeps the overdrive near 0.15 V at the 165 uA of ss_cold, for headroom
+* 375 uA at tt, 245 uA at ss_cold, so each bus still slews at 60 V/us when the amplifier's
+* reference side takes up to 60 uA of it at the top of a reset step
+xlr bus_rst load_bias vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=750 l=1 nf=30 ad=108.75 as=116 pd=810 ps=850
+* W/L 400 keeps the overdrive near 0.15 V at the 245 uA of ss_cold, for headroom
 xfr vss gate_rst bus_rst bus_rst sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 nf=10 ad=29 as=34.8 pd=220 ps=240
 
 * signal follower
-xls bus_sig load_bias vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=500 l=1 nf=20 ad=72.5 as=79.75 pd=540 ps=580
+xls bus_sig load_bias vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=750 l=1 nf=30 ad=108.75 as=116 pd=810 ps=850
 xfs vss gate_sig bus_sig bus_sig sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 nf=10 ad=29 as=34.8 pd=220 ps=240
 
 * gate precharge to vss, before each read

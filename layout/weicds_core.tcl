@@ -11,10 +11,10 @@ set bias_w 5
 set bias_l 2
 set diode_finger_w 10
 set diode_l 1
-set diode_fingers 8
+set diode_fingers 16
 set load_finger_w 25
 set load_l 1
-set load_fingers 20
+set load_fingers 30
 set follower_finger_w 20
 set follower_l 0.5
 set follower_fingers 10
@@ -523,7 +523,7 @@ set row_gap 3.2
 
 # row N: bias units, precharge switches
 set frail(vss) $rail_y(vss)
-set nfet_names {xnb1 xnb2 xnb3 xnb4 xprr xprs}
+set nfet_names {xnb1 xnb2 xnb3 xnb4 xnb5 xnb6 xnb7 xnb8 xprr xprs}
 set n_half 0
 foreach name $nfet_names {
     set n_half [expr {max($n_half, [lindex [outline sky130_fd_pr__nfet_g5v0d10v5 w $bias_w l $bias_l nf 1 viagr 100] 3])}]
@@ -545,7 +545,7 @@ foreach name $nfet_names {
 
 # band B4
 band [expr {[top_of $nfet_names] + 1.0}] {vss_n1 vbn_quiet vss_n2 pre gate_sig_n vss_n3 gate_rst_n load_bias vdda_p}
-foreach name {xnb1 xnb2 xnb3 xnb4} {
+foreach name {xnb1 xnb2 xnb3 xnb4 xnb5 xnb6 xnb7 xnb8} {
     stub $name top load_bias
     stub $name gate vbn_quiet
     stub $name bottom vss

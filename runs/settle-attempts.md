@@ -31,3 +31,43 @@ loads instead made every figure worse (reset rise 89 ns at ss_cold) and was drop
 | reset_fall_ns | 37.89 | 48.12 | 29.23 |
 
 Met at every corner after it (schematic; the extracted core is still to come).
+
+# settle, attempt 3: drawn core, loads at 375 uA and an 80 uA load diode
+
+The rows now run on the extracted core, and the amplifier's reference side is at a quarter of
+its former impedance (noise, attempt 3 onward). Both changed the reset bus. The drawn gate lines
+(about 85 fF each) lower the charge sharing, and the reference side's current bends the reset
+follower, so the bench's reset step fell to 0.925 V at ss_cold. The bench now drives the reset
+step from a higher CTIA level (1.64 V against 1.54 V) so that every step is at least 1.0 V again.
+
+Side runs of the ss_cold deck (ngspice by hand in signoff's compatibility mode, extracted
+netlist edited, 0.93 to 0.95 V reset steps) separated the causes. At the top of a reset step the
+reference side takes about 60 uA of the follower's 165 uA, so the bus slews slowly, and a bus
+step kicks the shared load_bias by 16 mV through the loads' gate-drain overlap, which recovers
+with the diode's resistance (about 8 ns) and moves both buses.
+
+| Change, side run at ss_cold | reset rise (ns) | signal rise (ns) |
+|---|---|---|
+| none | 61.7 | 49.6 |
+| reset load 1.5 times | 55.9 | 51.6 |
+| both loads 1.5 times | 58.9 | 51.6 |
+| reset load 1.5 times, load diode at twice the current | 39.8 | 60.5 |
+| both loads 1.5 times, load diode at twice the current | 40.4 | 29.8 |
+
+Change: both loads at W 750 (375 uA at tt), eight n units (80 uA) into a 160/1 diode, the same
+overdrive as before. Drawn again with the same script (DRC and LVS pass,
+`signoff run signoff/weicds_core.toml --only drc,lvs`).
+
+Runs: `signoff sim signoff/weicds.toml settle --corner C`, extracted core.
+
+| Figure (ns) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| signal_rise_ns | 25.23 | 34.51 | 18.38 |
+| signal_fall_ns | 44.43 | 48.51 | 41.56 |
+| reset_rise_ns | 32.73 | 48.11 | 22.66 |
+| reset_fall_ns | 21.03 | 26.71 | 18.26 |
+| signal_step_v | 1.045 | 1.035 | 1.041 |
+| reset_step_v | 1.029 | 1.009 | 1.021 |
+
+Met at every corner with at least 26 ns to spare. Active power rose to 6.65 mW at tt
+(`signoff sim signoff/weicds.toml power --corner tt`).
