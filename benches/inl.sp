@@ -6,8 +6,8 @@ vclk clk_src vss pulse(0 {vddl} 0 1n 1n {slot/2 - 1n} {slot})
 vpd pd_src vss pwl(0 {vddl} 100n {vddl} 101n 0)
 
 * charges as fractions of 1.0 V on this corner's Cint (the CTIA's 8.8 um MIM square), so that
-* points fall near 2%, 5% and 95% of the output at every corner; the read path's gain lies
-* within about 1% of one, so 0.93 and 0.94 keep a point just under 95%
+* points fall near 2%, 5% and 95% of the output at every corner; the read path's gain on the
+* drawn core lies between 0.97 and 0.99, so 0.955 and 0.965 keep a point between 93.5% and 95%
 .param cint={sw_cap_mim_ca*pow(8.8 + sw_cap_mim_dw*1e6, 2)}
 .param q_full={cint*1.0}
 
@@ -25,8 +25,8 @@ xq6 pix_q vss charge frame=6 fraction=0.5
 xq7 pix_q vss charge frame=7 fraction=0.65
 xq8 pix_q vss charge frame=8 fraction=0.8
 xq9 pix_q vss charge frame=9 fraction=0.9
-xq10 pix_q vss charge frame=10 fraction=0.93
-xq11 pix_q vss charge frame=11 fraction=0.94
+xq10 pix_q vss charge frame=10 fraction=0.955
+xq11 pix_q vss charge frame=11 fraction=0.965
 xq12 pix_q vss charge frame=12 fraction=1.0
 xq13 pix_q vss charge frame=13 fraction=1.1
 

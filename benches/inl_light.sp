@@ -8,7 +8,7 @@ vpd pd_src vss pwl(0 {vddl} 100n {vddl} 101n 0)
 * The CTIA integrates from the end of reset, slot 2, to the next reset, but CDS sees only the
 * frame_len-6 slots between the samples, so the CTIA output runs 37/34 of the CDS signal.
 * Each frame has its own constant photocurrent, stepped at the end of slot 2 so that every read
-* interval holds one level: 0 2.2 5 30 60 90 93% of 1.0 V of CDS signal on this corner's Cint.
+* interval holds one level: 0 2.2 5 30 60 90 95.5% of 1.0 V of CDS signal on this corner's Cint.
 .param cint={sw_cap_mim_ca*pow(8.8 + sw_cap_mim_dw*1e6, 2)}
 .param i_full={cint*1.0/((frame_len - 6)*slot)}
 .param t_step={t_frame0 + 3*slot}
@@ -20,7 +20,7 @@ ipd pix_q vss pwl(0 0 {t_step} 0
 + {t_step + 3*frame} {0.05*i_full} {t_step + 3*frame + 5n} {0.3*i_full}
 + {t_step + 4*frame} {0.3*i_full} {t_step + 4*frame + 5n} {0.6*i_full}
 + {t_step + 5*frame} {0.6*i_full} {t_step + 5*frame + 5n} {0.9*i_full}
-+ {t_step + 6*frame} {0.9*i_full} {t_step + 6*frame + 5n} {0.93*i_full})
++ {t_step + 6*frame} {0.9*i_full} {t_step + 6*frame + 5n} {0.955*i_full})
 
 .csparam tstop={t_frame0 + 7*frame_len*slot + (read_slot + 4)*slot}
 .control
