@@ -84,7 +84,8 @@ xcout out vss sky130_fd_pr__cap_mim_m3_1 w=31.4 l=31.4
 * The signal side uses a 4/8 unit of about 752 Ohm, 20 in the input leg and 22 in the feedback
 * leg. The reference side uses an 8/8 unit of half that, 10 and 11 of them. Each side's ratio is
 * exactly 22/20 and holds across corners, and only the ratios set the transfer. The 22nd unit
-* makes up the charge sharing onto the follower gates (0.968) and the loaded followers (0.95).
+* makes up the charge sharing onto the follower gates (0.937 on the drawn core) and the loaded
+* followers (0.95).
 * The reference side runs at a quarter of the signal side's impedance, because its resistors'
 * noise reaches vout through inp with the full non-inverting gain. The lower impedance also
 * settles the reset bus faster.

@@ -2,9 +2,11 @@ Design review of weicds
 =======================
 
 The plan was reviewed before any circuit existed, and a second reading of the plan and the
-specification followed. Each row below is a failing case that held for the plan, how severe it
+specification followed. Rows 17 onward are cases found in the first whole channel, its
+crossings and its drawn core. Each row below is a failing case that held for the plan, how severe it
 was, what was changed, and the run that now covers it. Figures are from the schematic, in the
-run named (``signoff run`` or ``signoff sim`` at the corner given).
+run named (``signoff run`` or ``signoff sim`` at the corner given), with the core extracted
+from its layout where the row says so.
 
 .. list-table::
    :header-rows: 1
@@ -78,8 +80,9 @@ run named (``signoff run`` or ``signoff sim`` at the corner given).
    * - 9
      - CTIA sampled thermal noise and small folding sinks' 1/f exceeded the noise line.
      - major
-     - About 15 kOhm in each sampling path, folding sinks of 450 um2 each.
-     - noise bench prints the CTIA term on its own line (115 uV at tt, total 198.8 e-). The
+     - About 15 kOhm in each sampling path, folding sinks of 774 um2 each.
+     - noise bench prints the CTIA term on its own line (108.9 uV at tt, total 171.5 e- on the
+       extracted core, see case 17). The
        CTIA also had to stop passing the tail's bias noise into pix through the input pair's
        gate-to-body capacitance.
    * - 10
@@ -123,3 +126,63 @@ run named (``signoff run`` or ``signoff sim`` at the corner given).
      - major
      - pd forces pre low at once, and the precharge now goes to vss, not vref_ctia.
      - powerdown bench enters power-down while pre is high and prints ``vref_ctia_ua``.
+   * - 17
+     - The noise estimate read 198.8 e- at tt against 200, and 199.5 e- with its sweeps started
+       lower. The drawn gate lines lower the charge sharing and raise every output-side term.
+     - major
+     - The amplifier's reference side runs at a quarter of the impedance with 2.1 pF on inp, its
+       input pair is 480/0.5 with a 4.8 pF Miller capacitor, 2 pF sits on vout, and the sink runs
+       at a high overdrive from its own filtered diode. The CTIA's folding sinks are 2 um long
+       with 2.7 pF on out. The CTIA sweep starts at 100 Hz and the read path's at 0.1 Hz, each
+       with the term below its start printed. The read path takes the extracted wiring.
+     - noise bench at tt on the extracted core, 171.5 e- (``noise_ctia_below_uv``,
+       ``noise_read_below_uv``); runs/noise-attempts.md, attempts 3 to 7.
+   * - 18
+     - settle_reset_rise read 69.9 ns at ss_cold on the schematic, and 61.7 ns on the drawn core,
+       where the bench's reset step had shrunk to 0.925 V. At the top of a reset step the
+       amplifier's reference side takes a third of the follower's current, and the step kicks the
+       shared load bias, which recovered slowly through a 40 uA diode.
+     - major
+     - Both loads at 375 uA with an 80 uA load diode at the same overdrive. The settle bench
+       drives the reset step from a higher CTIA level, so that every step is at least 1.0 V.
+     - settle bench at every corner on the extracted core, worst 48.5 ns (ss_cold), with
+       ``signal_step_v`` and ``reset_step_v`` printed; runs/settle-attempts.md, attempt 3.
+   * - 19
+     - At ss_cold vout still moves 0.57 mV in the 20 ns before the output sample, so the pixel is
+       taken about 1 mV short of its settled value.
+     - minor
+     - None. The amplifier's output time constant (46 ns at ss_cold) against the 333 ns from sel
+       to the sample sets it, and it acts as a gain error of about 0.15%, which no row misses.
+     - frame bench prints ``sample_drift_mv`` at every corner; doc/notes/channel-output-settling.md
+       gives the time constants for the model.
+   * - 20
+     - The plan left open slow transistors with low capacitance, where its headroom stack reached
+       3.05 V of the 3.0 V supply.
+     - minor
+     - None needed. The follower's |Vgs| is about 1.13 V there, and the compression appears only
+       above full scale.
+     - ``make crossings``: settle and inl_light at ss, -20 C, 3.0 V with low passives
+       (runs/crossings.md).
+   * - 21
+     - The block benches ctia_dc and diffamp_step took ideal bias currents picked by the supply
+       voltage, which are wrong at the crossings (6.5 uA where the reference gives 15.3 uA).
+     - minor
+     - Both benches take vbn and vbp from the reference with the channel's mirror load.
+     - runs/crossings.md.
+   * - 22
+     - On the first drawn core the hold capacitors' tracks ran over each other's plates (75 fF
+       between hold nodes), and vbn_quiet ran beside a gate line, so the buses crept for hundreds
+       of ns after a step.
+     - major
+     - Tracks in two shielded gaps of the array, each unit reached on m3 under a vss cover, and
+       vbn_quiet between vss rails.
+     - signoff/weicds_core.toml, core_step at three corners on the extracted core; settle and
+       offset in signoff/weicds.toml on the same extraction.
+   * - 23
+     - At ff_hot the CTIA's output is linear only from 0.40 V (0.38 V at ff, 85 C, 3.0 V), not
+       from 0.3 V, because the folding sinks' drains sit near 0.2 V and the output cascode leaves
+       saturation.
+     - minor
+     - None yet. The output starts at the 0.4 V reset level and only rises, so no row misses it.
+       Listed in signoff/pending.
+     - ctia_dc at ff_hot and in runs/crossings.md; inl at ff_hot (0.028%).

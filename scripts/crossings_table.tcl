@@ -102,7 +102,7 @@ proc crossings::document {folder script corners benches extras wall} {
     lappend out ""
     lappend out "# Crossings"
     lappend out ""
-    lappend out "Each block's shortest bench runs on the schematic at the crossings of the specification's ranges (weicds specification, section 11). The configuration benches/crossings.toml adds three crossing corners to the locked ones, and ss_cold is the locked corner itself. Every figure and verdict below is copied from what signoff printed."
+    lappend out "Each block's shortest bench runs at the crossings of the specification's ranges (weicds specification, section 11). The configuration benches/crossings.toml adds three crossing corners to the locked ones, and ss_cold is the locked corner itself. The blocks are schematics, and the core is extracted from its layout in the benches that use it (settle, powerdown and inl_light). Every figure and verdict below is copied from what signoff printed."
     lappend out ""
     lappend out "| Crossing | Conditions, as signoff ran them |"
     lappend out "|---|---|"

@@ -21,55 +21,81 @@ controls to the analog supply, and a SystemVerilog sequencer runs the timing.
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), from one `signoff run
-signoff/weicds.toml` over the three locked corners: tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -20 C,
-high resistance and capacitance) and ff_hot (ff, 3.6 V, 85 C, low resistance and capacitance).
-The worst corner is given. The noise figure is an estimate from `.noise` and kT/C terms, because
-ngspice has no periodic noise analysis and its devices are silent in transient.
+The core (bank, followers and select switches) is drawn in Magic and extracted, and every
+channel bench simulates that extracted netlist. The other blocks are schematics. Each figure
+below comes from `signoff sim signoff/weicds.toml BENCH --corner CORNER` at the three locked
+corners: tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -20 C, high resistance and capacitance) and
+ff_hot (ff, 3.6 V, 85 C, low resistance and capacitance), and the worst corner is given. The
+offset figure is the sigma of 30 fixed-seed mismatch samples at tt. The noise figure is an
+estimate from `.noise` and kT/C terms, because ngspice has no periodic noise analysis and its
+devices are silent in transient. Its read path takes the followers' schematic with the
+extracted wiring of the gate lines and buses added.
 
-| Row | Limit | Figure | Where | Bench |
-|---|---|---|---|---|
-| Conversion gain, typical | 0.95 to 1.05 uV/e- | 1.007 | tt | frame |
-| Conversion gain, every corner | 0.8 to 1.2 uV/e- | 0.886 to 1.147 | ss_cold, ff_hot | frame |
-| INL, 2% to 95% of full scale | 0.3% | 0.101% | ss_cold | inl |
-| Input-referred noise | 200 e- rms | 198.8 | tt | noise |
-| Bus settling to 1 mV, reset rise / fall | 75 ns | 69.9 / 48.1 | ss_cold | settle |
-| Bus settling to 1 mV, signal rise / fall | 75 ns | 46.8 / 49.6 | ss_cold | settle |
-| Bank A to B offset, sigma of 30 samples | 2 mV | 0.118 | tt | offset |
-| Active power at 3.3 V | 7.5 mW | 5.01 | tt | power |
-| Power-down current, vdda + vref_out + vref_ctia | 2 uA | 0.235 | ff_hot | powerdown |
-| Wake-up to first pixel within 1 mV | 5 us | 4.42 | every corner | wake |
-| CTIA phase margin, reset and integrating | 60 deg | 67.7 | ff_hot | stability |
-| Difference amplifier phase margin, 2 pF | 60 deg | 68.4 | ff_hot | stability |
-| Reference start-up, supply ramp and pd release | 2 us | 1.64 | ss_cold | startup |
-| Noise, stretch | 140 e- rms | 198.8 (missed) | tt | noise |
-| Dynamic range, stretch | 74 dB | 72.7 (missed) | ff_hot | noise |
-| Lag, dark after bright, read slot 5 (own row) | 1 mV | 0.149 | ff_hot | frame |
-| Dark spread, read slot frame_len-1 (own row) | 1 mV | 0.148 | ff_hot | frame_late |
-| INL under constant light, 40-slot frames (own row) | 0.3% | 0.174% | ss_cold | inl_light |
+| Row | Limit | Figure | Where | Source | Bench |
+|---|---|---|---|---|---|
+| Conversion gain, typical | 0.95 to 1.05 uV/e- | 0.982 | tt | extracted core | frame |
+| Conversion gain, every corner | 0.8 to 1.2 uV/e- | 0.867 to 1.113 | ss_cold, ff_hot | extracted core | frame |
+| INL, 2% to 95% of full scale | 0.3% | 0.061% | ss_cold | extracted core | inl |
+| Input-referred noise | 200 e- rms | 171.5 | tt | estimate, extracted wiring | noise |
+| Bus settling to 1 mV, reset rise / fall | 75 ns | 48.1 / 26.7 | ss_cold | extracted core | settle |
+| Bus settling to 1 mV, signal rise / fall | 75 ns | 34.5 / 48.5 | ss_cold | extracted core | settle |
+| Bank A to B offset, sigma of 30 samples | 2 mV | 0.118 | tt | extracted core | offset |
+| Active power at 3.3 V | 7.5 mW | 6.65 | tt | extracted core | power |
+| Power-down current, vdda + vref_out + vref_ctia | 2 uA | 0.269 | ff_hot | extracted core | powerdown |
+| Wake-up to first pixel within 1 mV | 5 us | 4.42 | every corner | extracted core | wake |
+| CTIA phase margin, reset and integrating | 60 deg | 67.3 | ff_hot | schematic | stability |
+| Difference amplifier phase margin, 2 pF | 60 deg | 74.8 | ff_hot | schematic | stability |
+| Reference start-up, supply ramp and pd release | 2 us | 1.64 | ss_cold | schematic | startup |
+| Noise, stretch | 140 e- rms | 171.5 (missed) | tt | estimate, extracted wiring | noise |
+| Dynamic range, stretch | 74 dB | 73.94 (missed) | ff_hot | estimate, extracted wiring | noise |
+| Lag, dark after bright, read slot 5 (own row) | 1 mV | 0.426 | tt | extracted core | frame |
+| Dark spread, read slot frame_len-1 (own row) | 1 mV | 0.636 | ff_hot | extracted core | frame_late |
+| INL under constant light, 40-slot frames (own row) | 0.3% | 0.119% | ss_cold | extracted core | inl_light |
+| CTIA phase margin at ff, 85 C, 3.0 V (own row) | 60 deg | 66.7 | ff_hot at 3.0 V | schematic | stability |
 
-The noise at tt is made of the CTIA (115 uV after CDS over 199 us), the kT/C of the reset and
-signal samples (45.6 uV each), the precharge kT/C after charge sharing (8.1 uV each gate), the
-followers and buses (18 uV) and the difference amplifier (147 uV), all referred to the CTIA
-output, where 1 uV is one electron. The margin to 200 electrons is small, and the difference
-amplifier is the largest line. The first pixel after wake-up lies within 0.13 mV of its settled
+The noise at tt is made of the CTIA (108.9 uV after CDS from 100 Hz, and a bound of 0.7 uV
+below it), the kT/C of the reset and signal samples (45.6 uV each), the precharge kT/C after
+charge sharing (11.1 uV each gate), the followers and buses (23.5 uV), the difference amplifier
+(111.7 uV from 0.1 Hz) and the read path's 1/f noise from 1 mHz to 0.1 Hz (10.9 uV), all
+referred to the CTIA output, where 1 uV is one electron. The drawn gate lines carry about 85 fF
+each, so the charge sharing is 0.937 at tt (0.968 with the schematic's estimate), and the
+output-side terms grow with it. The first pixel after wake-up lies within 0.42 mV of its settled
 value at every corner.
 
-The real-number model, the sequencer's own bench and flow, the drawn core and the datasheet are
-not built yet. signoff/pending lists them, with every other open item.
+The drawn core alone is judged by its own configuration, `signoff run signoff/weicds_core.toml`:
+DRC and LVS clean, an area of 40689 um2, and each bus settling to 1 mV after a 1.0 V step in
+38.1 ns at worst (ss_cold) (core_step bench, extracted, with 3 pF and the amplifier's input leg on
+each bus). Its layout is below, drawn from the built GDS by `make layout-png` (metal layers
+only). The sixteen 0.5 pF hold units sit in a 4 x 4 common-centroid array inside a ring of
+dummy units, with banks A and B mirrored about its axis, and the followers and their loads are
+to the right.
+
+![drawn core](doc/layout.png)
+
+The real-number model, the sequencer's own bench and flow, and the datasheet are not built
+yet. signoff/pending lists them, with every other open item.
 
 ## Using it
 
-On a fresh machine of this workplace, which carries ngspice with d_cosim, Icarus Verilog, the
-sky130A PDK and signoff:
+On a fresh machine of this workplace, which carries ngspice with d_cosim, Icarus Verilog, Magic,
+Netgen, the sky130A PDK and signoff:
 
     make sim CORNER=tt TEMP=27 VDD=3.3    # one 1200-slot frame and its read, any corner
     make check                            # builds the sequencer and runs the measurement tests
+    make layout && make drc lvs pex       # draws the core, then checks and extracts it
 
 `make sim` takes about 4 minutes and prints the pixel's output, when it was valid, when the
 channel was ready, the CTIA's peak and the supply current. `make noise` and `make wake` run those
-benches, and `make signoff` the whole sign-off. `make layout`, `make drc lvs pex` and
-`make model-check` stop with a message until their parts exist.
+benches, and `make signoff` the whole sign-off. `make layout` draws the core from
+layout/weicds_core.tcl into build/layout/weicds_core.gds in a few seconds, `make drc`, `make lvs`
+and `make pex` check and extract it through signoff/weicds_core.toml, and `make layout-png`
+draws doc/layout.png. `make model-check` stops with a message until the model exists.
+
+`make crossings` runs each block's shortest bench at the crossings of process, supply,
+temperature and passives (benches/crossings.toml, kept outside signoff/ so that CI does not run
+it), plus inl_light at ss with low passives, and writes runs/crossings.md. It takes about 6
+minutes on 8 cores. In its last run every row that reads those benches was met at every
+crossing.
 
 Full scale under constant light needs frame_len of at least 40. The CTIA integrates from the end
 of reset to the next reset (frame_len-2 slots) while CDS sees frame_len-6 of them, so in shorter
@@ -78,22 +104,27 @@ frames the CTIA output outruns the followers' headroom before the signal reaches
 ## Sign-off
 
 `signoff` is a tool this project needs; it is installed on the machine and is not part of the
-repository. It runs the benches at every corner and holds each figure to the specification.
-Only its last line `SIGNOFF PASS` is signed off. While items stand in signoff/pending the verdict
-is `SIGNOFF OPEN`. CI (`.ci/run`) builds the sequencer, runs `make check`, prints
-signoff/pending and runs `signoff run signoff/weicds.toml` whole. CI's wall time on 8 cores was
-328 s on a clean clone, with the benches of every corner and the 30 offset samples running side
-by side.
+repository. It runs the benches at every corner and holds each figure to the specification, and
+for the drawn core it also runs DRC, LVS and extraction. Only its last line `SIGNOFF PASS` is
+signed off. While items stand in signoff/pending the verdict is `SIGNOFF OPEN`. CI (`.ci/run`)
+builds the sequencer and the layout, runs `make check`, prints signoff/pending and runs
+`signoff run` whole on signoff/weicds_core.toml and signoff/weicds.toml. CI_TIME
+
+Two planted faults are patches in tests/faults that signoff applies to a copy. In the layout
+script one hold unit of C_RA is wired to C_SA (the array's last row reads DCBB), which LVS must
+refuse. In the CTIA the output compensation capacitor is typed 3.67 um wide in place of 36.7 um,
+which ctia_phase_margin must catch at every corner.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells | one block a file: reference, CTIA, bank, followers, core, difference amplifier, level shifter, and the channel |
+| layout | the core's Magic script and the script that draws doc/layout.png |
 | rtl | the sequencer and its co-simulation wrapper |
 | benches | ngspice decks, one for each row, and block benches |
 | scripts | Tcl measurements (settling, INL, noise estimate) and `make sim` |
-| tests | tests of the measurements, with their input records in tests/cases |
-| signoff | the configuration, the locked limits and the open items |
-| runs | records of the attempts at rows that were missed |
+| tests | tests of the measurements, with their input records in tests/cases, and the planted faults in tests/faults |
+| signoff | the channel's and the drawn core's configurations, the locked limits and the open items |
+| runs | records of the attempts at rows that were missed, and the crossings (runs/crossings.md) |
 | doc | the design review and one note for each design failure met |

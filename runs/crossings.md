@@ -2,7 +2,7 @@ Written by `make crossings` with scripts/crossings_table.tcl from the logs in bu
 
 # Crossings
 
-Each block's shortest bench runs on the schematic at the crossings of the specification's ranges (weicds specification, section 11). The configuration benches/crossings.toml adds three crossing corners to the locked ones, and ss_cold is the locked corner itself. Every figure and verdict below is copied from what signoff printed.
+Each block's shortest bench runs at the crossings of the specification's ranges (weicds specification, section 11). The configuration benches/crossings.toml adds three crossing corners to the locked ones, and ss_cold is the locked corner itself. The blocks are schematics, and the core is extracted from its layout in the benches that use it (settle, powerdown and inl_light). Every figure and verdict below is copied from what signoff printed.
 
 | Crossing | Conditions, as signoff ran them |
 |---|---|
@@ -11,7 +11,7 @@ Each block's shortest bench runs on the schematic at the crossings of the specif
 | ss_cold_low_passives | ss, 3 V, -20 C, res low, cap low |
 | ff_hot_high_passives | ff, 3.6 V, 85 C, res high, cap high |
 
-make crossings took 195 s of wall time.
+make crossings took 339 s of wall time.
 
 ## ls
 
@@ -83,13 +83,13 @@ Commands:
 
 | Figure | ss_cold | ff_hot_low_supply | ss_cold_low_passives | ff_hot_high_passives |
 |---|---|---|---|---|
-| idd_avg | -0.00023348 | -0.0005688 | -0.00037895 | -0.00035564 |
-| t_lo | 3.669e-07 | 3.4214e-07 | 3.4582e-07 | 3.5825e-07 |
-| t_hi | 1.9636e-06 | 1.5637e-06 | 1.5675e-06 | 1.9547e-06 |
-| ctia_ramp_err_mv | 0.15332 | 0.10852 | 0.27003 | 0.023084 |
-| ctia_out_min_v | 0.24172 | 0.37652 | 0.24335 | 0.29393 |
-| ctia_out_max_v | 2.3756 | 2.2976 | 2.5359 | 2.3815 |
-| ctia_idd_ua | 233.48 | 568.8 | 378.95 | 355.64 |
+| idd_avg | -0.00023426 | -0.00057026 | -0.0003796 | -0.00035697 |
+| t_lo | 3.6993e-07 | 3.4426e-07 | 3.48e-07 | 3.6131e-07 |
+| t_hi | 1.9667e-06 | 1.5658e-06 | 1.5698e-06 | 1.9578e-06 |
+| ctia_ramp_err_mv | 0.17205 | 0.12177 | 0.29037 | 0.028249 |
+| ctia_out_min_v | 0.24395 | 0.38027 | 0.24442 | 0.29427 |
+| ctia_out_max_v | 2.3736 | 2.2945 | 2.5353 | 2.3794 |
+| ctia_idd_ua | 234.26 | 570.26 | 379.6 | 356.97 |
 
 No row of signoff/weicds.toml reads this bench.
 
@@ -104,29 +104,40 @@ Commands:
 
 | Figure | ss_cold | ff_hot_low_supply | ss_cold_low_passives | ff_hot_high_passives |
 |---|---|---|---|---|
-| ctia_ugf_reset_hz | 2.1666e+07 | 4.3766e+07 | 4.0506e+07 | 2.5226e+07 |
-| ctia_ugf_int_hz | 2.5249e+07 | 4.0467e+07 | 3.8808e+07 | 2.8925e+07 |
-| ctia_phase_reset | -108.43 | -112.88 | -112.67 | -107.27 |
-| ctia_phase_int | -106.51 | -106.21 | -106.31 | -107 |
-| ctia_pm_reset_deg | 71.566 | 67.117 | 67.326 | 72.73 |
-| ctia_pm_int_deg | 73.49 | 73.795 | 73.69 | 73 |
-| ctia_pm_deg | 71.566 | 67.117 | 67.326 | 72.73 |
-| ctia_dc_gain_db | 90.536 | 82.413 | 89.509 | 87.495 |
-| diffamp_ugf_hz | 5.3692e+07 | 7.88e+07 | 8.1705e+07 | 5.5618e+07 |
-| diffamp_phase | -104.58 | -112.74 | -115.9 | -99.767 |
-| diffamp_pm_deg | 75.415 | 67.262 | 64.096 | 80.233 |
-| diffamp_dc_gain_db | 69.187 | 60.723 | 67.099 | 67.088 |
+| ctia_ugf_reset_hz | 1.9697e+07 | 4.0337e+07 | 3.716e+07 | 2.3004e+07 |
+| ctia_ugf_int_hz | 1.8278e+07 | 2.9992e+07 | 2.7905e+07 | 2.1299e+07 |
+| ctia_phase_reset | -108.35 | -113.28 | -112.9 | -107.37 |
+| ctia_phase_int | -100.68 | -100.89 | -100.01 | -101.67 |
+| ctia_pm_reset_deg | 71.646 | 66.718 | 67.103 | 72.63 |
+| ctia_pm_int_deg | 79.324 | 79.114 | 79.993 | 78.335 |
+| ctia_pm_deg | 71.646 | 66.718 | 67.103 | 72.63 |
+| ctia_dc_gain_db | 90.094 | 81.778 | 89.04 | 86.962 |
+| diffamp_ugf_hz | 3.924e+07 | 6.1169e+07 | 6.2954e+07 | 4.2754e+07 |
+| diffamp_phase | -97.682 | -106.08 | -108.33 | -94.007 |
+| diffamp_pm_deg | 82.318 | 73.924 | 71.672 | 85.993 |
+| diffamp_dc_gain_db | 53.361 | 45.115 | 51.286 | 53.318 |
 
 Rows, as signoff printed them:
 
-    row ctia_phase_margin, met on the schematic: 71.5661 deg (at least 60) at ss_cold
-    row diffamp_phase_margin, met on the schematic: 75.4152 deg (at least 60) at ss_cold
-    row ctia_phase_margin, met on the schematic: 67.1168 deg (at least 60) at ff_hot_low_supply
-    row diffamp_phase_margin, met on the schematic: 67.2619 deg (at least 60) at ff_hot_low_supply
-    row ctia_phase_margin, met on the schematic: 67.3265 deg (at least 60) at ss_cold_low_passives
-    row diffamp_phase_margin, met on the schematic: 64.0955 deg (at least 60) at ss_cold_low_passives
-    row ctia_phase_margin, met on the schematic: 72.7295 deg (at least 60) at ff_hot_high_passives
-    row diffamp_phase_margin, met on the schematic: 80.23279 deg (at least 60) at ff_hot_high_passives
+    row ctia_phase_margin, met on the schematic: 71.6456 deg (at least 60) at ss_cold
+    row diffamp_phase_margin, met on the schematic: 82.31758 deg (at least 60) at ss_cold
+    row ctia_phase_margin_low_supply, met on the schematic: 71.6456 deg (at least 60) at ss_cold vdd=3.0
+    row ctia_phase_margin, met on the schematic: 66.7177 deg (at least 60) at ff_hot_low_supply
+    row diffamp_phase_margin, met on the schematic: 73.9243 deg (at least 60) at ff_hot_low_supply
+    row ctia_phase_margin_low_supply, met on the schematic: 66.7177 deg (at least 60) at ff_hot_low_supply vdd=3.0
+    row ctia_phase_margin, met on the schematic: 67.103 deg (at least 60) at ss_cold_low_passives
+    row diffamp_phase_margin, met on the schematic: 71.6723 deg (at least 60) at ss_cold_low_passives
+    row ctia_phase_margin_low_supply, met on the schematic: 67.103 deg (at least 60) at ss_cold_low_passives vdd=3.0
+    row ctia_phase_margin, met on the schematic: 72.6304 deg (at least 60) at ff_hot_high_passives
+    row diffamp_phase_margin, met on the schematic: 85.99334 deg (at least 60) at ff_hot_high_passives
+    row ctia_phase_margin_low_supply, met on the schematic: 72.2821 deg (at least 60) at ff_hot_high_passives vdd=3.0
+
+Other output:
+
+    ss_cold: stability ss_cold vdd=3.0: ctia_ugf_reset_hz=1.9697e+07, ctia_ugf_int_hz=1.8278e+07, ctia_phase_reset=-108.35, ctia_phase_int=-100.68, ctia_pm_reset_deg=71.646, ctia_pm_int_deg=79.324, ctia_pm_deg=71.646, ctia_dc_gain_db=90.094, diffamp_ugf_hz=3.924e+07, diffamp_phase=-97.682, diffamp_pm_deg=82.318, diffamp_dc_gain_db=53.361
+    ff_hot_low_supply: stability ff_hot_low_supply vdd=3.0: ctia_ugf_reset_hz=4.0337e+07, ctia_ugf_int_hz=2.9992e+07, ctia_phase_reset=-113.28, ctia_phase_int=-100.89, ctia_pm_reset_deg=66.718, ctia_pm_int_deg=79.114, ctia_pm_deg=66.718, ctia_dc_gain_db=81.778, diffamp_ugf_hz=6.1169e+07, diffamp_phase=-106.08, diffamp_pm_deg=73.924, diffamp_dc_gain_db=45.115
+    ss_cold_low_passives: stability ss_cold_low_passives vdd=3.0: ctia_ugf_reset_hz=3.716e+07, ctia_ugf_int_hz=2.7905e+07, ctia_phase_reset=-112.9, ctia_phase_int=-100.01, ctia_pm_reset_deg=67.103, ctia_pm_int_deg=79.993, ctia_pm_deg=67.103, ctia_dc_gain_db=89.04, diffamp_ugf_hz=6.2954e+07, diffamp_phase=-108.33, diffamp_pm_deg=71.672, diffamp_dc_gain_db=51.286
+    ff_hot_high_passives: stability ff_hot_high_passives vdd=3.0: ctia_ugf_reset_hz=2.2047e+07, ctia_ugf_int_hz=2.0261e+07, ctia_phase_reset=-107.72, ctia_phase_int=-101.27, ctia_pm_reset_deg=72.282, ctia_pm_int_deg=78.734, ctia_pm_deg=72.282, ctia_dc_gain_db=86.394, diffamp_ugf_hz=3.8718e+07, diffamp_phase=-95.346, diffamp_pm_deg=84.654, diffamp_dc_gain_db=48.244
 
 Commands:
 
@@ -139,18 +150,18 @@ Commands:
 
 | Figure | ss_cold | ff_hot_low_supply | ss_cold_low_passives | ff_hot_high_passives |
 |---|---|---|---|---|
-| vout_dark | 1.9989 | 1.9987 | 1.9986 | 1.9992 |
-| vout_light | 0.93151 | 0.9396 | 0.94117 | 0.9304 |
-| vout_end | 1.9988 | 1.9987 | 1.9986 | 1.9989 |
-| bus_dark | 1.6056 | 1.607 | 1.6074 | 1.6053 |
-| bus_light | 2.5766 | 2.5708 | 2.5692 | 2.5778 |
-| bus_end | 1.6056 | 1.607 | 1.6074 | 1.6053 |
-| diffamp_gain | 1.0993 | 1.0989 | 1.0994 | 1.099 |
-| diffamp_settle_ns | 309.73 | 200.78 | 168.57 | 319.23 |
-| bus_settle_ns | 19.125 | 51.125 | 67.275 | 9.725 |
-| diffamp_settle_fall_ns | 309.12 | 202.53 | 188.88 | 319.07 |
-| bus_settle_fall_ns | 23.725 | 33.975 | 26.775 | 9.775 |
-| diffamp_inn_swing_mv | 116.4 | 380 | 640.56 | 64.006 |
+| vout_dark | 2.0084 | 2.0034 | 2.0103 | 2.0059 |
+| vout_light | 0.94344 | 0.94925 | 0.95574 | 0.93972 |
+| vout_end | 2.008 | 2.0032 | 2.0103 | 2.0055 |
+| bus_dark | 1.6057 | 1.6071 | 1.6076 | 1.6054 |
+| bus_light | 2.5768 | 2.5709 | 2.5695 | 2.5779 |
+| bus_end | 1.6057 | 1.6071 | 1.6076 | 1.6054 |
+| diffamp_gain | 1.0967 | 1.0937 | 1.0964 | 1.0963 |
+| diffamp_settle_ns | 315.77 | 205.62 | 193.18 | 326.98 |
+| bus_settle_ns | 35.575 | 23.775 | 24.775 | 32.275 |
+| diffamp_settle_fall_ns | 315.43 | 204.97 | 192.78 | 326.57 |
+| bus_settle_fall_ns | 39.275 | 24.675 | 26.525 | 33.525 |
+| diffamp_inn_swing_mv | 134.77 | 113.92 | 125.74 | 112.42 |
 
 No row of signoff/weicds.toml reads this bench.
 
@@ -165,39 +176,39 @@ Commands:
 
 | Figure | ss_cold | ff_hot_low_supply | ss_cold_low_passives | ff_hot_high_passives |
 |---|---|---|---|---|
-| t_signal_rise | 2.4117e-06 | 2.4114e-06 | 2.4117e-06 | 2.4112e-06 |
-| t_signal_fall | 2.8117e-06 | 2.8114e-06 | 2.8117e-06 | 2.8112e-06 |
-| t_reset_fall | 3.6117e-06 | 3.6114e-06 | 3.6117e-06 | 3.6112e-06 |
-| t_reset_rise | 4.0117e-06 | 4.0114e-06 | 4.0117e-06 | 4.0112e-06 |
-| signal_low_v | 1.5587 | 1.3513 | 1.5804 | 1.3307 |
-| signal_high_v | 2.6053 | 2.4037 | 2.6346 | 2.3808 |
-| reset_high_v | 2.6085 | 2.4135 | 2.6498 | 2.3707 |
-| reset_low_v | 1.584 | 1.3856 | 1.6129 | 1.3569 |
-| signal_step_v | 1.0465 | 1.0523 | 1.0541 | 1.0501 |
-| reset_step_v | 1.0245 | 1.0279 | 1.0369 | 1.0137 |
-| signal_rise_ns | 47.254 | 21.974 | 29.074 | 33.024 |
-| signal_fall_ns | 50.679 | 13.374 | 13.379 | 40.024 |
-| reset_rise_ns | 71.033 | 36.177 | 42.734 | 57.227 |
-| reset_fall_ns | 48.521 | 29.777 | 24.624 | 45.527 |
+| t_signal_rise | 2.4117e-06 | 2.4114e-06 | 2.4117e-06 | 2.4113e-06 |
+| t_signal_fall | 2.8117e-06 | 2.8114e-06 | 2.8117e-06 | 2.8113e-06 |
+| t_reset_fall | 3.6117e-06 | 3.6114e-06 | 3.6117e-06 | 3.6113e-06 |
+| t_reset_rise | 4.0117e-06 | 4.0114e-06 | 4.0117e-06 | 4.0113e-06 |
+| signal_low_v | 1.571 | 1.3727 | 1.5896 | 1.355 |
+| signal_high_v | 2.6062 | 2.4075 | 2.6294 | 2.3904 |
+| reset_high_v | 2.6565 | 2.4887 | 2.7023 | 2.4416 |
+| reset_low_v | 1.6479 | 1.4698 | 1.6829 | 1.4352 |
+| signal_step_v | 1.0352 | 1.0347 | 1.0398 | 1.0354 |
+| reset_step_v | 1.0086 | 1.0188 | 1.0194 | 1.0064 |
+| signal_rise_ns | 34.507 | 18.31 | 22.607 | 27.226 |
+| signal_fall_ns | 48.506 | 42.306 | 43.406 | 45.359 |
+| reset_rise_ns | 48.11 | 22.713 | 28.71 | 35.764 |
+| reset_fall_ns | 26.708 | 18.309 | 17.108 | 26.661 |
 
 Rows, as signoff printed them:
 
-    row settle_reset_rise, met on the schematic: 71.033 ns (at most 75) at ss_cold
-    row settle_reset_fall, met on the schematic: 48.521 ns (at most 75) at ss_cold
-    row settle_signal_rise, met on the schematic: 47.254 ns (at most 75) at ss_cold
-    row settle_signal_fall, met on the schematic: 50.679 ns (at most 75) at ss_cold
-    row settle_reset_rise, met on the schematic: 36.177 ns (at most 75) at ff_hot_low_supply
-    row settle_reset_fall, met on the schematic: 29.777 ns (at most 75) at ff_hot_low_supply
-    row settle_signal_rise, met on the schematic: 21.974 ns (at most 75) at ff_hot_low_supply
-    row settle_signal_fall, met on the schematic: 13.374 ns (at most 75) at ff_hot_low_supply
-    row settle_reset_rise, met on the schematic: 42.734 ns (at most 75) at ss_cold_low_passives
-    row settle_reset_fall, met on the schematic: 24.624 ns (at most 75) at ss_cold_low_passives
-    row settle_signal_rise, met on the schematic: 29.074 ns (at most 75) at ss_cold_low_passives
-    row settle_signal_fall, met on the schematic: 13.379 ns (at most 75) at ss_cold_low_passives
-    row settle_reset_rise, met on the schematic: 57.227 ns (at most 75) at ff_hot_high_passives
-    row settle_reset_fall, met on the schematic: 45.527 ns (at most 75) at ff_hot_high_passives
-    row settle_signal_rise, met on the schematic: 33.024 ns (at most 75) at ff_hot_high_passives
-    row settle_signal_fall, met on the schematic: 40.024 ns (at most 75) at ff_hot_high_passives
+    row settle_reset_rise, met on the schematic: 48.11 ns (at most 75) at ss_cold
+    row settle_reset_fall, met on the schematic: 26.708 ns (at most 75) at ss_cold
+    row settle_signal_rise, met on the schematic: 34.507 ns (at most 75) at ss_cold
+    row settle_signal_fall, met on the schematic: 48.506 ns (at most 75) at ss_cold
+    row settle_reset_rise, met on the schematic: 22.713 ns (at most 75) at ff_hot_low_supply
+    row settle_reset_fall, met on the schematic: 18.309 ns (at most 75) at ff_hot_low_supply
+    row settle_signal_rise, met on the schematic: 18.31 ns (at most 75) at ff_hot_low_supply
+    row settle_signal_fall, met on the schematic: 42.306 ns (at most 75) at ff_hot_low_supply
+    row settle_reset_rise, met on the schematic: 28.71 ns (at most 75) at ss_cold_low_passives
+    row settle_reset_fall, met on the schematic: 17.108 ns (at most 75) at ss_cold_low_passives
+    row settle_signal_rise, met on the schematic: 22.607 ns (at most 75) at ss_cold_low_passives
+    row settle_signal_fall, met on the schematic: 43.406 ns (at most 75) at ss_cold_low_passives
+    row settle_reset_rise, met on the schematic: 35.764 ns (at most 75) at ff_hot_high_passives
+    row settle_reset_fall, met on the schematic: 26.661 ns (at most 75) at ff_hot_high_passives
+    row settle_signal_rise, met on the schematic: 27.226 ns (at most 75) at ff_hot_high_passives
+    row settle_signal_fall, met on the schematic: 45.359 ns (at most 75) at ff_hot_high_passives
 
 Commands:
 
@@ -211,21 +222,21 @@ Commands:
 | Figure | ss_cold | ff_hot_low_supply | ss_cold_low_passives | ff_hot_high_passives |
 |---|---|---|---|---|
 | pre_at_entry | 1.62 | 1.62 | 1.62 | 1.98 |
-| idda_avg | -1.1488e-07 | -2.2621e-07 | -1.0943e-07 | -2.3887e-07 |
-| irefo_avg | 2.2757e-09 | 2.7023e-09 | 2.0942e-09 | 2.8884e-09 |
-| irefc_avg | -1.6515e-10 | -2.3641e-10 | -1.5773e-10 | -2.4079e-10 |
+| idda_avg | -1.4036e-07 | -2.5875e-07 | -1.3141e-07 | -2.7422e-07 |
+| irefo_avg | 3.6288e-09 | 5.0441e-09 | 3.4624e-09 | 5.1915e-09 |
+| irefc_avg | -1.6059e-10 | -2.3492e-10 | -1.5555e-10 | -2.3726e-10 |
 | gate_rst_v | 3 | 3 | 3 | 3.6 |
-| idd_ua | 0.11732 | 0.22915 | 0.11168 | 0.242 |
-| vdda_ua | 0.11488 | 0.22621 | 0.10943 | 0.23887 |
-| vref_out_ua | 0.0022757 | 0.0027023 | 0.0020942 | 0.0028884 |
-| vref_ctia_ua | 0.00016515 | 0.00023641 | 0.00015773 | 0.00024079 |
+| idd_ua | 0.14415 | 0.26403 | 0.13503 | 0.27964 |
+| vdda_ua | 0.14036 | 0.25875 | 0.13141 | 0.27422 |
+| vref_out_ua | 0.0036288 | 0.0050441 | 0.0034624 | 0.0051915 |
+| vref_ctia_ua | 0.00016059 | 0.00023492 | 0.00015555 | 0.00023726 |
 
 Rows, as signoff printed them:
 
-    row power_down, met on the schematic: 0.1173201 uA (at most 2) at ss_cold
-    row power_down, met on the schematic: 0.2291458 uA (at most 2) at ff_hot_low_supply
-    row power_down, met on the schematic: 0.1116831 uA (at most 2) at ss_cold_low_passives
-    row power_down, met on the schematic: 0.2419996 uA (at most 2) at ff_hot_high_passives
+    row power_down, met on the schematic: 0.1441533 uA (at most 2) at ss_cold
+    row power_down, met on the schematic: 0.2640291 uA (at most 2) at ff_hot_low_supply
+    row power_down, met on the schematic: 0.1350282 uA (at most 2) at ss_cold_low_passives
+    row power_down, met on the schematic: 0.2796445 uA (at most 2) at ff_hot_high_passives
 
 Commands:
 
@@ -238,16 +249,16 @@ Commands:
 
 | Figure | ss_cold_low_passives |
 |---|---|
-| ctia_peak_v | 1.4676 |
-| inl_pct | 0.1314 |
+| ctia_peak_v | 1.4926 |
+| inl_pct | 0.1176 |
 | inl_points | 6 |
-| swing_low_pct | 2.23 |
-| swing_high_pct | 93.63 |
-| follower_bow_mv | 1.002 |
+| swing_low_pct | 2.12 |
+| swing_high_pct | 92.78 |
+| follower_bow_mv | 0.647 |
 
 Rows, as signoff printed them:
 
-    row inl_constant_light, met on the schematic: 0.1314 % (at most 0.3) at ss_cold_low_passives
+    row inl_constant_light, met on the schematic: 0.1176 % (at most 0.3) at ss_cold_low_passives
 
 Commands:
 

@@ -135,3 +135,27 @@ the design.
 | read path from 1 mHz to 0.1 Hz | 10.53 | 9.74 | 11.64 |
 | total (e-) | 168.8 | 168.5 | 171.9 |
 | dynamic range (dB) | 75.45 | 76.60 | 74.10 |
+
+# noise, attempt 8: the same cells on the drawn core
+
+Run: `signoff sim signoff/weicds.toml noise --corner CORNER`, with the core extracted from its
+layout. The read path now takes the extracted wiring of the gate lines and buses (about 85 fF on
+each gate line against the former 15 fF estimate), and the followers run at 375 uA with an
+80 uA load diode (settle, attempt 3). No amplifier or CTIA device changed.
+
+| Line | tt (uV) | ss_cold (uV) | ff_hot (uV) |
+|---|---|---|---|
+| CTIA, CDS-weighted, from 100 Hz | 108.89 | 94.88 | 129.74 |
+| CTIA under 100 Hz | 0.70 | 0.62 | 0.84 |
+| kT/C of r and s samples, each | 45.55 | 39.38 | 53.06 |
+| precharge kT/C after sharing, each gate | 11.09 | 9.03 | 13.79 |
+| followers and buses, from 0.1 Hz | 23.54 | 20.11 | 28.48 |
+| difference amplifier, from 0.1 Hz | 111.67 | 98.41 | 128.69 |
+| read path from 1 mHz to 0.1 Hz | 10.88 | 10.00 | 12.12 |
+| charge sharing | 0.9367 | 0.9444 | 0.9272 |
+| total (e-) | 171.5 | 170.7 | 175.1 |
+| dynamic range (dB) | 75.32 | 76.49 | 73.94 |
+
+Met at tt, 8.5 e- under the 180 e- margin target. The dynamic-range stretch row misses by
+0.06 dB at ff_hot, where the drawn gate lines lowered the sharing from 0.962 to 0.927 and the
+output-side terms rose with it. The noise stretch row (140 e-) is still missed.

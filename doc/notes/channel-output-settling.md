@@ -32,3 +32,8 @@ loop (4.8 pF Miller capacitor, 2 pF on vout) sits in series with the feedback po
 is then taken about 1 mV short at ss_cold. The error is a fixed fraction of the step, so it
 shows up as about 0.15% of conversion gain and not as INL (0.088% at ss_cold), and no row
 misses it. The real-number model should take its output settling from the time constants above.
+
+On the drawn core the frame bench gives sample_drift_mv of -0.127 (tt), -0.568 (ss_cold) and
+-0.023 mV (ff_hot) (`signoff sim signoff/weicds.toml frame --corner CORNER`, extracted core),
+within 2 uV of the schematic's. The drawn gate lines change the bus steps and the charge
+sharing, not the amplifier's output pole.

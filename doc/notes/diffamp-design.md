@@ -8,22 +8,22 @@ lost in the source followers.
 ## Design
 
 The cell is a two-stage Miller OTA (`weicds_diffamp_ota`) around a resistor network
-(`weicds_diffamp_network`). Every resistor is the same res_high_po unit (w=4 l=8, about 752 Ohm).
-Each input leg has 20 units (15.0 kOhm) and each feedback leg 22 units (16.5 kOhm), so the ratio
-does not move with the resistor corner. Two 1.06 pF MIM units sit across the feedback leg and one
-from inp to vss (see diffamp-vbn-kick.md), which gives an output time constant of 35 ns at tt (about 44 ns at ss_cold and 26 ns at ff_hot, where
-resistors and capacitors move together).
+(`weicds_diffamp_network`). The signal side uses one res_high_po unit (w=4 l=8, about 752 Ohm),
+20 in the input leg (15.0 kOhm) and 22 in the feedback leg (16.5 kOhm). The reference side uses
+a unit of twice the width, 10 and 11 of them, so it runs at a quarter of the impedance with the
+same 22/20 ratio (see diffamp-noise-rework.md). Two 1.06 pF MIM units sit across the feedback
+leg and 2.1 pF from inp to vss, which gives an output time constant of about 37 ns at tt (46 ns
+at ss_cold and 29 ns at ff_hot, where resistors and capacitors move together).
 
-The OTA has an NMOS input pair (240/1, 150 uA each at tt) with its common mode at about 1.8 V, a
-PMOS mirror load, and a PMOS common-source output stage with a 350 uA NMOS sink. The tail and the
-sink are mirrors of vbn (30 and 35 n units) through a local 100 kOhm and 2 pF filter, so the
-output swing does not reach the shared line, and vbp is not used. Compensation is 3.2 pF with a
-0.7 kOhm zero resistor. The cell draws about 655 uA at tt.
+The OTA has an NMOS input pair (480/0.5, 150 uA each at tt) with its common mode at about
+1.8 V, a PMOS mirror load, and a PMOS common-source output stage with a 550 uA NMOS sink that
+runs at a high overdrive from its own diode. The tail takes its gate from vbn through a local
+100 kOhm and 2 pF filter, and the sink's gate has a filter of its own, so the output swing does
+not reach the shared line. Compensation is 4.8 pF with a 0.7 kOhm zero resistor, and 2 pF of
+MIM sits on vout beside the 2 pF load. vbp is not used.
 
-The OTA loop is kept fast on purpose. When bus_sig steps, vout ramps at about 30 V/us, and the
-inverting input lags by roughly that slope times Cc/gm1. The bus sees this error through 15 kOhm
-against the follower's 500 Ohm, so a 90 mV excursion at the input costs about 3 mV on the bus, which
-decays with the 35 ns output ramp. The bus therefore settles with the OTA loop and not with vout.
+The sizes of the first cut (a 240/1 pair, 3.2 pF, a 350 uA sink and one unit throughout the
+network) are kept in the results table below for their history.
 
 ## Ports
 

@@ -1,5 +1,7 @@
 # Output noise against the 100 uV share
 
+This note describes the amplifier before its noise rework, which diffamp-noise-rework.md covers.
+
 From the schematic, the noise bench at tt gives the amplifier 147 uV (156 uV before). The
 share of about 100 uV cannot be met while the resistor network and its capacitors stay as they
 are. The network alone gives 88 uV, which is kT/Cf(1 + Rf/Rin) for each side with 2.12 pF. It is
