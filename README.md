@@ -29,7 +29,9 @@ ff_hot (ff, 3.6 V, 85 C, low resistance and capacitance), and the worst corner i
 offset figure is the sigma of 30 fixed-seed mismatch samples at tt. The noise figure is an
 estimate from `.noise` and kT/C terms, because ngspice has no periodic noise analysis and its
 devices are silent in transient. Its read path takes the followers' schematic with the
-extracted wiring of the gate lines and buses added.
+extracted wiring of the gate lines and buses added. CI's `signoff run signoff/weicds.toml` on a
+clean clone gave the same figures. signoff words each row "met on the schematic" because the
+blocks other than the core stay schematics.
 
 | Row | Limit | Figure | Where | Source | Bench |
 |---|---|---|---|---|---|
@@ -108,7 +110,9 @@ repository. It runs the benches at every corner and holds each figure to the spe
 for the drawn core it also runs DRC, LVS and extraction. Only its last line `SIGNOFF PASS` is
 signed off. While items stand in signoff/pending the verdict is `SIGNOFF OPEN`. CI (`.ci/run`)
 builds the sequencer and the layout, runs `make check`, prints signoff/pending and runs
-`signoff run` whole on signoff/weicds_core.toml and signoff/weicds.toml. CI_TIME
+`signoff run` whole on signoff/weicds_core.toml and signoff/weicds.toml. Its wall time on 8 cores was
+578 s on a clean clone with an empty HOME, with the benches of every corner and the 30 offset
+samples running side by side.
 
 Two planted faults are patches in tests/faults that signoff applies to a copy. In the layout
 script one hold unit of C_RA is wired to C_SA (the array's last row reads DCBB), which LVS must
