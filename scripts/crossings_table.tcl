@@ -1,5 +1,7 @@
 # runs/crossings.md from the logs of make crossings, every figure copied as signoff printed it
 
+source [file join [file dirname [info script]] measure.tcl]
+
 namespace eval crossings {}
 
 # the log of one run: its command, exit status, figures and row verdicts
@@ -8,9 +10,7 @@ proc crossings::read_log {path bench corner} {
     if {![file readable $path]} {
         error "no log at $path"
     }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
+    set text [measure::read_text $path]
 
     set run [dict create command "" exit "" figures {} names {} verdicts {} other {}]
     foreach line [split $text \n] {
@@ -228,9 +228,7 @@ proc crossings::main {argv} {
     set wall "an unknown time"
     set path [file join $folder wall_time.txt]
     if {[file readable $path]} {
-        set handle [open $path r]
-        set line [string trim [read $handle]]
-        close $handle
+        set line [string trim [measure::read_text $path]]
         if {[regexp {^wall time (\d+) s$} $line -> seconds]} {
             set wall "$seconds s of wall time"
         }

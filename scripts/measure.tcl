@@ -206,9 +206,6 @@ proc measure::spice_value {text} {
 # Every net asked for must carry wiring, because an extraction that lost a net would
 # otherwise read as a light one.
 proc measure::wiring_capacitors {text cell nets} {
-    if {![regexp -nocase -line "^\\.subckt\\s+$cell\\s.*\$" $text]} {
-        error "no subcircuit $cell in the netlist"
-    }
     set found {}
     set touched {}
     set inside 0
@@ -232,6 +229,9 @@ proc measure::wiring_capacitors {text cell nets} {
         }
         lappend found [list $first $second [spice_value $value]]
         lappend touched $first $second
+    }
+    if {!$inside} {
+        error "no subcircuit $cell in the netlist"
     }
     foreach net $nets {
         if {[lsearch -exact $touched $net] < 0} {
