@@ -381,3 +381,80 @@ proc measure::read_phases {frame_len read_slot cint hold gate sharing} {
         [list sel_sig $gate [expr {$read + 3.5}] 1.0]]
     return [list $phases $sample]
 }
+
+# time constant and final value of a first-order tail, from three samples spaced equally in time
+# Each difference is the one before times exp(-spacing/tau), so their ratio gives tau and the
+# geometric sum of what is left gives the final value.
+proc measure::exponential_tail {v1 v2 v3 spacing} {
+    foreach value [list $v1 $v2 $v3 $spacing] {
+        if {![string is double -strict $value] || $value != $value} {
+            error "exponential_tail takes numbers, not '$value'"
+        }
+    }
+    if {$spacing <= 0} {
+        error "exponential_tail needs a positive spacing"
+    }
+    set first [expr {$v2 - $v1}]
+    set second [expr {$v3 - $v2}]
+    if {$first == 0 || $second / $first <= 0 || $second / $first >= 1} {
+        error "not a settling tail: steps $first and $second"
+    }
+    set ratio [expr {$second / $first}]
+    set tau [expr {-$spacing / log($ratio)}]
+    set final [expr {$v3 + $second * $ratio / (1 - $ratio)}]
+    return [list $tau $final]
+}
+
+# where a waveform leaves its straight line: the line is fitted to the points whose values lie
+# from low to high, and the result is the last value, walking on from the fitted points in
+# record order, that stays within tolerance of it
+proc measure::linear_limit {xs ys low high tolerance} {
+    if {[llength $xs] != [llength $ys] || [llength $xs] < 3} {
+        error "linear_limit needs equal lists of at least three points"
+    }
+    set fit_x {}
+    set fit_y {}
+    set last -1
+    set index 0
+    foreach x $xs y $ys {
+        if {$y >= $low && $y <= $high} {
+            lappend fit_x $x
+            lappend fit_y $y
+            set last $index
+        }
+        incr index
+    }
+    if {[llength $fit_x] < 3} {
+        error "fewer than three points lie from $low to $high"
+    }
+    lassign [line_fit $fit_x $fit_y] slope offset
+    set limit [lindex $ys $last]
+    foreach x [lrange $xs [expr {$last + 1}] end] y [lrange $ys [expr {$last + 1}] end] {
+        if {abs($y - ($slope * $x + $offset)) > $tolerance} {
+            return $limit
+        }
+        set limit $y
+    }
+    error "the record ends within $tolerance of its line, so its limit lies beyond it"
+}
+
+# mean and sample variance of a list of numbers
+proc measure::mean_variance {values} {
+    set count [llength $values]
+    if {$count < 2} {
+        error "mean_variance needs at least two values"
+    }
+    set sum 0.0
+    foreach value $values {
+        if {![string is double -strict $value] || $value != $value} {
+            error "mean_variance takes numbers, not '$value'"
+        }
+        set sum [expr {$sum + $value}]
+    }
+    set mean [expr {$sum / $count}]
+    set squares 0.0
+    foreach value $values {
+        set squares [expr {$squares + ($value - $mean) ** 2}]
+    }
+    return [list $mean [expr {$squares / ($count - 1)}]]
+}

@@ -4,6 +4,7 @@
 # on-resistance, because the kit gives a fully-on nfet_g5v0d10v5 negative thermal noise; the
 # kT/C that each switch leaves when it opens is added as its own term.
 source [file join [file dirname [info script]] measure.tcl]
+source [file join [file dirname [info script]] deck.tcl]
 
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_TEMP} {
     if {![info exists env($name)]} {
@@ -51,15 +52,6 @@ proc simulate {name body} {
     return $text
 }
 
-# a 2 pF hold capacitor as the bank draws it, four 0.5 pF MIM units
-proc hold_capacitor {node} {
-    set lines {}
-    foreach unit {1 2 3 4} {
-        lappend lines "x${node}$unit $node vss sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65"
-    }
-    return [join $lines \n]
-}
-
 # reference with its estimated mirror load, started from a nodeset
 set bias {
 vvss vss 0 0
@@ -79,7 +71,7 @@ cpd pix vss 0.2p
 iin vss pix dc 0 ac 1
 lfb out pix 1e9
 ron out hold 15k noisy=0
-[hold_capacitor hold]
+[deck::hold_capacitor hold]
 .control
 ac lin 1 100k 100k
 let cint_ff = 1e15 / (2 * pi * 100k * mag(v(out)))
@@ -91,14 +83,7 @@ wrdata [file join $folder ctia_noise.txt] onoise_spectrum
 set cint [expr {[measure::printed $ctia_text cint_ff] * 1e-15}]
 
 # buses, reference and the difference amplifier with its load
-set amplifier {
-cbr bus_rst vss 3p
-cbs bus_sig vss 3p
-vro ro vss 2.0
-rro ro vref_out 100
-xamp vdda vss vbn vbp bus_rst bus_sig vref_out vout weicds_diffamp
-cload vout vss 2p
-}
+set amplifier "[deck::amplifier_load]\n"
 
 # gate and bus wiring
 # The extracted core is one flat cell with no node for a hold level, so the read deck takes
@@ -137,7 +122,7 @@ rss hs gate_sig 3k noisy=0
 xsf vdda vss vbn gate_rst gate_sig bus_rst bus_sig vss vdda weicds_sf
 $wiring
 ${amplifier}vct ct vss dc 0 ac 1
-[hold_capacitor ct]
+[deck::hold_capacitor ct]
 "
 set read_text [simulate read "$bias$read_path
 .control

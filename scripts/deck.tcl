@@ -1,0 +1,87 @@
+# weicds decks assembled outside signoff
+
+namespace eval deck {}
+
+# a deck with the project's relative includes read in and $ROOT replaced
+# An include of a file that only defines subcircuits named in skip is dropped, because the
+# netlist that signoff writes for a command bench already holds those cells.
+proc deck::inline {path root {skip {}}} {
+    set handle [open $path r]
+    set text [string map [list {$ROOT} $root] [read $handle]]
+    close $handle
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\.include\s+(\S+)} $line -> name] && ![string match /* $name]} {
+            set included [file join [file dirname $path] $name]
+            if {![file readable $included]} {
+                error "$path includes $name, which is not there"
+            }
+            if {[llength $skip] > 0 && [deck::defines_only $included $skip]} {
+                continue
+            }
+            lappend lines [deck::inline $included $root $skip]
+        } else {
+            lappend lines $line
+        }
+    }
+    return [join $lines \n]
+}
+
+# whether a file defines subcircuits, all of them among names
+proc deck::defines_only {path names} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set defined [regexp -all -inline -nocase -line {^\.subckt\s+(\S+)} $text]
+    if {[llength $defined] == 0} {
+        return 0
+    }
+    foreach {line name} $defined {
+        if {[lsearch -exact $names [string tolower $name]] < 0} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# a 2 pF hold capacitor as the bank draws it, four 0.5 pF MIM units
+proc deck::hold_capacitor {node} {
+    set lines {}
+    foreach unit {1 2 3 4} {
+        lappend lines "x${node}$unit $node vss sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65"
+    }
+    return [join $lines \n]
+}
+
+# the buses' loads, vref_out through its source impedance and the difference amplifier into 2 pF
+proc deck::amplifier_load {} {
+    return "cbr bus_rst vss 3p
+cbs bus_sig vss 3p
+vro ro vss 2.0
+rro ro vref_out 100
+xamp vdda vss vbn vbp bus_rst bus_sig vref_out vout weicds_diffamp
+cload vout vss 2p"
+}
+
+# ngspice on a deck in the background, in the deck's folder; finish reads its log
+proc deck::start {name deck} {
+    set folder [file dirname $deck]
+    set log [file join $folder $name.log]
+    set pipe [open "|sh -c {cd $folder && exec ngspice -b -o $log $deck} 2>@1" r]
+    return [list $pipe $name $log]
+}
+
+# a finished run's log, which fails on an ngspice error or a run that stopped short
+proc deck::finish {run} {
+    lassign $run pipe name log
+    fconfigure $pipe -blocking 1
+    set console [read $pipe]
+    if {[catch {close $pipe} message]} {
+        error "ngspice failed on $name, see $log: $message"
+    }
+    set text [measure::read_text $log]
+    if {[regexp -line {^(Error|ERROR).*$|Timestep too small|simulation\(s\) aborted} "$text\n$console" line]} {
+        error "ngspice reported on $name: $line (see $log)"
+    }
+    return $text
+}

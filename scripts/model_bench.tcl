@@ -1,0 +1,262 @@
+# weicds model bench: block runs give the real-number model its parameters at this corner, then
+# the model and the transistor channel read the same mid-scale pixels
+source [file join [file dirname [info script]] measure.tcl]
+source [file join [file dirname [info script]] deck.tcl]
+source [file join [file dirname [info script]] model.tcl]
+
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD PDK_ROOT} {
+    if {![info exists env($name)]} {
+        error "$name is not set: run this through signoff"
+    }
+}
+set root [file normalize [file join [file dirname [info script]] ..]]
+set folder $env(SIGNOFF_DIR)
+set vdd $env(SIGNOFF_VDD)
+set netlist [measure::read_text $env(SIGNOFF_NETLIST)]
+set cells [list]
+foreach {line name} [regexp -all -inline -nocase -line {^\.subckt\s+(\S+)} $netlist] {
+    lappend cells [string tolower $name]
+}
+foreach cell {weicds_bias weicds_ctia weicds_core weicds_diffamp weicds_ls} {
+    if {$cell ni $cells} {
+        error "the netlist holds no $cell"
+    }
+}
+
+# the hold nodes are flat in the extracted core
+if {[regexp -nocase -line {^\S+\s+xbank_ra\s} $netlist]} {
+    set hold_sa xcore.xbank_sa
+} else {
+    set hold_sa xcore.xbank.sa
+}
+
+# mid-scale: half of the million electrons of full scale
+set mid_electrons 5e5
+set electron 1.602177e-19
+set slot [expr {1.0 / 6e6}]
+
+# every deck has the kit's logic cells for the sequencer's buffers
+proc deck_file {name body} {
+    global folder env cells
+    set path [file join $folder $name.sp]
+    set handle [open $path w]
+    puts $handle "* weicds model bench, $name"
+    puts $handle ".include $env(SIGNOFF_HEADER)"
+    puts $handle ".include $env(SIGNOFF_NETLIST)"
+    if {"sky130_fd_sc_hd__buf_2" ni $cells} {
+        puts $handle ".include $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    }
+    puts $handle $body
+    puts $handle ".end"
+    close $handle
+    return $path
+}
+
+# ngspice in the background, read when its log is wanted
+proc start {name body} {
+    return [deck::start $name [deck_file $name $body]]
+}
+
+# the transistor channel: frame 0 dark on bank A, then mid-scale on B and on A
+# The sequencer is built here from this tree's RTL, so that a run on a patched copy uses its own.
+set sequencer [file join $folder weicds_seq.vvp]
+if {[catch {exec iverilog -g2012 -s weicds_seq_cosim -o $sequencer [file join $root rtl weicds_seq_cosim.sv] \
+        [file join $root rtl weicds_seq.sv]} message]} {
+    error "iverilog failed on the sequencer: $message"
+}
+set channel_text [deck::inline [file join $root benches channel.inc] $root $cells]
+set built [file join $root build rtl weicds_seq.vvp]
+if {[string first $built $channel_text] < 0} {
+    error "the channel's deck does not load the sequencer from $built"
+}
+set channel_text [string map [list $built $sequencer] $channel_text]
+set charges [list 0 $mid_electrons $mid_electrons]
+set frame_len 10
+set read_slot 0
+set pulses {}
+for {set frame 0} {$frame < [llength $charges]} {incr frame} {
+    set current [expr {[lindex $charges $frame] * $electron / 250e-9}]
+    set start "{t_frame0 + $frame*frame_len*slot + 5*slot + 20n}"
+    lappend pulses "xq$frame pix_q vss model_charge start=$start current=$current"
+}
+set channel [start channel ".param frame_len=$frame_len read_slot=$read_slot
+$channel_text
+vclk clk_src vss pulse(0 {vddl} 0 1n 1n {slot/2 - 1n} {slot})
+vpd pd_src vss pwl(0 {vddl} 100n {vddl} 101n 0)
+.subckt model_charge pix vss start=0 current=0
+ipulse pix vss pwl(0 0 {start} 0 {start+5n} {current} {start+250n} {current} {start+255n} 0)
+.ends model_charge
+vq pix pix_q 0
+[join $pulses \n]
+.csparam tstop={t_frame0 + [expr {[llength $charges] + 1}]*frame_len*slot + (read_slot + 4)*slot}
+.control
+save v(vout) v(valid)
+tran 1n \$&tstop
+meas tran read0 find v(vout) when v(valid)=0.9 fall=1
+meas tran read1 find v(vout) when v(valid)=0.9 fall=2
+meas tran read2 find v(vout) when v(valid)=0.9 fall=3
+print read0 read1 read2
+.endc"]
+
+# CTIA alone, in 10-slot frames as the sequencer runs it: a dark frame, a mid-scale charge, then
+# its swing up and down
+# Its output drifts a little in the dark after reset (the reset switch's charge settling), so
+# Cint is taken from the charge's step less the dark frame's.
+set frame0 [expr {3e-6 - 2 * $slot}]
+proc ctia_time {frame slots} {
+    global frame0 slot
+    return [expr {$frame0 + (10 * $frame + $slots) * $slot}]
+}
+set pulse_start [expr {[ctia_time 1 5] + 20e-9}]
+set mid_current [expr {$mid_electrons * $electron / 250e-9}]
+set swing_start [expr {[ctia_time 2 2] + 0.1e-6}]
+set ctia [start ctia "
+[model::supplies]
+[model::control pd {{0 0.1e-6}}]
+xbias vdda vss pd pd_b vbn vbp weicds_bias
+vref ref vss 0.4
+rref ref vref_ctia 1k
+[model::control rst [list [list 0 [ctia_time 0 2]] [list [ctia_time 1 0] [ctia_time 1 2]] \
+    [list [ctia_time 2 0] [ctia_time 2 2]] {11.5e-6 11.8e-6}]]
+xctia vdda vss vbn vbp pix vref_ctia rst rst_b out weicds_ctia
+cpd pix vss 0.2p
+* the bank's sampling path and one hold capacitor, as the CTIA sees it while a sample is taken
+cwo out vss 20f
+xrs out sample vss sky130_fd_pr__res_high_po w=0.69 l=24
+[deck::hold_capacitor sample]
+ipd pix vss pwl(0 0 $pulse_start 0 [expr {$pulse_start + 5e-9}] $mid_current
++ [expr {$pulse_start + 250e-9}] $mid_current [expr {$pulse_start + 255e-9}] 0
++ $swing_start 0 [expr {$swing_start + 10e-9}] 0.5u 11.4u 0.5u 11.41u 0 11.9u 0 11.91u -0.2u 16.4u -0.2u)
+.control
+save v(out)
+tran 2n 16.5u
+meas tran in_reset_v find v(out) at=[ctia_time 1 1.5]
+meas tran dark_reset_v find v(out) at=[ctia_time 0 5]
+meas tran dark_signal_v find v(out) at=[ctia_time 0 9]
+meas tran reset_v find v(out) at=[ctia_time 1 5]
+meas tran signal_v find v(out) at=[ctia_time 1 9]
+meas tran max_v max v(out) from=$swing_start to=11.4u
+meas tran min_v min v(out) from=11.9u to=16.4u
+print in_reset_v dark_reset_v dark_signal_v reset_v signal_v max_v min_v
+wrdata [file join $folder ctia_out.txt] v(out)
+.endc"]
+
+# read path: the core between sources and the difference amplifier, read frame by frame
+set ctia_text [deck::finish $ctia]
+set ctia_reset_v [measure::printed $ctia_text reset_v]
+set dark_v [expr {[measure::printed $ctia_text dark_signal_v] - [measure::printed $ctia_text dark_reset_v]}]
+set step [expr {[measure::printed $ctia_text signal_v] - $ctia_reset_v}]
+set cint [expr {$mid_electrons * $electron / ($step - $dark_v)}]
+set ctia_in_reset_v [measure::printed $ctia_text in_reset_v]
+
+# swing limits, where the ramps leave their lines by 1% of full scale
+lassign [measure::columns [measure::read_columns [file join $folder ctia_out.txt] 1]] times out
+proc ramp {times values from to} {
+    set window_times {}
+    set window_values {}
+    foreach t $times v $values {
+        if {$t >= $from && $t <= $to} {
+            lappend window_times $t
+            lappend window_values $v
+        }
+    }
+    return [list $window_times $window_values]
+}
+lassign [ramp $times $out $swing_start 11.4e-6] ramp_times ramp_values
+set ctia_max_v [measure::linear_limit $ramp_times $ramp_values \
+    [expr {$ctia_reset_v + 0.1}] [expr {$ctia_reset_v + 0.8}] 0.01]
+lassign [ramp $times $out 11.9e-6 16.4e-6] ramp_times ramp_values
+set ctia_min_v [measure::linear_limit $ramp_times $ramp_values \
+    [expr {$ctia_reset_v - 0.05}] [expr {$ctia_reset_v - 0.01}] 0.01]
+
+# followers' headroom: both gates swept through their sampling and select switches, held on
+set follower [start follower "
+[model::supplies]
+[model::static_control pd 0]
+xbias vdda vss pd pd_b vbn vbp weicds_bias
+.nodeset v(xbias.ncore)=1.0
+[model::static_control r1 1]
+[model::static_control s1 1]
+[model::static_control sel_a 1]
+[model::static_control r2 0]
+[model::static_control s2 0]
+[model::static_control sel_b 0]
+[model::static_control pre 0]
+vctia ctia_out vss 0.4
+xcore vdda vss vbn ctia_out r1 r1_b s1 s1_b r2 r2_b s2 s2_b
++ sel_a sel_a_b sel_b sel_b_b pre pd_b bus_rst bus_sig weicds_core
+[deck::amplifier_load]
+.control
+dc vctia 0.2 $vdd 0.005
+wrdata [file join $folder follower.txt] v(xcore.gate_sig) v(bus_sig)
+.endc"]
+
+set plan [model::read_plan $ctia_reset_v $step]
+set read [start read "
+[model::supplies]
+[model::control pd {{0 0.1e-6}}]
+xbias vdda vss pd pd_b vbn vbp weicds_bias
+[model::read_sources $plan $slot $ctia_in_reset_v]
+xcore vdda vss vbn ctia_out r1 r1_b s1 s1_b r2 r2_b s2 s2_b
++ sel_a sel_a_b sel_b sel_b_b pre pd_b bus_rst bus_sig weicds_core
+[deck::amplifier_load]
+.control
+save v(vout) v(bus_rst) v(bus_sig) v(xcore.gate_rst) v(xcore.gate_sig) v($hold_sa)
+tran 1n [model::read_stop $plan $slot] 0 1n
+[model::read_measures $plan $slot $hold_sa]
+wrdata [file join $folder read_buses.txt] v(bus_rst) v(bus_sig)
+.endc"]
+set read_text [deck::finish $read]
+deck::finish $follower
+lassign [measure::columns [measure::read_columns [file join $folder follower.txt] 2]] sweep gate bus
+set bus_max_v [measure::linear_limit $gate $bus [measure::value_at $gate $bus 0.4] \
+    [measure::value_at $gate $bus 1.4] 0.01]
+
+# parameters, each from a printed figure, so that a run that fails to give one fails the bench
+set parameters [model::parameters $plan $read_text $vdd [file join $folder read_buses.txt] $slot]
+dict set parameters cint $cint
+dict set parameters bus_max_v $bus_max_v
+dict set parameters ctia_reset_v $ctia_reset_v
+dict set parameters ctia_in_reset_v $ctia_in_reset_v
+dict set parameters ctia_max_v $ctia_max_v
+dict set parameters ctia_min_v $ctia_min_v
+set handle [open [file join $folder model_params.txt] w]
+dict for {name value} $parameters {
+    puts $handle [format "%s %.9g" $name $value]
+}
+close $handle
+
+# the model with the sequencer on the same pixels
+set charges_file [file join $folder charges.txt]
+set handle [open $charges_file w]
+puts $handle [join $charges \n]
+close $handle
+set image [file join $folder model.vvp]
+if {[catch {exec iverilog -g2012 -o $image [file join $root model weicds_model_run.sv] \
+        [file join $root model weicds_model.sv] [file join $root rtl weicds_seq.sv]} message]} {
+    error "iverilog failed on the model: $message"
+}
+if {[catch {exec vvp -n $image +model_params=[file join $folder model_params.txt] \
+        +charges=$charges_file +frame_len=$frame_len +read_slot=$read_slot} model_text]} {
+    error "the model run failed: $model_text"
+}
+set model_reads [model::reads $model_text [llength $charges]]
+
+set channel_text [deck::finish $channel]
+set worst 0.0
+for {set k 0} {$k < [llength $charges]} {incr k} {
+    set transistors [measure::printed $channel_text read$k]
+    lassign [lindex $model_reads $k] bank value
+    set error_mv [expr {($value - $transistors) * 1e3}]
+    puts [format "read%d_bank = %s" $k [expr {$bank ? "1" : "0"}]]
+    puts [format "read%d_channel_v = %.6f" $k $transistors]
+    puts [format "read%d_model_v = %.6f" $k $value]
+    puts [format "read%d_error_mv = %.4f" $k $error_mv]
+    if {[lindex $charges $k] > 0 && abs($error_mv) > $worst} {
+        set worst [expr {abs($error_mv)}]
+    }
+}
+dict for {name value} $parameters {
+    puts [format "%s = %.6g" $name $value]
+}
+puts [format "mid_error_mv = %.4f" $worst]

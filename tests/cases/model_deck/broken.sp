@@ -1,0 +1,3 @@
+* deck with an include that is not there
+.include no_such.spice
+.end

@@ -1,0 +1,162 @@
+# tests of the model bench's procedures
+source [file join [file dirname $here] scripts model.tcl]
+source [file join [file dirname $here] scripts deck.tcl]
+
+# first-order tails: a rise with tau 40 ns to 2.0 V and a fall with tau 15 ns to 1.0 V
+proc tail_points {final size tau first spacing} {
+    set points {}
+    foreach k {0 1 2} {
+        lappend points [expr {$final + $size * exp(-($first + $k * $spacing) / $tau)}]
+    }
+    return $points
+}
+check tail_rise_tau {
+    expr {[lindex [measure::exponential_tail {*}[tail_points 2.0 -0.5 40e-9 100e-9 50e-9] 50e-9] 0] * 1e9}
+} 40.0 1e-6
+check tail_rise_final {
+    lindex [measure::exponential_tail {*}[tail_points 2.0 -0.5 40e-9 100e-9 50e-9] 50e-9] 1
+} 2.0 1e-9
+check tail_fall_tau {
+    expr {[lindex [measure::exponential_tail {*}[tail_points 1.0 0.3 15e-9 30e-9 10e-9] 10e-9] 0] * 1e9}
+} 15.0 1e-6
+check tail_fall_final {
+    lindex [measure::exponential_tail {*}[tail_points 1.0 0.3 15e-9 30e-9 10e-9] 10e-9] 1
+} 1.0 1e-9
+check_error tail_growing {measure::exponential_tail 1.0 1.1 1.3 1e-9} "not a settling tail*"
+check_error tail_flat {measure::exponential_tail 1.0 1.0 1.0 1e-9} "not a settling tail*"
+check_error tail_garbled {measure::exponential_tail 1.0 1.x1 1.3 1e-9} "*takes numbers*"
+check_error tail_nan {measure::exponential_tail 1.0 nan 1.3 1e-9} "*takes numbers*"
+check_error tail_no_spacing {measure::exponential_tail 1.0 1.1 1.15 0} "*positive spacing*"
+
+# a bus's time constant: a 0.5 V step with tau 12 ns settles to 1 mV in 12 ln(500) ns
+proc bus_step {size tau} {
+    set times {}
+    set values {}
+    for {set k 0} {$k <= 330} {incr k} {
+        set t [expr {$k * 1e-9}]
+        lappend times $t
+        lappend values [expr {1.5 + $size * (1 - exp(-$t / $tau))}]
+    }
+    return [list $times $values]
+}
+check bus_tau_rise {
+    lassign [bus_step 0.5 12e-9] t v
+    expr {[model::bus_tau $t $v 0.0] * 1e9}
+} 12.0 0.3
+check bus_tau_fall {
+    lassign [bus_step -0.8 30e-9] t v
+    expr {[model::bus_tau $t $v 0.0] * 1e9}
+} 30.0 0.6
+check_error bus_tau_no_step {
+    lassign [bus_step 0.001 12e-9] t v
+    model::bus_tau $t $v 0.0
+} "*too small*"
+
+# the read plan: levels of each frame, and banks that alternate from A
+check read_plan_levels {
+    set plan [model::read_plan 0.4 0.5]
+    list [lindex $plan 1] [lindex $plan 2] [lindex $plan 4]
+} {{B 0.4 0.4} {A 0.4 0.9} {A 0.9 0.9}}
+check read_plan_banks {
+    set banks {}
+    foreach frame [model::read_plan 0.4 0.5] {
+        lappend banks [lindex $frame 0]
+    }
+    set banks
+} {A B A B A B}
+check_error read_plan_garbled {model::read_plan 0.4 half} "*takes numbers*"
+
+# a sequence's sources: sel of the bank read in the frame after, pre around the frame's start
+check read_sources_sel {
+    set text [model::read_sources [model::read_plan 0.4 0.5] [expr {1.0 / 6e6}] 0.38]
+    regexp -line {^vsel_a sel_a_in vss pwl\(0 0 (\S+) } $text -> first
+    format %.4f [expr {($first - 3e-6) * 6e6}]
+} 11.0000
+check read_sources_pre {
+    set text [model::read_sources [model::read_plan 0.4 0.5] [expr {1.0 / 6e6}] 0.38]
+    regexp -line {^vpre pre_in vss pwl\(0 0 (\S+) } $text -> first
+    format %.4f [expr {($first - 3e-6) * 6e6}]
+} 9.5000
+
+# the model's reads: in order, and all of them
+check model_reads {
+    model::reads "read 0 0 2.008\nread 1 1 1.5159\nsome other line\nread 2 0 1.517" 3
+} {{0 2.008} {1 1.5159} {0 1.517}}
+check_error model_reads_short {model::reads "read 0 0 2.008\nread 1 1 1.5159" 3} "*2 reads, expected 3*"
+check_error model_reads_order {model::reads "read 0 0 2.008\nread 2 1 1.5159\nread 1 0 1.5" 3} "*unreadable*"
+check_error model_reads_garbled {model::reads "read 0 0 2.008\nread 1 1 1.5x59\nread 2 0 1.5" 3} "*unreadable read line*"
+
+# inlined decks: leaf cells that the netlist holds are dropped, the rest read in
+check deck_inline {
+    set folder [file join $cases model_deck]
+    set text [deck::inline [file join $folder top.sp] /project {weicds_leaf}]
+    list [regexp {leaf body} $text] [regexp {middle body} $text] [regexp {/project/build} $text]
+} {0 1 1}
+check_error deck_inline_missing {
+    deck::inline [file join $cases model_deck broken.sp] /project {}
+} "*no_such.spice, which is not there"
+
+# linear limits: a ramp of slope 2 from 0.4 V that halves its slope past 2.0 V leaves its line by
+# 0.01 V a step, so 2.01 V is the last point within 0.01 V; a falling ramp of slope -0.5 from
+# 0.8 V that halves its slope under 0.5 V gives 0.4975 V
+proc ramp {slope start knee} {
+    set xs {}
+    set ys {}
+    for {set k 0} {$k <= 200} {incr k} {
+        set x [expr {$k * 0.01}]
+        set y [expr {$start + $slope * $x}]
+        if {($slope > 0 && $y > $knee) || ($slope < 0 && $y < $knee)} {
+            set y [expr {$knee + 0.5 * ($y - $knee)}]
+        }
+        lappend xs $x
+        lappend ys $y
+    }
+    return [list $xs $ys]
+}
+check linear_limit_top {
+    lassign [ramp 2.0 0.4 2.0] x y
+    measure::linear_limit $x $y 0.5 1.5 0.01
+} 2.01 1e-9
+check linear_limit_bottom {
+    lassign [ramp -0.5 0.8 0.5] x y
+    measure::linear_limit $x $y 0.6 0.75 0.004
+} 0.4975 1e-9
+check_error linear_limit_never {
+    lassign [ramp 2.0 0.4 10.0] x y
+    measure::linear_limit $x $y 0.5 1.5 0.01
+} "*limit lies beyond it"
+check_error linear_limit_no_window {
+    lassign [ramp 2.0 0.4 2.0] x y
+    measure::linear_limit $x $y 5.0 6.0 0.01
+} "fewer than three points*"
+
+# mean and sample variance: {1 2 3 4} has mean 2.5 and variance 5/3
+check mean_variance_known {measure::mean_variance {1 2 3 4}} {2.5 1.6666666666666667}
+check mean_variance_order {measure::mean_variance {4 1 3 2}} {2.5 1.6666666666666667}
+check_error mean_variance_one {measure::mean_variance {1.0}} "*at least two*"
+check_error mean_variance_garbled {measure::mean_variance {1.0 x2 3.0}} "*takes numbers*"
+
+# temporal noise: banks 2 mV apart with no spread give none, and a spread of +-1 mV on each
+# bank gives the variance of {-1 1 -1 1} mV, 4/3 mV2
+check temporal_noise_offset_only {
+    lindex [model::temporal_noise {{0 1.001} {1 0.999} {0 1.001} {1 0.999} {0 1.001} {1 0.999}}] 1
+} 0.0 1e-15
+check temporal_noise_spread {
+    expr {[lindex [model::temporal_noise {{0 1.001} {1 0.998} {0 0.999} {1 1.000} {0 1.001} {1 0.998} {0 0.999} {1 1.000}}] 1] * 1e6}
+} 1.3333333 1e-6
+check temporal_noise_mean {
+    lindex [model::temporal_noise {{0 1.001} {1 0.999} {0 1.003} {1 0.997}}] 0
+} 1.0 1e-12
+check_error temporal_noise_bank {model::temporal_noise {{0 1.0} {2 1.0} {0 1.0} {1 1.0} {1 1.0}}} "*bank '2'*"
+
+# swing limits in electrons: 1 V of headroom on 160.2 fF is one million electrons; a follower of
+# gain 1 and shift 1 V on a 0.5 sharing reaches a 2 V bus at a gate of 1 V, so a CTIA at 2 V,
+# 1.6 V above its 0.4 V reset
+proc limit_parameters {} {
+    return [dict create cint 160.2177e-15 ctia_reset_v 0.4 ctia_max_v 1.4 bus_max_v 2.0 \
+        sf_shift_sig 1.0 sf_gain_sig 1.0 share_sig_a 0.5 share_sig_b 0.4]
+}
+check charge_limit_ctia {expr {[lindex [model::charge_limits [limit_parameters]] 0] / 1e6}} 1.0 1e-6
+check charge_limit_follower {expr {[lindex [model::charge_limits [limit_parameters]] 1] / 1e6}} 1.6 1e-6
+check_error charge_limit_missing {model::charge_limits [dict remove [limit_parameters] bus_max_v]} "no bus_max_v*"
+check_error read_parameters_garbled {model::read_parameters [file join $cases model_deck top.sp]} "*unreadable line*"
