@@ -7,7 +7,8 @@ VDDL ?= 1.8
 CONFIG := signoff/weicds.toml
 VVP := build/rtl/weicds_seq.vvp
 
-.PHONY: build sim noise wake check signoff crossings crossing-runs layout layout-png drc lvs pex model-check clean
+.PHONY: build sim noise wake check signoff crossings crossing-runs layout layout-png drc lvs pex \
+	model-check model-records model-runs seqflow plots plot-runs gnuplot-present clean
 
 build: $(VVP)
 
@@ -78,8 +79,59 @@ lvs:
 pex:
 	signoff extract $(CORE_CONFIG) weicds_core
 
-model-check:
-	@echo "make model-check: the real-number model is not built yet (listed in signoff/pending)"; exit 1
+# the model's block runs and its match with the channel at mid-scale, at one corner
+MODEL_CORNER ?= tt
+model-check: build
+	signoff sim $(CONFIG) model --corner $(MODEL_CORNER) --out build/model/$(MODEL_CORNER)
+
+# records too long for CI, from the model with each corner's parameters: the transfer curve and
+# INL at 1% steps (runs/model-transfer.md) and a photon transfer curve at tt (runs/model-ptc.md)
+MODEL_CORNERS := tt ss_cold ff_hot
+model-records: build
+	rm -rf build/model build/model_records
+	$(MAKE) --no-print-directory -j2 model-runs
+	tclsh scripts/model_records.tcl transfer runs/model-transfer.md \
+		$(foreach corner,$(MODEL_CORNERS),$(corner) build/model/$(corner)/spec/model/$(corner)/model_params.txt)
+	tclsh scripts/model_records.tcl ptc runs/model-ptc.md build/model/tt/spec/model/tt/model_params.txt \
+		build/model/noise_tt/spec/noise/tt/command.log
+
+model-runs: $(MODEL_CORNERS:%=build/model/%.log) build/model/noise_tt.log
+
+build/model/noise_tt.log:
+	@mkdir -p $(@D)
+	signoff sim $(CONFIG) noise --corner tt --out build/model/noise_tt > $@ 2>&1 || { cat $@; exit 1; }
+
+build/model/%.log:
+	@mkdir -p $(@D)
+	signoff sim $(CONFIG) model --corner $* --out build/model/$* > $@ 2>&1 || { cat $@; exit 1; }
+
+# the sequencer through the stock OpenROAD flow on sky130hd, with its slack and routed DRC
+seqflow:
+	tclsh scripts/seqflow.tcl
+
+# datasheet plots: the runs go into build/plots, the PNGs into doc (gnuplot, Debian's gnuplot-nox)
+PLOT_RUNS := inl_tt inl_ss_cold inl_ff_hot noise_tt settle_ss_cold wake_tt
+
+plots: gnuplot-present build layout
+	rm -f $(PLOT_RUNS:%=build/plots/%.log)
+	$(MAKE) --no-print-directory -j2 plot-runs
+	tclsh scripts/plot_transfer.tcl doc/transfer.png build/plots/inl_tt build/plots/inl_ss_cold build/plots/inl_ff_hot
+	tclsh scripts/plot_noise.tcl doc/noise.png build/plots/noise_tt
+	tclsh scripts/plot_settling.tcl doc/settling.png build/plots/settle_ss_cold
+	tclsh scripts/plot_wakeup.tcl doc/wakeup.png build/plots/wake_tt
+
+gnuplot-present:
+	@command -v gnuplot > /dev/null || { echo "make plots: gnuplot is missing (apt-get install -y gnuplot-nox)"; exit 1; }
+
+plot-runs: $(PLOT_RUNS:%=build/plots/%.log)
+
+# each run is named bench_corner
+build/plots/%.log:
+	@mkdir -p $(@D)
+	@bench=$(firstword $(subst _, ,$*)); corner=$(patsubst $(firstword $(subst _, ,$*))_%,%,$*); \
+	command="signoff sim $(CONFIG) $$bench --corner $$corner --out build/plots/$*"; \
+	echo "$$command"; rm -rf build/plots/$*; \
+	$$command > $@ 2>&1 || { cat $@; rm -f $@; exit 1; }
 
 clean:
 	rm -rf build

@@ -15,13 +15,13 @@ ipd pix vss pwl(0 0 {t_frame0 + 4.5*slot} 0 {t_frame0 + 4.5*slot + 5n} {i_light}
 save v(vout) v(valid) v(ready) v(xdut.ctia_out) vvdda#branch
 tran 2n $&tstop
 meas tran pixel_v find v(vout) when v(valid)=0.9 fall=1
-meas tran valid_us when v(valid)=0.9 fall=1
-meas tran ready_us when v(ready)=0.9 rise=1
+meas tran t_valid when v(valid)=0.9 fall=1
+meas tran t_ready when v(ready)=0.9 rise=1
 meas tran ctia_peak_v max v(xdut.ctia_out)
 meas tran idda_avg avg vvdda#branch from=5u to=150u
 let idda_ma = -idda_avg * 1e3
-let valid_us = valid_us * 1e6
-let ready_us = ready_us * 1e6
+let valid_us = t_valid * 1e6
+let ready_us = t_ready * 1e6
 print pixel_v valid_us ready_us ctia_peak_v idda_ma
 .endc
 .end

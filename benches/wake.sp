@@ -19,6 +19,7 @@ ipd pix vss pulse(0 {iq} {t_first} 5n 5n 245n {frame_len*slot})
 .control
 save v(vout) v(valid)
 tran 1n $&tstop
+wrdata wake_record.txt v(vout) v(valid)
 
 * pixels read at the end of each valid pulse, the sixth taken as settled
 meas tran t1 when v(valid)=0.9 fall=1

@@ -25,8 +25,9 @@ from its layout where the row says so.
        estimate adds a kT/C term only for switches that open before the output sample.
      - noise bench prints one line per switch, ``noise_ktc_sel_*_uv = 0``; frame bench prints
        ``sel_after_sample_ns`` (83 ns) and ``sample_drift_mv`` (vout over the 20 ns before the
-       sample, under 0.1 mV); the Tcl test ``ktc_after_sample_left_out``. The sequencer
-       assertion comes with its bench (pending).
+       sample, under 0.1 mV); the Tcl test ``ktc_after_sample_left_out``; seqbench case
+       sel_through_valid (sel of the read bank high from before valid rises to 20 ns after it
+       falls), which the planted fault seq_sel_with_valid must fail.
    * - 2
      - The signal bus drove the amplifier's virtual ground, which moved until the amplifier
        settled, so the bus took 105 to 150 ns to reach 1 mV.
@@ -49,8 +50,9 @@ from its layout where the row says so.
        The gates are precharged to vss, because a precharge to vref_ctia kicked the CTIA's
        reference during a nearby sample by 5 mV.
      - frame bench at read slot 5 and frame_late at read slot frame_len-1, each a bright frame
-       before a dark one (rows lag_bright_to_dark and late_read, 1 mV). The sequencer assertion
-       comes with its bench (pending).
+       before a dark one (rows lag_bright_to_dark and late_read, 1 mV); seqbench case pre_edges
+       (pre never overlaps sel, and no pre edge within 20 ns of an r1, s1, r2, s2, sel_a or sel_b
+       edge).
    * - 5
      - The follower's Vgs bowed under the R1 current by more than budgeted, with the reference
        at 0.65 to 1.6 times its current.
@@ -66,7 +68,8 @@ from its layout where the row says so.
        follower gates down from vdda, because through the off select switches they leaked 1 mV
        into the first frame's reset samples.
      - wake bench keyed on the first valid pulse; frame_late covers a first read that crosses into
-       frame 1.
+       frame 1; seqbench case first_read (no sel or valid in the first frame after rst_n or a
+       wake-up, and only for a bank sampled since).
    * - 7
      - In power-down the reset follower conducted from vref_out through the resistors.
      - major
@@ -108,8 +111,9 @@ from its layout where the row says so.
      - major
      - The sequencer latches the bank and whether it holds a pixel at the read slot and keeps
        both until sel falls.
-     - frame_late at read slot frame_len-1 with the first read after wake-up. The sequencer
-       cases for frame_len-3 to frame_len-1 come with its bench (pending).
+     - frame_late at read slot frame_len-1 with the first read after wake-up; seqbench case
+       late_reads at read slots frame_len-3 to frame_len-1, each with the first read after
+       wake-up.
    * - 14
      - Twelve charges in 10% steps left no points near 2%, 5% or 95%, where the bends are.
      - major
@@ -120,7 +124,7 @@ from its layout where the row says so.
      - With the clock stopped as pd rose, the two-flop synchroniser never set pd_a.
      - major
      - pd sets pd_a and the safe switch states at once; only the release is synchronised.
-     - powerdown bench gates the clock off with pd.
+     - powerdown bench gates the clock off with pd; seqbench case clock_stopped_pd.
    * - 16
      - Power-down during precharge shorted vdda through the gate pull-ups into vref_ctia.
      - major
@@ -186,3 +190,20 @@ from its layout where the row says so.
      - None yet. The output starts at the 0.4 V reset level and only rises, so no row misses it.
        Listed in signoff/pending.
      - ctia_dc at ff_hot and in runs/crossings.md; inl at ff_hot (0.028%).
+   * - 24
+     - The model's block runs drove the core's switches from ideal 2 ns sources. Their charge
+       injection differed from the level shifters' in the channel, and the model missed the
+       channel's mid-scale output by 3.0 mV at tt and 4.8 mV at ff_hot.
+     - major
+     - Every control of the block runs goes through a kit buffer, inverter and level shifter, as
+       in the channel, and each bank has its own charge sharing on the signal side. The worst
+       miss is now 1.8 mV (ff_hot).
+     - model bench at every corner (row model_match), with the planted fault
+       core_sel_a_unshifted, which the block runs must not absorb.
+   * - 25
+     - The flow's read_slang refuses the sequencer's pd flip-flops, which take both an
+       asynchronous set and reset.
+     - minor
+     - The flow reads the RTL with Yosys's own reader, which maps the pair to
+       sky130_fd_sc_hd__dfbbp_1 with pd keeping priority.
+     - seqflow (routed, slack at the slow and fast corners); the seqbench cases run on the RTL.

@@ -54,6 +54,12 @@ blocks other than the core stay schematics.
 | Dark spread, read slot frame_len-1 (own row) | 1 mV | 0.636 | ff_hot | extracted core | frame_late |
 | INL under constant light, 40-slot frames (own row) | 0.3% | 0.119% | ss_cold | extracted core | inl_light |
 | CTIA phase margin at ff, 85 C, 3.0 V (own row) | 60 deg | 66.7 | ff_hot at 3.0 V | schematic | stability |
+| Model against the channel, mid-scale output | 3 mV | 1.78 | ff_hot | model and extracted core | model |
+| Sequencer testbench failures | 0 | 0 | none | RTL and model in Icarus | seqbench |
+| Sequencer reset test, unknown outputs | 0 | 0 | none | RTL in Icarus | seqbench |
+| Sequencer setup / hold slack, ss 100 C 1.60 V, 5% derate | 0 ns | 15.12 / 0.326 | slow | routed layout | seqflow |
+| Sequencer setup / hold slack, ff -40 C 1.95 V, 5% derate | 0 ns | 17.92 / 0.124 | fast | routed layout | seqflow |
+| Sequencer routed DRC violations | 0 | 0 | none | routed layout | seqflow |
 
 The noise at tt is made of the CTIA (108.9 uV after CDS from 100 Hz, and a bound of 0.7 uV
 below it), the kT/C of the reset and signal samples (45.6 uV each), the precharge kT/C after
@@ -74,8 +80,33 @@ to the right.
 
 ![drawn core](doc/layout.png)
 
-The real-number model, the sequencer's own bench and flow, and the datasheet are not built
-yet. signoff/pending lists them, with every other open item.
+The datasheet, doc/datasheet.md, gives the pins, operating conditions, the sequencer's timing,
+every row with its source and run, the conditions under which the figures hold, and the main
+curves.
+
+The real-number model, model/weicds_model.sv, follows the channel's equations and runs with the
+sequencer's RTL. The model bench takes its parameters at each corner from block runs on the
+kit (the CTIA alone, the drawn core read frame by frame through the difference amplifier, and a
+DC sweep of the followers), every control going through a kit buffer and a level shifter as in
+the channel. It then runs the model and the transistor channel on the same mid-scale pixels. The
+two agree within 0.55 mV at tt, 1.29 mV at ss_cold and 1.78 mV at ff_hot. The model bench prints
+every parameter, so `make model-check` shows them at one corner.
+
+The sequencer's own testbench, rtl/weicds_seq_tb.sv, runs in Icarus with eight self-checking
+cases: sel of the read bank high through valid, pre clear of every sampling and select edge, no
+read of a bank that has sampled nothing since reset or wake-up, read slots frame_len-3 to
+frame_len-1, the clock stopped as pd rises, the clamps of frame_len and read_slot, 300 frames of
+random pd pulses and settings from a fixed seed, and random pixels through the model, each read
+checked against the frame it belongs to. A reset test samples every output for x or z from the
+first assertion of rst_n on. It is built twice, once with the model, because the model's 1 ns
+step makes it slow, and takes about 11 s (`signoff sim signoff/weicds.toml seqbench`).
+`make seqflow` takes the sequencer through the stock OpenROAD flow on sky130hd, routed, in about
+2.5 minutes on two cores, and reads its setup and hold slack with one Liberty corner loaded at a
+time under a 5% derate. The flow reads the RTL with Yosys's own SystemVerilog reader, because
+read_slang refuses the pd flip-flops (doc/notes/seqflow-slang-reader.md).
+
+signoff/pending lists what is still open: the two stretch rows and the CTIA's low-end block
+target.
 
 ## Using it
 
@@ -85,13 +116,25 @@ Netgen, the sky130A PDK and signoff:
     make sim CORNER=tt TEMP=27 VDD=3.3    # one 1200-slot frame and its read, any corner
     make check                            # builds the sequencer and runs the measurement tests
     make layout && make drc lvs pex       # draws the core, then checks and extracts it
+    make model-check                      # the model bench at tt (MODEL_CORNER=ss_cold, ...)
 
-`make sim` takes about 4 minutes and prints the pixel's output, when it was valid, when the
-channel was ready, the CTIA's peak and the supply current. `make noise` and `make wake` run those
-benches, and `make signoff` the whole sign-off. `make layout` draws the core from
-layout/weicds_core.tcl into build/layout/weicds_core.gds in a few seconds, `make drc`, `make lvs`
-and `make pex` check and extract it through signoff/weicds_core.toml, and `make layout-png`
-draws doc/layout.png. `make model-check` stops with a message until the model exists.
+`make sim` takes about 5 minutes. It runs the product frame (5e5 electrons in a 1200-slot frame,
+read in slot 0 of the next) and the frame bench beside it at the same conditions, both on the
+schematic netlists, and prints each figure with its unit: the pixel's output, the dark level and
+conversion gain from the frame bench, the signal in mV and in electrons at that gain, when valid
+and ready came, the CTIA's peak and the supply current and power. At tt it gave a signal of
+504.6 mV, 496463 electrons at 1.0165 uV/e-. `make noise` and `make wake` run those benches, and
+`make signoff` the whole sign-off. `make layout` draws the core from layout/weicds_core.tcl into
+build/layout/weicds_core.gds in a few seconds, `make drc`, `make lvs` and `make pex` check and
+extract it through signoff/weicds_core.toml, and `make layout-png` draws doc/layout.png.
+
+`make model-records` runs the model bench at each corner and the noise bench at tt, then uses the
+model for records too long for CI: runs/model-transfer.md (the transfer curve and INL at 1%
+steps from 0 to 160% of full scale at each corner) and runs/model-ptc.md (a photon transfer curve
+at tt, with shot noise from each step's charge and the noise estimate as read noise, seed 7). It
+takes about 4 minutes. `make plots` runs the inl, noise, settle and wake benches into build/plots
+and draws doc/transfer.png, doc/noise.png, doc/settling.png and doc/wakeup.png with gnuplot
+(Debian's gnuplot-nox, which CI does not need).
 
 `make crossings` runs each block's shortest bench at the crossings of process, supply,
 temperature and passives (benches/crossings.toml, kept outside signoff/ so that CI does not run
@@ -114,10 +157,14 @@ builds the sequencer and the layout, runs `make check`, prints signoff/pending a
 578 s on a clean clone with an empty HOME, with the benches of every corner and the 30 offset
 samples running side by side.
 
-Two planted faults are patches in tests/faults that signoff applies to a copy. In the layout
+Four planted faults are patches in tests/faults that signoff applies to a copy. In the layout
 script one hold unit of C_RA is wired to C_SA (the array's last row reads DCBB), which LVS must
 refuse. In the CTIA the output compensation capacitor is typed 3.67 um wide in place of 36.7 um,
-which ctia_phase_margin must catch at every corner.
+which ctia_phase_margin must catch at every corner. In the channel the core's sel_a input takes
+the sequencer's 1.8 V line in place of the level shifter's output, so bank A's select switches
+leave a dead band at ss_cold that model_match must catch (the model's block runs drive sel_a
+through their own level shifter and cannot absorb it). In the sequencer sel falls together with
+valid, which the testbench's sel_through_valid case must catch.
 
 ## Layout of the repository
 
@@ -125,10 +172,13 @@ which ctia_phase_margin must catch at every corner.
 |---|---|
 | cells | one block a file: reference, CTIA, bank, followers, core, difference amplifier, level shifter, and the channel |
 | layout | the core's Magic script and the script that draws doc/layout.png |
-| rtl | the sequencer and its co-simulation wrapper |
+| rtl | the sequencer, its co-simulation wrapper and its testbench |
+| model | the real-number model and the bench that runs it with the sequencer |
+| flow | the sequencer's ORFS configuration, constraints and slack and DRC scripts |
+| plot | gnuplot drawings of the datasheet's curves |
 | benches | ngspice decks, one for each row, and block benches |
-| scripts | Tcl measurements (settling, INL, noise estimate) and `make sim` |
+| scripts | Tcl measurements (settling, INL, noise estimate), the model, sequencer and flow benches, the plots and `make sim` |
 | tests | tests of the measurements, with their input records in tests/cases, and the planted faults in tests/faults |
 | signoff | the channel's and the drawn core's configurations, the locked limits and the open items |
-| runs | records of the attempts at rows that were missed, and the crossings (runs/crossings.md) |
-| doc | the design review and one note for each design failure met |
+| runs | records of the attempts at rows that were missed, the crossings (runs/crossings.md) and the model's records |
+| doc | the datasheet with its plots, the design review and one note for each design failure met |

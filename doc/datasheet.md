@@ -1,0 +1,251 @@
+# weicds datasheet
+
+weicds is one readout channel of a long linear visible-light sensor on SKY130 (sky130A, g5v0d10v5
+devices), delivered as a hard macro. It turns the photodiode's charge into a correlated-double-
+sampled voltage at a 6 MHz pixel rate. A CTIA integrates the charge on a 160 fF MIM capacitor, so
+1.0 V at its output is one million electrons. Two banks of 2 pF hold capacitors, A and B,
+alternate frame by frame. Each takes a reset sample right after the CTIA's reset and a signal
+sample at the end of integration, and is read out while the other bank samples the next frame.
+Two PMOS source followers copy the read bank's samples onto 3 pF buses, and a resistive
+difference amplifier forms reset minus signal about vref_out. The output falls with light, from
+about 2.01 V dark by about 1 mV per thousand electrons.
+
+## Block diagram
+
+```
+ pix ─┬─[CTIA]──ctia_out──12k──┬─r1─[C_RA]─sel_a─┐            ┌─ rst bus 3 pF ─┐
+      │  Cint 160 fF           ├─s1─[C_SA]─sel_a─┼─┐ pre→vss  │                │
+ 0.2 pF + I_pd  reset switch   ├─r2─[C_RB]─sel_b─┘ ├─[SF rst]─┘   [diff amp x1.1]── vout (2 pF)
+                               └─s2─[C_SB]─sel_b───┴─[SF sig]── sig bus 3 pF ─┘     vref_out
+ clk, rst_n, pd, frame_len, read_slot ─[sequencer, 1.8 V]─[kit buffers]─[9 level shifters]
+ [beta-multiplier reference, start-up, power-down] ─ vbn, vbp to every block
+```
+
+The bank, the followers and the select switches form the drawn core (doc/layout.png), 40689 um2.
+The reference, CTIA, difference amplifier and level shifters are schematics, and the sequencer
+(rtl/weicds_seq.sv) is synthesised with the kit's sky130_fd_sc_hd cells.
+
+## Pins
+
+| Pin | Level | Function |
+|---|---|---|
+| vdda | 3.0 to 3.6 V | analog supply |
+| vddl | 1.62 to 1.98 V | logic supply, sequencer and the level shifters' inputs |
+| vss | 0 V | the one ground |
+| pix | about 0.4 V | CTIA input, the photodiode's cathode (photodiode and its 0.2 pF are off-macro) |
+| vref_ctia | 0.4 V | CTIA reference, driven through 1 kOhm or less |
+| vref_out | 2.0 V | output reference, driven through 100 Ohm or less |
+| vout | about 1.0 to 2.0 V | CDS output, sampled at the falling edge of valid, into 2 pF |
+| clk | vddl | 6 MHz pixel clock, one slot of 166.7 ns a period |
+| rst_n | vddl | sequencer reset, low active, released on a rising clk edge |
+| pd | vddl | power-down request, high is off, asynchronous |
+| frame_len[11:0] | vddl, static | frame length in slots, 10 to 4095 (smaller values act as 10) |
+| read_slot[11:0] | vddl, static | this channel's read slot (values at or past frame_len act as frame_len-1) |
+| ready | vddl | high once the wake-up count has ended and frames run |
+| valid | vddl | high in the slot whose falling edge samples a pixel at vout |
+
+rst_n has no synchroniser in the sequencer. Its release is timed against clk in the flow, so the
+sensor's controller must release it on the clock (within a quarter slot of a rising edge).
+frame_len and read_slot must only change in reset or power-down.
+
+## Operating conditions
+
+| Condition | Range |
+|---|---|
+| Analog supply vdda | 3.0 to 3.6 V |
+| Logic supply vddl | 1.62 to 1.98 V |
+| Temperature | -20 to 85 C |
+| Pixel clock | 6 MHz |
+| Product frame | 1200 slots (200 us), read_slot 0 |
+| Full scale | one million electrons, 1.0 V at the CTIA's output |
+
+Every figure below holds at three corners: tt (3.3 V, 27 C, vddl 1.8 V), ss_cold (slow
+transistors, 3.0 V, -20 C, high resistance and capacitance, vddl 1.62 V) and ff_hot (fast
+transistors, 3.6 V, 85 C, low resistance and capacitance, vddl 1.98 V).
+
+## Timing
+
+One clk period is one slot. A frame is frame_len slots, and frame k samples bank X (A for even k,
+B for odd k) while bank Y, which holds frame k-1's pixel, is read. The diagram shows frame_len 12
+and read_slot 4, in half slots. rst, rX and sX change on rising clk edges and pre on falling
+edges, so a precharge edge never meets a sampling or select edge. vout is sampled at the falling
+edge of valid, while sel still holds the follower gates on their hold capacitors.
+
+```
+slot      | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 |10 |11 | 0
+rst       ‾‾‾‾‾‾‾‾\_______________________________________/‾‾‾
+rX        ____________/‾‾‾‾‾‾‾\_______________________________
+sX        ____________________________________/‾‾‾‾‾‾‾\_______
+pre       ______________/‾‾‾\_________________________________
+sel of Y  ____________________/‾‾‾‾‾‾‾‾‾\_____________________
+valid     ________________________/‾‾‾\_______________________
+```
+
+| Event | Slots |
+|---|---|
+| CTIA reset | 0 and 1 |
+| reset sample rX | 3 and 4 |
+| signal sample sX | frame_len-3 and frame_len-2 |
+| CDS interval | frame_len-6 slots |
+| pre | middle of read_slot-1 to middle of read_slot |
+| sel of the read bank | start of read_slot+1 to middle of read_slot+3 |
+| valid | read_slot+2, output sampled at its end |
+
+The first frame after rst_n or a wake-up has sampled nothing on bank Y, so neither sel nor valid
+rises in it. Power-down sets pd_a at once, with no clock edge, and so turns the reference off,
+holds the CTIA in reset, opens every sampling and select switch and pulls both follower gates to
+vdda. pd is released through two flip-flops, then the sequencer counts 12 slots before it starts
+frame 0 and raises ready.
+
+## Performance
+
+Each figure is the worst over the three corners, from `signoff run signoff/weicds.toml` (the
+bench named) unless the run column says otherwise. "Extracted core" means that the channel ran
+with the drawn core's extracted netlist and the other blocks as schematics, "schematic" that the
+block's schematic alone was simulated, "estimate" that the figure comes from `.noise` and kT/C
+terms, and "model" that it comes from the real-number model. The sequencer's figures come from
+Icarus and from its routed layout.
+
+| Row | Limit | Worst | Corner | Source | Run |
+|---|---|---|---|---|---|
+| Conversion gain, typical | 0.95 to 1.05 uV/e- | 0.982 | tt | extracted core | frame |
+| Conversion gain, every corner | 0.8 to 1.2 uV/e- | 0.867 and 1.113 | ss_cold, ff_hot | extracted core | frame |
+| INL, 2% to 95% of full scale | 0.3% | 0.061% | ss_cold | extracted core | inl |
+| Input-referred noise | 200 e- rms | 171.5 | tt | estimate, extracted wiring | noise |
+| Bus settling to 1 mV after 1.0 V, reset rise / fall | 75 ns | 48.1 / 26.7 | ss_cold | extracted core | settle |
+| Bus settling to 1 mV after 1.0 V, signal rise / fall | 75 ns | 34.5 / 48.5 | ss_cold | extracted core | settle |
+| Bank A to B offset, sigma of 30 mismatch samples | 2 mV | 0.118 | tt | extracted core | offset |
+| Active power from 3.3 V | 7.5 mW | 6.65 | tt | extracted core | power |
+| Power-down current, vdda, vref_out and vref_ctia | 2 uA | 0.269 | ff_hot | extracted core | powerdown |
+| Wake-up to first pixel within 1 mV (frame_len 10) | 5 us | 4.42 | every corner | extracted core | wake |
+| CTIA phase margin, reset and integrating | 60 deg | 67.3 | ff_hot | schematic | stability |
+| Difference amplifier phase margin, 2 pF | 60 deg | 74.8 | ff_hot | schematic | stability |
+| Reference start-up, supply ramp and pd release | 2 us | 1.64 | ss_cold | schematic | startup |
+| Model against the channel, mid-scale output | 3 mV | 1.78 | ff_hot | model and extracted core | model |
+| Sequencer testbench failures | 0 | 0 | none | RTL and model in Icarus | seqbench |
+| Sequencer reset test, unknown outputs | 0 | 0 | none | RTL in Icarus | seqbench |
+| Sequencer setup slack, ss 100 C 1.60 V, 5% derate | 0 ns | 15.12 | slow | routed layout | seqflow |
+| Sequencer hold slack, ss 100 C 1.60 V, 5% derate | 0 ns | 0.326 | slow | routed layout | seqflow |
+| Sequencer setup slack, ff -40 C 1.95 V, 5% derate | 0 ns | 17.92 | fast | routed layout | seqflow |
+| Sequencer hold slack, ff -40 C 1.95 V, 5% derate | 0 ns | 0.124 | fast | routed layout | seqflow |
+| Sequencer routed DRC violations | 0 | 0 | none | routed layout | seqflow |
+| Noise, stretch | 140 e- rms | 171.5 (missed) | tt | estimate, extracted wiring | noise |
+| Dynamic range, stretch | 74 dB | 73.94 (missed) | ff_hot | estimate, extracted wiring | noise |
+| Lag, dark pixel after a bright one, read slot 5 | 1 mV | 0.426 | tt | extracted core | frame |
+| Dark spread, read slot frame_len-1 | 1 mV | 0.636 | ff_hot | extracted core | frame_late |
+| INL under constant light, 40-slot frames | 0.3% | 0.119% | ss_cold | extracted core | inl_light |
+| CTIA phase margin at ff, 85 C, 3.0 V | 60 deg | 66.7 | ff_hot at 3.0 V | schematic | stability |
+| Drawn core, bus settling to 1 mV, own loads | 75 ns | 38.1 | ss_cold | extracted core | core_step (signoff/weicds_core.toml) |
+
+The sequencer's Liberty corners are the kit's nearest to the logic supply's range (sky130_fd_sc_hd
+ss at 100 C and 1.60 V, ff at -40 C and 1.95 V), with the flow's own parasitics of the routed
+layout.
+
+## Conditions on the figures
+
+Full scale under constant light needs frame_len of at least 40. The CTIA integrates from the end
+of reset to the next reset (frame_len-2 slots) while CDS sees frame_len-6 of them, so in shorter
+frames its output runs past the followers' headroom before the signal reaches full scale. The
+row benches inject each charge as a 250 ns pulse between the samples, and the inl_light row holds
+the constant-light case at 40 slots.
+
+The wake-up time grows with frame_len and read_slot, because the first frame after wake-up is
+never read. From the release of pd it is two synchroniser edges, the 12-slot wake count, the whole
+first frame and the read in the second frame:
+
+    t_wake = (about 13.5 + frame_len + read_slot + 3) x 166.7 ns
+
+which is 4.4 us with frame_len 10 and read_slot 0, as the wake row runs it, and about 203 us in a
+1200-slot product frame. The 5 us of the specification holds for frame_len + read_slot up to 12.
+
+Noise is an estimate. ngspice has no periodic noise analysis and its devices are silent in
+transient, so the noise bench adds the CTIA's noise after CDS weighting, from `.noise` with the
+sampling switches replaced by their on-resistance, to a kT/C term for every switch that opens
+before the output sample (doc/noise.png). The read path takes the followers' schematic with the
+extracted gate and bus wiring. The dynamic range row divides the linear full scale by this
+estimate.
+
+The kit's ngspice model of res_high_po has no voltage coefficient (it is commented out in the
+model file), so the simulated linearity of the difference amplifier does not see one. In silicon
+the amplifier's linearity rests on its resistors being drawn from one matched unit, so that a
+voltage coefficient tracks between the input and feedback legs.
+
+The offset row is the sigma of 30 fixed-seed mismatch samples at tt. The other rows are single
+runs at each corner.
+
+## Real-number model
+
+model/weicds_model.sv models the channel as its equations, driven by the sequencer's own
+controls (model/weicds_model_run.sv runs it with rtl/weicds_seq.sv). The CTIA's output is its
+reset level plus the integrated charge over Cint, clipped at its swing limits. Each hold
+capacitor follows the CTIA through its sampling path, then shares its charge with a follower gate
+that pre left at vss. The buses follow their gates with a first-order settle up to the followers'
+headroom, and the output is vref_out plus the amplifier's gain times reset bus minus signal bus,
+plus the read bank's offset, with its own time constant.
+
+The model bench (`make model-check`, or `signoff sim signoff/weicds.toml model --corner C`) takes
+each parameter from block runs at the corner: the CTIA alone in 10-slot frames (Cint, reset
+levels, swing), the drawn core with the difference amplifier read frame by frame (charge sharing
+of each bank, the followers' gain and shift, the amplifier's gain, each bank's offset, the time
+constants) and a DC sweep of the followers (headroom). Every control in those runs goes through a
+kit buffer and a level shifter, as in the channel. It then runs the model and the transistor
+channel on the same mid-scale pixels and prints the worst difference.
+
+The parameters at each corner below come from `make model-records`, whose model bench runs use
+the drawn core's extracted netlist. The swing limits are where a charge ramp leaves its straight
+line by 10 mV (1% of full scale), and the followers' headroom where the bus leaves its line by
+10 mV in the DC sweep.
+
+| Parameter | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Cint (fF) | 160.1 | 182.4 | 139.5 |
+| CTIA level in reset (V) | 0.3995 | 0.3994 | 0.3995 |
+| CTIA level after reset (V) | 0.4255 | 0.4185 | 0.4333 |
+| CTIA linear swing, low / high (V) | 0.13 / 3.10 | 0.10 / 2.86 | 0.20 / 3.24 |
+| Sampling time constant (ns) | 29.6 | 35.7 | 24.1 |
+| Charge sharing, reset side | 0.9415 | 0.9482 | 0.9347 |
+| Charge sharing, signal side, bank A / B | 0.9421 / 0.9401 | 0.9496 / 0.9476 | 0.9348 / 0.9330 |
+| Follower gain, reset / signal | 0.9405 / 0.9535 | 0.9406 / 0.9547 | 0.9371 / 0.9492 |
+| Follower shift, reset / signal (V) | 1.1301 / 1.1044 | 1.2175 / 1.1938 | 1.0473 / 1.0205 |
+| Followers' headroom, bus (V) | 3.145 | 2.894 | 3.389 |
+| Bus time constant, reset / signal (ns) | 4.54 / 3.66 | 5.81 / 4.81 | 3.51 / 2.89 |
+| Difference amplifier gain | 1.0970 | 1.0961 | 1.0965 |
+| Output offset, bank A / B (mV) | -11.81 / -13.88 | -8.51 / -10.57 | -16.82 / -18.57 |
+| Output time constant (ns) | 36.5 | 45.8 | 28.8 |
+
+Records too long for CI use the model with these parameters: runs/model-transfer.md holds the
+transfer curve and INL at 1% steps from 0 to 160% of full scale at each corner, and
+runs/model-ptc.md a photon transfer curve at tt, with shot noise drawn from each step's charge and
+the noise estimate as read noise (`make model-records`).
+
+## Curves
+
+Each plot is drawn by `make plots` from the run named in its caption.
+
+![transfer curve and INL](transfer.png)
+
+Transfer curve and INL from 2% to 95% of full scale at tt, ss_cold and ff_hot, extracted core. Each
+corner's charges are fractions of its own Cint. Run: `signoff sim signoff/weicds.toml inl --corner C
+--out build/plots/inl_C`.
+
+![noise](noise.png)
+
+Noise terms at the CTIA's output at tt (1 uV is one electron) and their root sum, an estimate
+from `.noise` and kT/C with the extracted gate and bus wiring. Run: `signoff sim
+signoff/weicds.toml noise --corner tt --out build/plots/noise_tt`.
+
+![bus settling](settling.png)
+
+Reset and signal bus through 1 V steps at ss_cold, extracted core, with each step's error to its
+final value against the 1 mV line and the 75 ns mark. Run: `signoff sim signoff/weicds.toml
+settle --corner ss_cold --out build/plots/settle_ss_cold`.
+
+![wake-up](wakeup.png)
+
+vout and valid after power-down release at tt, extracted core. The first valid pixel comes
+4.42 us after release, 0.25 mV from the sixth. Run: `signoff sim signoff/weicds.toml wake --corner
+tt --out build/plots/wake_tt`.
+
+![drawn core](layout.png)
+
+The drawn core, metal layers, from `make layout-png`.
