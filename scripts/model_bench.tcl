@@ -59,6 +59,8 @@ proc start {name body} {
 
 # the transistor channel: frame 0 dark on bank A, then mid-scale on B and on A
 # The sequencer is built here from this tree's RTL, so that a run on a patched copy uses its own.
+# The deck names it relative to the run's folder, because ngspice lower-cases the model card's
+# strings and a path with capitals would not open.
 set sequencer [file join $folder weicds_seq.vvp]
 if {[catch {exec iverilog -g2012 -s weicds_seq_cosim -o $sequencer [file join $root rtl weicds_seq_cosim.sv] \
         [file join $root rtl weicds_seq.sv]} message]} {
@@ -69,7 +71,7 @@ set built [file join $root build rtl weicds_seq.vvp]
 if {[string first $built $channel_text] < 0} {
     error "the channel's deck does not load the sequencer from $built"
 }
-set channel_text [string map [list $built $sequencer] $channel_text]
+set channel_text [string map [list $built weicds_seq.vvp] $channel_text]
 set charges [list 0 $mid_electrons $mid_electrons]
 set frame_len 10
 set read_slot 0

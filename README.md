@@ -90,7 +90,8 @@ kit (the CTIA alone, the drawn core read frame by frame through the difference a
 DC sweep of the followers), every control going through a kit buffer and a level shifter as in
 the channel. It then runs the model and the transistor channel on the same mid-scale pixels. The
 two agree within 0.55 mV at tt, 1.29 mV at ss_cold and 1.78 mV at ff_hot. The model bench prints
-every parameter, so `make model-check` shows them at one corner.
+every parameter, so `make model-check` shows them at one corner. runs/model-attempts.md records
+the three attempts that it took to get there.
 
 The sequencer's own testbench, rtl/weicds_seq_tb.sv, runs in Icarus with eight self-checking
 cases: sel of the read bank high through valid, pre clear of every sampling and select edge, no

@@ -42,7 +42,7 @@ The reference, CTIA, difference amplifier and level shifters are schematics, and
 | frame_len[11:0] | vddl, static | frame length in slots, 10 to 4095 (smaller values act as 10) |
 | read_slot[11:0] | vddl, static | this channel's read slot (values at or past frame_len act as frame_len-1) |
 | ready | vddl | high once the wake-up count has ended and frames run |
-| valid | vddl | high in the slot whose falling edge samples a pixel at vout |
+| valid | vddl | high for one slot, vout is sampled at its falling edge |
 
 rst_n has no synchroniser in the sequencer. Its release is timed against clk in the flow, so the
 sensor's controller must release it on the clock (within a quarter slot of a rising edge).
