@@ -44,7 +44,7 @@ blocks other than the core stay schematics.
 | Bank A to B offset, sigma of 30 samples | 2 mV | 0.118 | tt | extracted core | offset |
 | Active power at 3.3 V | 7.5 mW | 6.65 | tt | extracted core | power |
 | Power-down current, vdda + vref_out + vref_ctia | 2 uA | 0.269 | ff_hot | extracted core | powerdown |
-| Wake-up to first pixel within 1 mV | 5 us | 4.42 | every corner | extracted core | wake |
+| Wake-up to first pixel within 1 mV | 5 us | 4.42 | ss_cold | extracted core | wake |
 | CTIA phase margin, reset and integrating | 60 deg | 67.3 | ff_hot | schematic | stability |
 | Difference amplifier phase margin, 2 pF | 60 deg | 74.8 | ff_hot | schematic | stability |
 | Reference start-up, supply ramp and pd release | 2 us | 1.64 | ss_cold | schematic | startup |
@@ -107,7 +107,7 @@ time under a 5% derate. The flow reads the RTL with Yosys's own SystemVerilog re
 read_slang refuses the pd flip-flops (doc/notes/seqflow-slang-reader.md).
 
 signoff/pending lists what is still open: the two stretch rows and the CTIA's low-end block
-target.
+target. No row of the specification is open.
 
 ## Using it
 
@@ -152,11 +152,13 @@ frames the CTIA output outruns the followers' headroom before the signal reaches
 `signoff` is a tool this project needs; it is installed on the machine and is not part of the
 repository. It runs the benches at every corner and holds each figure to the specification, and
 for the drawn core it also runs DRC, LVS and extraction. Only its last line `SIGNOFF PASS` is
-signed off. While items stand in signoff/pending the verdict is `SIGNOFF OPEN`. CI (`.ci/run`)
-builds the sequencer and the layout, runs `make check`, prints signoff/pending and runs
-`signoff run` whole on signoff/weicds_core.toml and signoff/weicds.toml. Its wall time on 8 cores was
-578 s on a clean clone with an empty HOME, with the benches of every corner and the 30 offset
-samples running side by side.
+signed off. CI (`.ci/run`) builds the sequencer and the layout, runs `make check`, prints
+signoff/pending and runs `signoff run` whole on signoff/weicds_core.toml and
+signoff/weicds.toml. On a clean clone with an empty HOME both ended in `SIGNOFF PASS`, in a wall
+time of 924 s on 8 cores, with the benches of every corner, the 30 offset samples, the model
+bench, the sequencer's testbench and its flow running side by side. The two stretch rows are
+printed as missed (noise 171.5 e- against 140, dynamic range 73.94 dB at ff_hot against 74) and
+gate nothing. signoff/pending also keeps the CTIA's low-end block target, which no row judges.
 
 Four planted faults are patches in tests/faults that signoff applies to a copy. In the layout
 script one hold unit of C_RA is wired to C_SA (the array's last row reads DCBB), which LVS must

@@ -117,7 +117,7 @@ Icarus and from its routed layout.
 | Bank A to B offset, sigma of 30 mismatch samples | 2 mV | 0.118 | tt | extracted core | offset |
 | Active power from 3.3 V | 7.5 mW | 6.65 | tt | extracted core | power |
 | Power-down current, vdda, vref_out and vref_ctia | 2 uA | 0.269 | ff_hot | extracted core | powerdown |
-| Wake-up to first pixel within 1 mV (frame_len 10) | 5 us | 4.42 | every corner | extracted core | wake |
+| Wake-up to first pixel within 1 mV (frame_len 10) | 5 us | 4.42 | ss_cold | extracted core | wake |
 | CTIA phase margin, reset and integrating | 60 deg | 67.3 | ff_hot | schematic | stability |
 | Difference amplifier phase margin, 2 pF | 60 deg | 74.8 | ff_hot | schematic | stability |
 | Reference start-up, supply ramp and pd release | 2 us | 1.64 | ss_cold | schematic | startup |
