@@ -1,4 +1,5 @@
 # weicds decks assembled outside signoff
+source [file join [file dirname [info script]] measure.tcl]
 
 namespace eval deck {}
 
@@ -6,9 +7,7 @@ namespace eval deck {}
 # An include of a file that only defines subcircuits named in skip is dropped, because the
 # netlist that signoff writes for a command bench already holds those cells.
 proc deck::inline {path root {skip {}}} {
-    set handle [open $path r]
-    set text [string map [list {$ROOT} $root] [read $handle]]
-    close $handle
+    set text [string map [list {$ROOT} $root] [measure::read_text $path]]
     set lines {}
     foreach line [split $text \n] {
         if {[regexp -nocase {^\.include\s+(\S+)} $line -> name] && ![string match /* $name]} {
@@ -29,10 +28,7 @@ proc deck::inline {path root {skip {}}} {
 
 # whether a file defines subcircuits, all of them among names
 proc deck::defines_only {path names} {
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    set defined [regexp -all -inline -nocase -line {^\.subckt\s+(\S+)} $text]
+    set defined [regexp -all -inline -nocase -line {^\.subckt\s+(\S+)} [measure::read_text $path]]
     if {[llength $defined] == 0} {
         return 0
     }
@@ -42,6 +38,16 @@ proc deck::defines_only {path names} {
         }
     }
     return 1
+}
+
+# A deck's sequencer named relative to the run's folder, where the caller builds or links it:
+# ngspice lower-cases the d_cosim card's strings, so a path with capitals would not open.
+proc deck::local_sequencer {text root} {
+    set built [file join $root build rtl weicds_seq.vvp]
+    if {[string first $built $text] < 0} {
+        error "the deck does not load the sequencer from $built"
+    }
+    return [string map [list $built weicds_seq.vvp] $text]
 }
 
 # a 2 pF hold capacitor as the bank draws it, four 0.5 pF MIM units

@@ -458,3 +458,22 @@ proc measure::mean_variance {values} {
     }
     return [list $mean [expr {$squares / ($count - 1)}]]
 }
+
+# the part of a record from one time to another, as {times values}
+proc measure::window {times values from to} {
+    if {[llength $times] != [llength $values]} {
+        error "window needs equal lists"
+    }
+    set window_times {}
+    set window_values {}
+    foreach t $times v $values {
+        if {$t >= $from && $t <= $to} {
+            lappend window_times $t
+            lappend window_values $v
+        }
+    }
+    if {[llength $window_times] == 0} {
+        error "no point of the record lies from $from to $to"
+    }
+    return [list $window_times $window_values]
+}

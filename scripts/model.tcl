@@ -1,4 +1,5 @@
 # weicds model bench: the read-path run's plan and the model's parameters from its figures
+source [file join [file dirname [info script]] measure.tcl]
 
 namespace eval model {
     # frames of the read-path run, 10 slots each, read in slot 0 of the next frame
@@ -213,14 +214,7 @@ proc model::parameters {plan text vdd record slot} {
     lassign [bus_window $slot] from to
     lassign [measure::columns [measure::read_columns $record 2]] times bus_rst bus_sig
     foreach name {bus_rst bus_sig} {
-        set window_times {}
-        set window_values {}
-        foreach t $times v [set $name] {
-            if {$t >= $from && $t <= $to} {
-                lappend window_times $t
-                lappend window_values $v
-            }
-        }
+        lassign [measure::window $times [set $name] $from $to] window_times window_values
         dict set result tau_${name}_ns [expr {[bus_tau $window_times $window_values $from] * 1e9}]
     }
     return $result
@@ -285,4 +279,12 @@ proc model::read_parameters {path} {
         dict set result [lindex $line 0] [lindex $line 1]
     }
     return $result
+}
+
+# the model with its runner and the sequencer, built into an Icarus image
+proc model::build {root image} {
+    if {[catch {exec iverilog -g2012 -o $image [file join $root model weicds_model_run.sv] \
+            [file join $root model weicds_model.sv] [file join $root rtl weicds_seq.sv]} message]} {
+        error "iverilog failed on the model: $message"
+    }
 }

@@ -59,19 +59,12 @@ proc start {name body} {
 
 # the transistor channel: frame 0 dark on bank A, then mid-scale on B and on A
 # The sequencer is built here from this tree's RTL, so that a run on a patched copy uses its own.
-# The deck names it relative to the run's folder, because ngspice lower-cases the model card's
-# strings and a path with capitals would not open.
 set sequencer [file join $folder weicds_seq.vvp]
 if {[catch {exec iverilog -g2012 -s weicds_seq_cosim -o $sequencer [file join $root rtl weicds_seq_cosim.sv] \
         [file join $root rtl weicds_seq.sv]} message]} {
     error "iverilog failed on the sequencer: $message"
 }
-set channel_text [deck::inline [file join $root benches channel.inc] $root $cells]
-set built [file join $root build rtl weicds_seq.vvp]
-if {[string first $built $channel_text] < 0} {
-    error "the channel's deck does not load the sequencer from $built"
-}
-set channel_text [string map [list $built weicds_seq.vvp] $channel_text]
+set channel_text [deck::local_sequencer [deck::inline [file join $root benches channel.inc] $root $cells] $root]
 set charges [list 0 $mid_electrons $mid_electrons]
 set frame_len 10
 set read_slot 0
@@ -153,21 +146,10 @@ set ctia_in_reset_v [measure::printed $ctia_text in_reset_v]
 
 # swing limits, where the ramps leave their lines by 1% of full scale
 lassign [measure::columns [measure::read_columns [file join $folder ctia_out.txt] 1]] times out
-proc ramp {times values from to} {
-    set window_times {}
-    set window_values {}
-    foreach t $times v $values {
-        if {$t >= $from && $t <= $to} {
-            lappend window_times $t
-            lappend window_values $v
-        }
-    }
-    return [list $window_times $window_values]
-}
-lassign [ramp $times $out $swing_start 11.4e-6] ramp_times ramp_values
+lassign [measure::window $times $out $swing_start 11.4e-6] ramp_times ramp_values
 set ctia_max_v [measure::linear_limit $ramp_times $ramp_values \
     [expr {$ctia_reset_v + 0.1}] [expr {$ctia_reset_v + 0.8}] 0.01]
-lassign [ramp $times $out 11.9e-6 16.4e-6] ramp_times ramp_values
+lassign [measure::window $times $out 11.9e-6 16.4e-6] ramp_times ramp_values
 set ctia_min_v [measure::linear_limit $ramp_times $ramp_values \
     [expr {$ctia_reset_v - 0.05}] [expr {$ctia_reset_v - 0.01}] 0.01]
 
@@ -234,10 +216,7 @@ set handle [open $charges_file w]
 puts $handle [join $charges \n]
 close $handle
 set image [file join $folder model.vvp]
-if {[catch {exec iverilog -g2012 -o $image [file join $root model weicds_model_run.sv] \
-        [file join $root model weicds_model.sv] [file join $root rtl weicds_seq.sv]} message]} {
-    error "iverilog failed on the model: $message"
-}
+model::build $root $image
 if {[catch {exec vvp -n $image +model_params=[file join $folder model_params.txt] \
         +charges=$charges_file +frame_len=$frame_len +read_slot=$read_slot} model_text]} {
     error "the model run failed: $model_text"

@@ -19,10 +19,7 @@ proc run_model {name charges params args} {
     close $handle
     set image [file join $folder model.vvp]
     if {![file exists $image]} {
-        if {[catch {exec iverilog -g2012 -o $image [file join $root model weicds_model_run.sv] \
-                [file join $root model weicds_model.sv] [file join $root rtl weicds_seq.sv]} message]} {
-            error "iverilog failed on the model: $message"
-        }
+        model::build $root $image
     }
     if {![file readable $params]} {
         error "no model parameters at $params: run the model bench at that corner first"

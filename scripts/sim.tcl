@@ -28,8 +28,7 @@ set handle [open [file join $folder .spiceinit] w]
 puts $handle "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10"
 close $handle
 
-# The decks load the sequencer from a link in the run's folder, because ngspice lower-cases the
-# model card's strings and a path with capitals would not open.
+# the sequencer, linked into the run's folder for the decks
 set built [file join $root build rtl weicds_seq.vvp]
 if {![file exists $built]} {
     error "no sequencer at $built: run make build"
@@ -39,12 +38,8 @@ file link -symbolic [file join $folder weicds_seq.vvp] $built
 
 # one bench as a plain deck at these conditions, started in the background
 proc start {name} {
-    global root folder kit corner temp vdd vddl built
-    set body [deck::inline [file join $root benches $name.sp] $root]
-    if {[string first $built $body] < 0} {
-        error "the $name deck does not load the sequencer from $built"
-    }
-    set body [string map [list $built weicds_seq.vvp] $body]
+    global root folder kit corner temp vdd vddl
+    set body [deck::local_sequencer [deck::inline [file join $root benches $name.sp] $root] $root]
     set body [regsub {^[^\n]*\n} $body ""]
     set body [regsub {\n\.end\s*$} $body ""]
     set deck [file join $folder $name.sp]

@@ -160,3 +160,14 @@ check charge_limit_ctia {expr {[lindex [model::charge_limits [limit_parameters]]
 check charge_limit_follower {expr {[lindex [model::charge_limits [limit_parameters]] 1] / 1e6}} 1.6 1e-6
 check_error charge_limit_missing {model::charge_limits [dict remove [limit_parameters] bus_max_v]} "no bus_max_v*"
 check_error read_parameters_garbled {model::read_parameters [file join $cases model_deck top.sp]} "*unreadable line*"
+
+# a record's window: the points from one time to another, both ends kept
+check window_points {measure::window {0 1 2 3 4} {10 11 12 13 14} 1 3} {{1 2 3} {11 12 13}}
+check_error window_empty {measure::window {0 1 2} {10 11 12} 5 6} "no point*"
+check_error window_unequal {measure::window {0 1 2} {10 11} 0 2} "*equal lists"
+
+# a deck's sequencer path, made relative; a deck without it fails
+check local_sequencer {
+    deck::local_sequencer "sim_args=\[\"/Project/build/rtl/weicds_seq.vvp\"\]" /Project
+} "sim_args=\[\"weicds_seq.vvp\"\]"
+check_error local_sequencer_missing {deck::local_sequencer "no cosim here" /Project} "*does not load the sequencer*"
