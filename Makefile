@@ -4,10 +4,16 @@ CORNER ?= tt
 TEMP ?= 27
 VDD ?= 3.3
 VDDL ?= 1.8
+RES ?=
+CAP ?=
 CONFIG := signoff/weicds.toml
 VVP := build/rtl/weicds_seq.vvp
 
-.PHONY: build sim noise wake check signoff crossings crossing-runs layout layout-png drc lvs pex \
+# make hands command-line variables to the programs it runs, and iverilog takes TEMP as its
+# temporary folder, so TEMP=-20 would stop the build wherever TMPDIR is unset
+unexport TEMP
+
+.PHONY: build sim sim-record noise wake check signoff crossings crossing-runs layout layout-png drc lvs pex \
 	model-check model-records model-runs seqflow plots plot-runs gnuplot-present clean
 
 build: $(VVP)
@@ -16,9 +22,30 @@ $(VVP): rtl/weicds_seq.sv rtl/weicds_seq_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -s weicds_seq_cosim -o $@ rtl/weicds_seq_cosim.sv rtl/weicds_seq.sv
 
-# one 1200-slot frame and its read, at any process, temperature and supply
+# one 1200-slot frame and its read, at any process, temperature and supply, with the drawn core
+# once make layout has run; RES and CAP (nom, high, low) override the corner's passives
 sim: build
-	tclsh scripts/sim.tcl $(CORNER) $(TEMP) $(VDD) $(VDDL)
+	tclsh scripts/sim.tcl $(CORNER) $(TEMP) $(VDD) $(VDDL) "$(RES)" "$(CAP)"
+
+# make sim's record at the typical corner, the specification's slow call and fast and hot
+SIM_RECORDS := tt_27_3.3 ss_-20_3.0 ff_85_3.6
+
+sim-record: build
+	rm -f $(SIM_RECORDS:%=build/sim-record/%.txt)
+	test ! -f build/layout/weicds_core.gds || signoff extract $(CORE_CONFIG) weicds_core
+	$(MAKE) --no-print-directory -j3 $(SIM_RECORDS:%=build/sim-record/%.txt)
+	{ echo "Written by \`make sim-record\` from the output of each \`make sim\` below. Do not edit."; \
+	  echo; echo "# make sim"; \
+	  for run in $(SIM_RECORDS); do \
+	    echo; echo "## $$(head -1 build/sim-record/$$run.txt)"; echo; echo '```'; \
+	    tail -n +2 build/sim-record/$$run.txt; echo '```'; \
+	  done; } > runs/make-sim.md
+
+build/sim-record/%.txt:
+	@mkdir -p $(@D)
+	@set -- $(subst _, ,$*); command="make sim CORNER=$$1 TEMP=$$2 VDD=$$3"; echo "$$command"; \
+	{ echo "$$command"; $(MAKE) --no-print-directory -s sim CORNER=$$1 TEMP=$$2 VDD=$$3; } > $@.part \
+		&& mv $@.part $@ || { cat $@.part; exit 1; }
 
 noise: build
 	signoff sim $(CONFIG) noise --corner tt

@@ -1,13 +1,13 @@
 # make sim: the channel over one 1200-slot frame at any process, temperature and supply, and the
 # frame bench beside it for the dark level and conversion gain at the same conditions
-# usage: tclsh scripts/sim.tcl CORNER TEMP VDD VDDL
+# usage: tclsh scripts/sim.tcl CORNER TEMP VDD VDDL RES CAP (RES and CAP empty for the corner's own)
 source [file join [file dirname [info script]] measure.tcl]
 source [file join [file dirname [info script]] deck.tcl]
 
-if {$argc != 4} {
-    error "usage: sim.tcl CORNER TEMP VDD VDDL"
+if {$argc != 6} {
+    error "usage: sim.tcl CORNER TEMP VDD VDDL RES CAP"
 }
-lassign $argv corner temp vdd vddl
+lassign $argv corner temp vdd vddl res cap
 if {$corner ni {tt ss ff sf fs}} {
     error "CORNER is one of tt ss ff sf fs, not $corner"
 }
@@ -19,9 +19,27 @@ foreach value [list $temp $vdd $vddl] {
 if {![info exists env(PDK_ROOT)] || ![file isdirectory [file join $env(PDK_ROOT) sky130A]]} {
     error "PDK_ROOT must hold sky130A"
 }
+
+# passives of the locked corner with this process, unless RES or CAP name others
+set passives_from [dict get {tt tt ss ss_cold ff ff_hot sf none fs none} $corner]
+set corner_passives [dict get {tt nom ss high ff low sf nom fs nom} $corner]
+foreach name {res cap} {
+    if {[set $name] eq ""} {
+        set $name $corner_passives
+        set ${name}_source "as the $passives_from corner"
+        if {$passives_from eq "none"} {
+            set ${name}_source "no locked corner has this process"
+        }
+    } elseif {[set $name] in {nom high low}} {
+        set ${name}_source "set by [string toupper $name]="
+    } else {
+        error "[string toupper $name] is one of nom high low, not [set $name]"
+    }
+}
+
 set root [file normalize [file join [file dirname [info script]] ..]]
 set kit [file join $env(PDK_ROOT) sky130A]
-set folder [file join $root build sim ${corner}_${temp}_${vdd}]
+set folder [file join $root build sim ${corner}_${temp}_${vdd}_${res}_${cap}]
 file mkdir $folder
 
 set handle [open [file join $folder .spiceinit] w]
@@ -36,19 +54,59 @@ if {![file exists $built]} {
 file delete [file join $folder weicds_seq.vvp]
 file link -symbolic [file join $folder weicds_seq.vvp] $built
 
+# the drawn core once it is laid out, extracted again whenever the layout is newer
+set gds [file join $root build layout weicds_core.gds]
+set extracted [file join $root build extracted weicds_core.spice]
+if {[file exists $gds]} {
+    if {![file exists $extracted] || [file mtime $extracted] < [file mtime $gds]} {
+        exec sh -c "cd $root && signoff extract signoff/weicds_core.toml weicds_core" >@ stdout 2>@ stderr
+    }
+    set core_include ".include $extracted"
+    set skip {weicds_core}
+    set core_source "core extracted from build/layout/weicds_core.gds"
+} else {
+    set core_include ""
+    set skip {}
+    set core_source "core from its schematic (no build/layout/weicds_core.gds, make layout draws it)"
+}
+
+# the kit's models at this process and these passives, as signoff writes them
+proc kit_models {} {
+    global kit corner res cap
+    set combined [file join $kit libs.tech combined]
+    set rescap res_[dict get {nom typical high high low low} $res]__cap_[dict get {nom typical high high low low} $cap]
+    set lines {}
+    foreach parameter {MC_MM_SWITCH MC_PR_SWITCH} {
+        lappend lines ".param $parameter=0"
+    }
+    foreach parameter {corner_factor process_mc_factor mismatch_factor} {
+        lappend lines ".param $parameter=1"
+    }
+    foreach name [list parameters_fet_$corner parameters_res_$res parameters_cap_$cap models_global \
+            models_fet models_bjt models_diodes models_resistors models_capacitors] {
+        lappend lines ".include $combined/continuous/$name.spice"
+    }
+    lappend lines ".include $combined/corners/$corner.spice"
+    lappend lines ".include $combined/corners/$corner/specialized_cells.spice"
+    lappend lines ".include $combined/rescap/$rescap.spice"
+    lappend lines ".include $combined/rescap/${rescap}__lin.spice"
+    return [join $lines \n]
+}
+
 # one bench as a plain deck at these conditions, started in the background
 proc start {name} {
-    global root folder kit corner temp vdd vddl
-    set body [deck::local_sequencer [deck::inline [file join $root benches $name.sp] $root] $root]
+    global root folder kit corner temp vdd vddl core_include skip
+    set body [deck::local_sequencer [deck::inline [file join $root benches $name.sp] $root $skip] $root]
     set body [regsub {^[^\n]*\n} $body ""]
     set body [regsub {\n\.end\s*$} $body ""]
     set deck [file join $folder $name.sp]
     set handle [open $deck w]
     puts $handle "* weicds make sim, $name, $corner $temp C $vdd V"
-    puts $handle ".lib $kit/libs.tech/combined/sky130.lib.spice $corner"
+    puts $handle [kit_models]
     puts $handle ".include $kit/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
     puts $handle ".temp $temp"
     puts $handle ".param vdd=$vdd vddl=$vddl"
+    puts $handle $core_include
     puts $handle $body
     puts $handle ".end"
     close $handle
@@ -69,7 +127,9 @@ set dark [measure::printed $frame_text v_dark_a]
 set gain [measure::printed $frame_text gain_uv_per_e]
 set signal [expr {$dark - $figure(pixel_v)}]
 
-puts "conditions: $corner, $temp C, vdda $vdd V, vddl $vddl V; schematic netlists of every block"
+puts "conditions: $corner, $temp C, vdda $vdd V, vddl $vddl V"
+puts "passives: res $res ($res_source), cap $cap ($cap_source)"
+puts "netlists: $core_source, the other blocks from their schematics"
 puts [format "pixel_v = %.5f V (output at the end of valid, 5e5 electrons in a 1200-slot frame)" $figure(pixel_v)]
 puts [format "dark_v = %.5f V (dark pixel of bank A, frame bench)" $dark]
 puts [format "signal_mv = %.2f mV" [expr {$signal * 1e3}]]
