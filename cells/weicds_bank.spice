@@ -3,8 +3,8 @@
 + gate_rst gate_sig
 
 * sampling resistor, shared by the four paths
-* 36 squares of 0.69 um high-po, about 12 kOhm, plus the switch gives the 15 kOhm that
-* limits the CTIA's sampled noise bandwidth to a 30 ns time constant on 2 pF
+* 34.8 squares of 0.69 um high-po, 11.8 kOhm at tt, with the switch's 1.3 kOhm limit the
+* CTIA's sampled noise bandwidth to a 26 ns time constant on 2 pF
 xrs ctia_out sample vss sky130_fd_pr__res_high_po w=0.69 l=24
 
 * sampling switches
@@ -40,8 +40,9 @@ xssb sb sel_b sel_b_b gate_sig vdda vss weicds_tgate
 
 * transmission gate
 .subckt weicds_tgate a on on_b b vdda vss
-* the NMOS carries the 0.35 to 1.5 V range on its own, so it is the wider half
+* the NMOS carries the 0.35 to 1.5 V range on its own
 xn a on b vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* the PMOS sees full body effect from vdda and only helps at the top of the range
+* The PMOS sees full body effect from vdda and only helps at the top of the range. It has the
+* NMOS's width, so the two gates' overlap charges largely cancel.
 xp a on_b b vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends weicds_tgate

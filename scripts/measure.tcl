@@ -300,6 +300,33 @@ proc measure::ktc_terms {phases sample kelvin} {
     return $terms
 }
 
+# output-side noise of the read path, split into {followers amplifier select} variances at the
+# CTIA output
+# read and amplifier are rms totals at vout from their own runs, select the rms totals of each
+# select switch's resistor in the read run, gain the read path's gain from the CTIA output.
+# The followers are what the read run holds beyond the amplifier and the switches.
+proc measure::read_terms {read amplifier select gain} {
+    foreach value [concat [list $read $amplifier $gain] $select] {
+        if {![string is double -strict $value] || !($value >= 0)} {
+            error "a noise total or gain is not a number of at least 0: $value"
+        }
+    }
+    if {$gain == 0} {
+        error "the read path's gain is zero"
+    }
+    set read_var [expr {($read / $gain) ** 2}]
+    set amp_var [expr {($amplifier / $gain) ** 2}]
+    set select_var 0.0
+    foreach value $select {
+        set select_var [expr {$select_var + ($value / $gain) ** 2}]
+    }
+    set follower_var [expr {$read_var - $amp_var - $select_var}]
+    if {$follower_var < 0} {
+        error "the read path holds less noise than its amplifier and select switches alone"
+    }
+    return [list $follower_var $amp_var $select_var]
+}
+
 # times at which a waveform falls through a threshold, by linear interpolation
 proc measure::falling_edges {times values threshold} {
     if {[llength $times] != [llength $values] || [llength $times] < 2} {

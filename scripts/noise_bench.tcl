@@ -1,6 +1,6 @@
 # weicds noise estimate: .noise of each phase, CDS weighting and kT/C terms
 # ngspice has no periodic noise analysis and its devices are silent in transient, so this is an
-# estimate. Switches that are on in a phase are replaced by noiseless resistors of their
+# estimate. Switches that are on in a phase are replaced by resistors of their
 # on-resistance, because the kit gives a fully-on nfet_g5v0d10v5 negative thermal noise; the
 # kT/C that each switch leaves when it opens is added as its own term.
 source [file join [file dirname [info script]] measure.tcl]
@@ -62,6 +62,35 @@ cbn vbn vss 1.9p
 cbp vbp vdda 3.6p
 }
 
+# on-resistance of the sampling path and of a select switch at the dark hold level
+# The decks take them as plain resistors, because the kit gives a fully-on nfet_g5v0d10v5
+# negative thermal noise. The sampling path's noise is the kT/C of its hold capacitor, so its
+# resistor stays silent, but sel is on through the output sample, so the select switches'
+# thermal noise is counted, as its own term.
+set netlist [measure::read_text $env(SIGNOFF_NETLIST)]
+set switches ""
+if {![regexp -nocase -line {^\.subckt\s+weicds_tgate\s} $netlist]} {
+    set switches ".include [file normalize cells/weicds_bank.spice]"
+}
+set hold_level 0.42
+set switch_text [simulate switches "$bias
+$switches
+vsa sa vss [expr {$hold_level + 1e-3}]
+vsb sb vss $hold_level
+xsel sa vdda vss sb vdda vss weicds_tgate
+vpa pa vss [expr {$hold_level + 1e-3}]
+vpb pb vss $hold_level
+xrs pa pm vss sky130_fd_pr__res_high_po w=0.69 l=24
+xsample pm vdda vss pb vdda vss weicds_tgate
+.control
+op
+let select_ohm = 1e-3 / abs(i(vsb))
+let sample_ohm = 1e-3 / abs(i(vpb))
+print select_ohm sample_ohm
+.endc"]
+set select_ohm [measure::printed $switch_text select_ohm]
+set sample_ohm [measure::printed $switch_text sample_ohm]
+
 # CTIA integrating into a hold capacitor
 set ctia_text [simulate ctia "$bias
 vref ref vss 0.4
@@ -70,7 +99,7 @@ xctia vdda vss vbn vbp pix vref_ctia vss vdda out weicds_ctia
 cpd pix vss 0.2p
 iin vss pix dc 0 ac 1
 lfb out pix 1e9
-ron out hold 15k noisy=0
+ron out hold $sample_ohm noisy=0
 [deck::hold_capacitor hold]
 .control
 ac lin 1 100k 100k
@@ -89,7 +118,6 @@ set amplifier "[deck::amplifier_load]\n"
 # The extracted core is one flat cell with no node for a hold level, so the read deck takes
 # the followers' schematic, the devices that LVS matched, and adds the extracted wiring of the
 # gate lines and buses as it stands. Nets outside the read path are AC grounds in this phase.
-set netlist [measure::read_text $env(SIGNOFF_NETLIST)]
 set read_nets {gate_rst gate_sig bus_rst bus_sig}
 if {[regexp -nocase -line {^\.subckt\s+weicds_sf\s} $netlist]} {
     set followers ""
@@ -115,10 +143,10 @@ if {[regexp -nocase -line {^\.subckt\s+weicds_sf\s} $netlist]} {
 # read path: followers with their gates on the hold levels, then the amplifier
 set read_path "
 $followers
-vhr hr vss 0.42
-rsr hr gate_rst 3k noisy=0
-vhs hs vss dc 0.42 ac 1
-rss hs gate_sig 3k noisy=0
+vhr hr vss $hold_level
+rsr hr gate_rst $select_ohm
+vhs hs vss dc $hold_level ac 1
+rss hs gate_sig $select_ohm
 xsf vdda vss vbn gate_rst gate_sig bus_rst bus_sig vss vdda weicds_sf
 $wiring
 ${amplifier}vct ct vss dc 0 ac 1
@@ -131,8 +159,8 @@ let read_gain = mag(v(vout)) / mag(v(hs))
 let gate_ff = 1e15 * mag(i(vhs)) / (2 * pi * 1meg)
 let hold_ff = 1e15 * mag(i(vct)) / (2 * pi * 1meg)
 print read_gain gate_ff hold_ff
-noise v(vout) vhs dec 20 $read_start 10g
-print onoise_total
+noise v(vout) vhs dec 20 $read_start 10g 1
+print onoise_total onoise_total_rsr onoise_total_rss
 setplot noise1
 wrdata [file join $folder read_noise.txt] onoise_spectrum
 .endc"]
@@ -171,9 +199,12 @@ lassign [measure::read_phases $frame_len $read_slot $cint $hold $gate $sharing] 
 set terms [measure::ktc_terms $phases $sample $kelvin]
 
 # output-side terms, referred back to the CTIA output by the read path's gain
-set read_var [expr {([measure::printed $read_text onoise_total] / $read_gain) ** 2}]
-set amp_var [expr {([measure::printed $amp_text onoise_total] / $read_gain) ** 2}]
-set follower_var [expr {max($read_var - $amp_var, 0.0)}]
+set select_out {}
+foreach name {onoise_total_rsr onoise_total_rss} {
+    lappend select_out [measure::printed $read_text $name]
+}
+lassign [measure::read_terms [measure::printed $read_text onoise_total] \
+    [measure::printed $amp_text onoise_total] $select_out $read_gain] follower_var amp_var select_var
 
 # read path under its sweep, as 1/f from the density at the start
 proc below_start {record} {
@@ -203,15 +234,18 @@ foreach phase $phases {
     }
 }
 line noise_followers_uv $follower_var
+line noise_select_uv $select_var
 line noise_diffamp_uv $amp_var
 line noise_read_below_uv $read_below
 line noise_diffamp_below_uv $amp_below
-set total [expr {$total + $follower_var + $amp_var + $read_below}]
+set total [expr {$total + $follower_var + $select_var + $amp_var + $read_below}]
 line noise_total_uv $total
 
 puts [format "noise_cint_ff = %.2f" [expr {$cint * 1e15}]]
 puts [format "noise_sharing = %.4f" $sharing]
 puts [format "noise_gate_ff = %.1f" [expr {$gate * 1e15}]]
 puts "noise_wiring_extracted = $wiring_source"
+puts [format "noise_sample_ohm = %.0f" $sample_ohm]
+puts [format "noise_select_ohm = %.0f" $select_ohm]
 puts [format "noise_e = %.1f" [expr {sqrt($total) * $cint / 1.602177e-19}]]
 puts [format "dynamic_range_db = %.2f" [expr {20 * log10(1.0 / sqrt($total))}]]

@@ -122,6 +122,7 @@ proc plots::noise_terms {text} {
         noise_ktc_pre_rst_uv    "kT/C, precharge, reset gate"
         noise_ktc_pre_sig_uv    "kT/C, precharge, signal gate"
         noise_followers_uv      "followers and buses"
+        noise_select_uv         "select switches"
         noise_diffamp_uv        "difference amplifier, from 0.1 Hz"
         noise_read_below_uv     "read path 1/f, 1 mHz to 0.1 Hz"
     }

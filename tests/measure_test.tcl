@@ -130,6 +130,19 @@ check ktc_share_squared {
 } 0.25 1e-9
 check_error ktc_no_capacitance {measure::ktc_terms {{pre {} 1.0 1.0}} 2.0 300.0} "*no capacitance*"
 
+# read path split: at a gain of 0.5, 50 uV at vout with 30 uV of amplifier and 12 and 16 uV of
+# switches leaves 4800 uV^2 for the followers (all at the CTIA output)
+check read_terms_known_split {
+    lassign [measure::read_terms 50e-6 30e-6 {12e-6 16e-6} 0.5] followers amplifier select
+    format "%.0f %.0f %.0f" [expr {$followers * 1e12}] [expr {$amplifier * 1e12}] [expr {$select * 1e12}]
+} "4800 3600 1600"
+check read_terms_no_switches {
+    lindex [measure::read_terms 50e-6 30e-6 {} 1.0] 0
+} 1.6e-9 1e-15
+check_error read_terms_swapped_runs {measure::read_terms 30e-6 50e-6 {12e-6} 1.0} "*less noise than*"
+check_error read_terms_garbled {measure::read_terms 50e-6 nan {12e-6} 1.0} "*not a number*"
+check_error read_terms_zero_gain {measure::read_terms 50e-6 30e-6 {12e-6} 0} "*gain is zero*"
+
 # edges, values and integrals on records with known answers
 proc square_wave {} {
     set times {}

@@ -65,14 +65,14 @@ check plots_settle_fall_tau {plots_step_error step_fall.txt 100e-9 5.0} [expr {e
 check plots_settle_at_step {plots_step_error step_rise.txt 100e-9 0.0} 1.0 1e-3
 check_error plots_settle_outside {plots_step_error step_rise.txt 200e-9 0.0} "*outside the record*"
 
-# noise terms: nine nonzero terms whose root-sum is the printed 168.83 uV
+# noise terms: ten nonzero terms whose root-sum is the printed 170.82 uV
 check plots_noise_terms {
     lassign [plots::noise_terms [measure::read_text [file join $cases plots_noise_log.txt]]] terms total
     list [llength $terms] [lindex $terms 0 1] [lindex $terms end 0] $total
-} {9 108.89 {read path 1/f, 1 mHz to 0.1 Hz} 168.83}
+} {10 108.89 {read path 1/f, 1 mHz to 0.1 Hz} 170.82}
 check_error plots_noise_wrong_total {
     plots::noise_terms [measure::read_text [file join $cases plots_noise_wrong_total.txt]]
-} "the terms add up to 173.*"
+} "the terms add up to 175.*"
 check_error plots_noise_garbled {
     plots::noise_terms [measure::read_text [file join $cases plots_noise_garbled.txt]]
 } "noise_diffamp_uv is not a number*"
