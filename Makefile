@@ -76,8 +76,11 @@ drc:
 lvs:
 	signoff run $(CORE_CONFIG) --only lvs
 
+# the extracted core, then what each control line couples to the two follower gates
+COUPLING_NETS := pre pd_a_b load_bias
 pex:
 	signoff extract $(CORE_CONFIG) weicds_core
+	tclsh scripts/couplings.tcl build/extracted/weicds_core.spice weicds_core gate_rst gate_sig $(COUPLING_NETS)
 
 # the model's block runs and its match with the channel at mid-scale, at one corner
 MODEL_CORNER ?= tt

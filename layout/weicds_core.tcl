@@ -230,8 +230,9 @@ for {set row 0} {$row < 6} {incr row} {
 
 # rails below the array, m3, one a net
 # hold, gate and sample rails lie apart, with a supply between them, to keep their coupling low
+# The rail between the gates is vss, because the gate_rst switch strips cross it and gate_sig's don't.
 set rail_pitch 1.0
-set rail_names {ra vss_h1 sa vss_h2 rb vss_h3 sb vss_h4 gate_rst vdda_q gate_sig vss_h5 sample vss_h6 r1_b s1_b sel_a_b r2_b s2_b sel_b_b vdda}
+set rail_names {ra vss_h1 sa vss_h2 rb vss_h3 sb vss_h4 gate_rst vss_h7 gate_sig vss_h5 sample vss_h6 r1_b s1_b sel_a_b r2_b s2_b sel_b_b vdda}
 set rail_y0 [expr {$array_y0 - 2.5}]
 for {set index 0} {$index < [llength $rail_names]} {incr index} {
     set rail_y([lindex $rail_names $index]) [expr {$rail_y0 - $index * $rail_pitch}]
@@ -306,7 +307,7 @@ proc tgate {name x side a b on on_b ring} {
 
     # a vss line between the two sides of the switch, up from the last control rail
     wire metal2 $x $rail_y(vss_h6) $x $rail_y(ra)
-    foreach net {vss_h6 vss_h5 vss_h4 vss_h3 vss_h2 vss_h1} {
+    foreach net {vss_h6 vss_h5 vss_h7 vss_h4 vss_h3 vss_h2 vss_h1} {
         via 2 $x $rail_y($net)
     }
 
@@ -338,7 +339,7 @@ for {set index 0} {$index < 7} {incr index} {
     rect locali [expr {$gap_x - 0.25}] [expr {$p_row_y - 1.5}] [expr {$gap_x + 0.25}] [expr {$p_row_y + 1.5}]
     rect locali [expr {$gap_x - 0.25}] [expr {$n_row_y - 1.5}] [expr {$gap_x + 0.25}] [expr {$n_row_y + 1.5}]
     wire metal2 $gap_x [expr {$n_row_y - 1.5}] $gap_x $rail_y(ra)
-    foreach net {vss_h6 vss_h5 vss_h4 vss_h3 vss_h2 vss_h1} {
+    foreach net {vss_h6 vss_h5 vss_h7 vss_h4 vss_h3 vss_h2 vss_h1} {
         via 2 $gap_x $rail_y($net)
     }
 }
@@ -402,7 +403,7 @@ set vss_x -0.5
 wire metal2 $vss_x $rail_y(vss) $vss_x [expr {$array_y0 + 1}] 0.4
 via 2 $vss_x $rail_y(vss)
 via 2 $vss_x [expr {$array_y0 + 1}]
-foreach net {vss_h1 vss_h2 vss_h3 vss_h4 vss_h5 vss_h6} {
+foreach net {vss_h1 vss_h2 vss_h3 vss_h4 vss_h7 vss_h5 vss_h6} {
     via 2 $vss_x $rail_y($net)
 }
 
@@ -499,6 +500,25 @@ proc stub {name side net} {
     }
 }
 
+# In a pair of alike switches, the first one's gate-line stub has the second's control stub on its
+# right. We draw a dummy control stub at the same distance right of the second's gate-line stub,
+# and run the control rail 8.5 um past both (the extraction's halo is 8 um), so that the control
+# line couples alike to the two gate lines.
+proc echo_stub {first second net} {
+    global dev frail reach
+    lassign $dev($first,gate) x1 y
+    lassign $dev($second,gate) x2
+    set x [expr {2 * $x2 - $x1}]
+    square metal2 $x $y 0.26 0.32
+    wire metal2 $x $y $x $frail($net) 0.26
+    via 2 $x $frail($net)
+    lappend reach($net) $x
+    foreach name [list $first $second] {
+        set top [lindex $dev($name,top) 1 0]
+        lappend reach($net) [expr {$top - 8.5}] [expr {$top + 8.5}]
+    }
+}
+
 proc band {start nets} {
     global frail
     foreach net $nets {
@@ -518,7 +538,7 @@ proc top_of {names} {
 }
 
 set join_x0 [expr {$rail_x1 + 1.5}]
-set rows_x0 [expr {$join_x0 + 10}]
+set rows_x0 [expr {$join_x0 + 12}]
 set row_gap 3.2
 
 # row N: bias units, precharge switches
@@ -544,7 +564,11 @@ foreach name $nfet_names {
 }
 
 # band B4
-band [expr {[top_of $nfet_names] + 1.0}] {vss_n1 vbn_quiet vss_n2 pre gate_sig_n vss_n3 gate_rst_n load_bias vdda_p}
+# Each gate line has vss on both sides, and pre, pd_a_b and load_bias sit behind vss lines of
+# their own, so that a control edge reaches the two gates alike. load_bias lies at the bottom,
+# where its stubs cross no gate line. The two gate lines swap places from band to band, so that
+# neither gate takes all the longer stubs.
+band [expr {[top_of $nfet_names] + 1.0}] {load_bias vss_n1 vbn_quiet vss_n2 pre vss_n4 gate_sig_n vss_n3 gate_rst_n vss_n5 vdda_p}
 foreach name {xnb1 xnb2 xnb3 xnb4 xnb5 xnb6 xnb7 xnb8} {
     stub $name top load_bias
     stub $name gate vbn_quiet
@@ -555,6 +579,7 @@ foreach name {xprr xprs} net {gate_rst_n gate_sig_n} {
     stub $name gate pre
     stub $name bottom vss
 }
+echo_stub xprr xprs pre
 
 # row P: load diode, its power-down switch and the gate pull-ups
 set pfet_rows {
@@ -584,7 +609,7 @@ foreach {name size} $pfet_rows {
 }
 
 # band B3
-band [expr {[top_of {xpd xpo xpur xpus}] + 1.0}] {vss_p1 vbn_quiet_f vss_p2 pd_a_b gate_sig_f vss_p3 gate_rst_f load_bias_f vss_f}
+band [expr {[top_of {xpd xpo xpur xpus}] + 1.0}] {load_bias_f vss_p1 vbn_quiet_f vss_p2 pd_a_b vss_p4 gate_rst_f vss_p3 gate_sig_f vss_f}
 stub xpd top load_bias_f
 stub xpd gate load_bias_f
 stub xpo top load_bias_f
@@ -593,6 +618,7 @@ stub xpur top gate_rst_f
 stub xpur gate pd_a_b
 stub xpus top gate_sig_f
 stub xpus gate pd_a_b
+echo_stub xpur xpus pd_a_b
 
 # row F: the two followers side by side, each in its own well tied to its bus
 set load_fb [outline sky130_fd_pr__pfet_g5v0d10v5 w $load_finger_w l $load_l nf $load_fingers viagr 100]
@@ -607,7 +633,8 @@ stub xfr bottom vss_f
 stub xfs bottom vss_f
 
 # vbn filter capacitor, right of the followers
-set filter_x [expr {$pair_mid + 2 * $follower_half_x + 16.5}]
+# 8 um clear of the signal follower's gate, beyond the extraction's halo
+set filter_x [expr {$pair_mid + 2 * $follower_half_x + 21}]
 set filter_y [expr {$frail(vss_f) + 12.8}]
 place sky130_fd_pr__cap_mim_m3_1 xcf $filter_x $filter_y w $filter_cap_side l $filter_cap_side
 set plate_x [expr {$filter_x - 0.73}]
@@ -617,12 +644,14 @@ lappend reach(vbn_quiet_f) $plate_x
 rect metal3 [expr {$filter_x - 3}] [expr {$frail(vss_f) - 0.25}] [expr {$filter_x + 3}] [expr {$filter_y - $filter_cap_side / 2.0}]
 
 # band B2
-band [expr {[top_of {xfr xfs}] + 1.5}] {gate_sig_l vss_l gate_rst_l bus}
+band [expr {[top_of {xfr xfs}] + 1.5}] {vss_l0 gate_rst_l vss_l gate_sig_l vss_l2 bus}
 stub xfr gate gate_rst_l
 stub xfs gate gate_sig_l
 
 # row L: the two current-source loads
-set l_y [expr {$frail(bus) + 1.6 + [lindex $load_fb 3]}]
+# 6 um above the bus, so that the loads' gates and sources sit about as far from both gate lines
+set load_gap 6
+set l_y [expr {$frail(bus) + $load_gap + [lindex $load_fb 3]}]
 set load_rst_x [expr {$rows_x0 + 0.9 + $load_half_x}]
 set load_sig_x [expr {$pair_mid + 2.0 + $load_half_x + 0.9}]
 mosfet pfet xlr $load_rst_x $l_y $load_finger_w $load_l $load_fingers 0 top
@@ -660,32 +689,81 @@ stack 1 3 [expr {$filter_res_x - 0.74}] $frail(vss_f)
 set rail_end [expr {$filter_res_x + 1.0}]
 
 # follower rails and the m4 join column
-# vbn_quiet sits last, next to vss, since a kick on it lasts for its filter's 100 ns
-set joins {
-    gate_rst {gate_rst gate_rst_n gate_rst_f gate_rst_l}
-    vdda {vdda vdda_q vdda_p vdda_l}
-    gate_sig {gate_sig gate_sig_n gate_sig_f gate_sig_l}
-    load_bias {load_bias load_bias_f load_bias_l}
-    vss {vss vss_f vss_n1 vss_n2 vss_n3 vss_p1 vss_p2 vss_p3 vss_l}
-    vbn_quiet {vbn_quiet vbn_quiet_f}
+# Each gate line runs between two vss lines, and the two span the same height, so that their
+# neighbours in the column are alike. vdda comes first, where the bank's vdda rails reach it
+# without passing under the gate lines. vbn_quiet sits last, next to vss, since a kick on it
+# lasts for its filter's 100 ns.
+set vss_rails {vss}
+foreach net [lsort [array names frail]] {
+    if {[string match vss_* $net]} {
+        lappend vss_rails $net
+    }
 }
+set gate_rails(gate_rst) {gate_rst gate_rst_n gate_rst_f gate_rst_l}
+set gate_rails(gate_sig) {gate_sig gate_sig_n gate_sig_f gate_sig_l}
+set joins [list \
+    vdda {vdda vdda_p vdda_l} \
+    vss $vss_rails \
+    gate_rst $gate_rails(gate_rst) \
+    vss $vss_rails \
+    gate_sig $gate_rails(gate_sig) \
+    vss $vss_rails \
+    load_bias {load_bias load_bias_f load_bias_l} \
+    vss $vss_rails \
+    vbn_quiet {vbn_quiet vbn_quiet_f}]
+proc rail_at {rail} {
+    global rail_y frail
+    if {[info exists rail_y($rail)]} {
+        return $rail_y($rail)
+    }
+    return $frail($rail)
+}
+set gate_span {}
+foreach rail [concat $gate_rails(gate_rst) $gate_rails(gate_sig)] {
+    lappend gate_span [rail_at $rail]
+}
+set gate_span [lsort -real $gate_span]
 set join_x $join_x0
+set vss_columns {}
 foreach {net rails} $joins {
     set ys {}
     foreach rail $rails {
         set rail_join($rail) $join_x
-        if {[info exists rail_y($rail)]} {
-            lappend ys $rail_y($rail)
-        } else {
-            lappend ys $frail($rail)
-        }
+        lappend ys [rail_at $rail]
     }
     set ys [lsort -real $ys]
-    wire metal4 $join_x [lindex $ys 0] $join_x [lindex $ys end] 0.4
+    set span [list [lindex $ys 0] [lindex $ys end]]
+    if {$net eq "gate_rst" || $net eq "gate_sig"} {
+        set span [list [lindex $gate_span 0] [lindex $gate_span end]]
+    }
+    if {$net eq "vss"} {
+        lappend vss_columns $join_x
+    }
+    wire metal4 $join_x [lindex $span 0] $join_x [lindex $span 1] 0.4
+    # rails closer than a via's pad are one piece of m3 (vdda and vdda_p), and take one via
+    set last {}
     foreach y $ys {
-        via 3 $join_x $y
+        if {$last eq {} || $y - $last > 0.9} {
+            via 3 $join_x $y
+            set last $y
+        }
     }
     set join_x [expr {$join_x + 1.0}]
+}
+set vss_x0 [lindex $vss_columns 0]
+
+# the bank's gate lines come into the column side by side, between the bank's vss rails
+# vss_h4 and vss_h5, and each gate's rails in the bands run over the same length as the other's
+set gate_end [expr {max($rail_join(gate_rst), $rail_join(gate_sig)) + 0.5}]
+set gate_start [expr {min($rail_join(gate_rst), $rail_join(gate_sig)) - 0.5}]
+foreach {one two} {gate_rst_n gate_sig_n gate_rst_f gate_sig_f gate_rst_l gate_sig_l} {
+    set xs {}
+    foreach net [list $one $two] {
+        lappend xs {*}$reach($net)
+    }
+    set pair_end [expr {[tcl::mathfunc::max {*}$xs] + 0.5}]
+    set rail_span($one) [list $gate_start $pair_end]
+    set rail_span($two) [list $gate_start $pair_end]
 }
 
 set bus_cut [expr {$pair_mid + 0.4}]
@@ -696,25 +774,43 @@ foreach net [array names frail] {
             wire metal3 $rail_x1 $frail(vss) $rail_end $frail(vss) 0.5
         }
         vss_* {
-            wire metal3 $join_x0 $frail($net) $rail_end $frail($net) 0.5
+            wire metal3 $vss_x0 $frail($net) $rail_end $frail($net) 0.5
         }
         default {
-            set xs [list [expr {$join_x0 + 0.3}]]
-            if {[info exists rail_join($net)]} {
-                set xs [list $rail_join($net)]
+            if {[info exists rail_span($net)]} {
+                lassign $rail_span($net) x0 x1
+            } else {
+                # pre and pd_a_b have no join: their rails reach only their own switches
+                set xs {}
+                if {[info exists rail_join($net)]} {
+                    set xs [list $rail_join($net)]
+                }
+                if {[info exists reach($net)]} {
+                    lappend xs {*}$reach($net)
+                }
+                set x0 [expr {[tcl::mathfunc::min {*}$xs] - 0.5}]
+                set x1 [expr {[tcl::mathfunc::max {*}$xs] + 0.5}]
             }
-            if {[info exists reach($net)]} {
-                lappend xs {*}$reach($net)
-            }
-            wire metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.5}] $frail($net) \
-                [expr {[tcl::mathfunc::max {*}$xs] + 0.5}] $frail($net) 0.5
+            set rail_x0s($net) $x0
+            wire metal3 $x0 $frail($net) $x1 $frail($net) 0.5
         }
     }
 }
 wire metal3 [expr {$rows_x0 - 1}] $frail(bus) [expr {$bus_cut - 0.4}] $frail(bus) 0.5
 wire metal3 [expr {$bus_cut + 0.4}] $frail(bus) $rail_end $frail(bus) 0.5
-foreach net {gate_rst gate_sig vdda vdda_q} {
-    wire metal3 $rail_x1 $rail_y($net) [expr {$rail_join($net) + 0.5}] $rail_y($net) 0.5
+# the bank's vdda rail ends just under vdda_p, at the top of band B4: one piece of m3, clear of
+# the vss line below vdda_p
+wire metal3 $rail_x1 $rail_y(vdda) [expr {$rail_join(vdda) + 0.25}] $rail_y(vdda) 0.5
+rect metal3 [expr {$rail_join(vdda) - 0.5}] $rail_y(vdda) [expr {$rail_join(vdda) + 0.25}] $frail(vdda_p)
+foreach net {gate_rst gate_sig} {
+    wire metal3 $rail_x1 $rail_y($net) $gate_end $rail_y($net) 0.5
+}
+set shield_end [lindex $vss_columns 2]
+foreach net {vss_h4 vss_h7 vss_h5} {
+    wire metal3 $rail_x1 $rail_y($net) [expr {$shield_end + 0.25}] $rail_y($net) 0.5
+    foreach x [lrange $vss_columns 0 2] {
+        via 3 $x $rail_y($net)
+    }
 }
 
 # ports on metal, in the top cell, numbered in the schematic's order
@@ -722,8 +818,8 @@ set pins(ctia_out) [list metal2 $res_x [expr {$ctia_out_y - 1.8}]]
 foreach net {r1 r1_b s1 s1_b r2 r2_b s2 s2_b sel_a sel_a_b sel_b sel_b_b vdda vss} {
     set pins($net) [list metal3 [expr {$rail_x0 + 0.3}] $rail_y($net)]
 }
-set pins(pre) [list metal3 [expr {$join_x0 + 0.5}] $frail(pre)]
-set pins(pd_a_b) [list metal3 [expr {$join_x0 + 0.5}] $frail(pd_a_b)]
+set pins(pre) [list metal3 [expr {$rail_x0s(pre) + 0.3}] $frail(pre)]
+set pins(pd_a_b) [list metal3 [expr {$rail_x0s(pd_a_b) + 0.3}] $frail(pd_a_b)]
 set pins(vbn) [list metal2 $filter_res_x [expr {$vbn_y + 1.8}]]
 set pins(bus_rst) [list metal3 [expr {$rows_x0 - 0.5}] $frail(bus)]
 set pins(bus_sig) [list metal3 [expr {$rail_end - 0.5}] $frail(bus)]
