@@ -119,12 +119,18 @@ Netgen, the sky130A PDK and signoff:
     make layout && make drc lvs pex       # draws the core, then checks and extracts it
     make model-check                      # the model bench at tt (MODEL_CORNER=ss_cold, ...)
 
-`make sim` takes about 5 minutes. It runs the product frame (5e5 electrons in a 1200-slot frame,
-read in slot 0 of the next) and the frame bench beside it at the same conditions, both on the
-schematic netlists, and prints each figure with its unit: the pixel's output, the dark level and
-conversion gain from the frame bench, the signal in mV and in electrons at that gain, when valid
-and ready came, the CTIA's peak and the supply current and power. At tt it gave a signal of
-504.6 mV, 496463 electrons at 1.0165 uV/e-. `make noise` and `make wake` run those benches, and
+`make sim` takes 5 to 10 minutes. It runs the product frame (5e5 electrons in a 1200-slot
+frame, read in slot 0 of the next) and the frame bench beside it at the same conditions, and
+prints each figure with its unit: the pixel's output, the dark level and conversion gain from the
+frame bench, the signal in mV and in electrons at that gain, when valid and ready came, the CTIA's
+peak and the supply current and power. Once `make layout` has drawn the core, both runs take its
+extracted netlist (extracted again when the layout is newer), and before that the core's
+schematic. The passives follow the locked corner of the same process (high resistance and
+capacitance for ss, as ss_cold, low for ff, as ff_hot, nominal otherwise), and RES and CAP
+(nom, high or low) name others. Its first lines say which netlists and passives it ran.
+`make sim-record` runs it at tt, at the specification's call `make sim CORNER=ss TEMP=-20
+VDD=3.0` and at ff, 85 C, 3.6 V, and writes the output of each into runs/make-sim.md.
+`make noise` and `make wake` run those benches, and
 `make signoff` the whole sign-off. `make layout` draws the core from layout/weicds_core.tcl into
 build/layout/weicds_core.gds in a few seconds, `make drc`, `make lvs` and `make pex` check and
 extract it through signoff/weicds_core.toml, and `make layout-png` draws doc/layout.png.
