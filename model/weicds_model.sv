@@ -1,9 +1,10 @@
 // Real-number model of one weicds channel, driven by the sequencer's controls.
-// The CTIA integrates the photocurrent on Cint from its reset level and clips at its swing
-// limits. Each hold capacitor follows the CTIA through its sampling path, shares its charge with
-// a follower gate that pre left at vss, and the followers drive the buses with a first-order
-// settle up to their headroom. The difference amplifier forms reset minus signal about vref_out,
-// with each bank's offset and the output's own time constant.
+// The CTIA integrates the photocurrent on Cint from its reset level, with a small square term,
+// and clips at its swing limits. Each hold capacitor follows the CTIA through its sampling path,
+// shares its charge with a follower gate that pre left at vss, and the followers drive the buses
+// along their quadratic transfer with a first-order settle up to their headroom. The difference
+// amplifier forms reset minus signal about vref_out, with each bank's offset and the output's
+// own time constant.
 
 `timescale 1ns / 1ps
 
@@ -36,6 +37,7 @@ module weicds_model (
   real ctia_reset_v = 0.42;  // V, after the reset switch opens
   real ctia_min_v = 0.3;  // V
   real ctia_max_v = 2.0;  // V
+  real ctia_square = 0.0;  // 1/V, output step v + ctia_square * v^2 for a charge of v * Cint
   real tau_sample_ns = 30.0;  // hold capacitor through its sampling path
   real share_rst = 0.94;  // hold capacitor over hold plus gate line
   real share_sig_a = 0.94;
@@ -44,6 +46,8 @@ module weicds_model (
   real sf_gain_sig = 0.97;
   real sf_shift_rst = 1.2;  // V, bus with its gate at vss
   real sf_shift_sig = 1.2;
+  real sf_square_rst = 0.0;  // 1/V, the followers' bow
+  real sf_square_sig = 0.0;
   real bus_max_v = 3.1;  // V, follower load's headroom
   real tau_bus_rst_ns = 15.0;
   real tau_bus_sig_ns = 15.0;
@@ -67,6 +71,7 @@ module weicds_model (
     else if (name == "ctia_reset_v") ctia_reset_v = value;
     else if (name == "ctia_min_v") ctia_min_v = value;
     else if (name == "ctia_max_v") ctia_max_v = value;
+    else if (name == "ctia_square") ctia_square = value;
     else if (name == "tau_sample_ns") tau_sample_ns = value;
     else if (name == "share_rst") share_rst = value;
     else if (name == "share_sig_a") share_sig_a = value;
@@ -75,6 +80,8 @@ module weicds_model (
     else if (name == "sf_gain_sig") sf_gain_sig = value;
     else if (name == "sf_shift_rst") sf_shift_rst = value;
     else if (name == "sf_shift_sig") sf_shift_sig = value;
+    else if (name == "sf_square_rst") sf_square_rst = value;
+    else if (name == "sf_square_sig") sf_square_sig = value;
     else if (name == "bus_max_v") bus_max_v = value;
     else if (name == "tau_bus_rst_ns") tau_bus_rst_ns = value;
     else if (name == "tau_bus_sig_ns") tau_bus_sig_ns = value;
@@ -114,20 +121,25 @@ module weicds_model (
 
   // the CTIA's output for a charge integrated since reset
   function automatic real ctia_level(input real charge);
-    return clip(ctia_reset_v + charge / cint, ctia_min_v, ctia_max_v);
+    real step;
+    step = charge / cint;
+    return clip(ctia_reset_v + step + ctia_square * step * step, ctia_min_v, ctia_max_v);
   endfunction
 
   // a follower's bus for its gate
-  function automatic real follower(input real gate, input real gain, input real shift);
-    return shift + gain * gate > bus_max_v ? bus_max_v : shift + gain * gate;
+  function automatic real follower(input real gate, input real gain, input real shift,
+                                   input real square);
+    real bus;
+    bus = shift + gain * gate + square * gate * gate;
+    return bus > bus_max_v ? bus_max_v : bus;
   endfunction
 
   // settled output for a pixel of a given charge, read through bank A or B
   function automatic real expected_vout(input real charge, input bit bank_b);
     real reset_bus, signal_bus;
-    reset_bus  = follower(share_rst * ctia_reset_v, sf_gain_rst, sf_shift_rst);
+    reset_bus  = follower(share_rst * ctia_reset_v, sf_gain_rst, sf_shift_rst, sf_square_rst);
     signal_bus = follower((bank_b ? share_sig_b : share_sig_a) * ctia_level(charge), sf_gain_sig,
-                          sf_shift_sig);
+                          sf_shift_sig, sf_square_sig);
     return vref_out + amp_gain * (reset_bus - signal_bus) + (bank_b ? offset_b_v : offset_a_v);
   endfunction
 
@@ -194,8 +206,10 @@ module weicds_model (
     sel_b_was = sel_b;
 
     // buses and the difference amplifier
-    bus_rst = settle(bus_rst, follower(gate_rst, sf_gain_rst, sf_shift_rst), tau_bus_rst_ns);
-    bus_sig = settle(bus_sig, follower(gate_sig, sf_gain_sig, sf_shift_sig), tau_bus_sig_ns);
+    bus_rst = settle(bus_rst, follower(gate_rst, sf_gain_rst, sf_shift_rst, sf_square_rst),
+                     tau_bus_rst_ns);
+    bus_sig = settle(bus_sig, follower(gate_sig, sf_gain_sig, sf_shift_sig, sf_square_sig),
+                     tau_bus_sig_ns);
     vout = settle(vout, vref_out + amp_gain * (bus_rst - bus_sig) + (read_b ? offset_b_v : offset_a_v),
                   tau_out_ns);
   end

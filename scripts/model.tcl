@@ -6,23 +6,42 @@ namespace eval model {
     variable frame_len 10
     variable first_frame 3e-6
     variable edge 0.3e-9
+    variable wake_pre 0.5e-6
 }
 
-# each frame as {bank reset_level signal_level}: a zero pixel on each bank, a mid-scale step on
-# each, a reset-side step on A, and a last frame in which that one is read
-proc model::read_plan {reset step} {
-    foreach value [list $reset $step] {
+# each frame as {bank reset_level signal_level}: a zero pixel on each bank after wake-up, a second
+# zero pixel on each, the low and the high step on each, a reset-side step on A at the high
+# level, and a last frame in which that one is read
+# The first read of each bank after wake-up lies 0.3 to 0.7 mV away from its second one in the
+# read-path run at every corner, even with the wake count's pre. Five of the six judged pixels
+# are later reads, so the offsets come from the second zero pixels.
+namespace eval model {
+    variable reads {
+        dark_a 2 dark_b 3 low_a 4 low_b 5 high_a 6 high_b 7 reset_a 8
+    }
+}
+
+proc model::read_plan {reset low high} {
+    foreach value [list $reset $low $high] {
         if {![string is double -strict $value]} {
             error "read_plan takes numbers, not '$value'"
         }
     }
-    set mid [expr {$reset + $step}]
+    if {$low <= 0 || $high <= $low} {
+        error "read_plan needs steps with 0 < low < high, not $low and $high"
+    }
+    set low_level [expr {$reset + $low}]
+    set high_level [expr {$reset + $high}]
     return [list \
         [list A $reset $reset] \
         [list B $reset $reset] \
-        [list A $reset $mid] \
-        [list B $reset $mid] \
-        [list A $mid $mid] \
+        [list A $reset $reset] \
+        [list B $reset $reset] \
+        [list A $reset $low_level] \
+        [list B $reset $low_level] \
+        [list A $reset $high_level] \
+        [list B $reset $high_level] \
+        [list A $high_level $high_level] \
         [list B $reset $reset]]
 }
 
@@ -77,9 +96,13 @@ xshift vddl vdda vss low low_b out out_b weicds_ls
 # Sampling edges fall on slot boundaries and pre on mid slots, as the sequencer makes them. The
 # CTIA's output sits at its in-reset level in slots 0 and 1, as in the channel, because its step
 # at the reset switch's release couples into the follower gate that is being read.
+# pre also runs for two slots early in the wake count, as the sequencer raises it there to pull
+# the follower gates down from vdda before the first frame
 proc model::read_sources {plan slot in_reset} {
+    variable wake_pre
     set levels [list 0 $in_reset]
     set intervals [dict create r1 {} s1 {} r2 {} s2 {} pre {} sel_a {} sel_b {}]
+    dict lappend intervals pre [list $wake_pre [expr {$wake_pre + 2 * $slot}]]
     set count [llength $plan]
     for {set frame 0} {$frame < $count} {incr frame} {
         lassign [lindex $plan $frame] bank reset signal
@@ -109,7 +132,7 @@ proc model::read_stop {plan slot} {
     return [expr {[frame_start [expr {[llength $plan] - 1}] $slot] + 4 * $slot}]
 }
 
-# settling tails of frame 2's pixel: three points each, equally spaced after the edge that
+# settling tails of the high step on A: three points each, equally spaced after the edge that
 # starts them (sel of its read, or s1 of its signal sample)
 # The buses settle in two parts, a fast step and a slow tail of a few tens of uV while the
 # amplifier's input legs settle, so their time constants come from the 1 mV settling time of
@@ -119,6 +142,11 @@ namespace eval model {
         tau_out_ns vout sel 150e-9 50e-9
         tau_sample_ns HOLD s1 20e-9 20e-9
     }
+}
+
+proc model::tail_frame {} {
+    variable reads
+    return [dict get $reads high_a]
 }
 
 # the figures of each read at its sample, the end of valid's slot, and the tails
@@ -132,14 +160,15 @@ proc model::read_measures {plan slot hold} {
             lappend lines "meas tran ${name}_$read find $vector at=$sample"
         }
     }
+    set frame [tail_frame]
     foreach {name node edge first spacing} $tails {
         if {$node eq "HOLD"} {
             set node $hold
         }
         if {$edge eq "sel"} {
-            set at [expr {[frame_start 3 $slot] + $slot}]
+            set at [expr {[frame_start [expr {$frame + 1}] $slot] + $slot}]
         } else {
-            set at [expr {[frame_start 2 $slot] + 7 * $slot}]
+            set at [expr {[frame_start $frame $slot] + 7 * $slot}]
         }
         for {set k 1} {$k <= 3} {incr k} {
             set t [expr {$at + $first + ($k - 1) * $spacing}]
@@ -149,9 +178,9 @@ proc model::read_measures {plan slot hold} {
     return [join $lines \n]
 }
 
-# frame 2's read, from sel to the sample, in which the buses' settling is judged
+# the read of the high step on A, from sel to the sample, in which the buses' settling is judged
 proc model::bus_window {slot} {
-    set start [expr {[frame_start 3 $slot] + $slot}]
+    set start [expr {[frame_start [expr {[tail_frame] + 1}] $slot] + $slot}]
     return [list $start [expr {$start + 2 * $slot}]]
 }
 
@@ -165,41 +194,150 @@ proc model::bus_tau {times values start} {
     return [expr {$settle / log($step / 1e-3)}]
 }
 
-# the model's parameters from the read-path run's figures
+# least-squares quadratic y = c0 + c1 x + c2 x^2 over the points with x from low to high
+proc model::quadratic_fit {xs ys low high} {
+    if {[llength $xs] != [llength $ys]} {
+        error "quadratic_fit needs equal lists"
+    }
+    set fit_x {}
+    set fit_y {}
+    foreach x $xs y $ys {
+        if {![string is double -strict $x] || ![string is double -strict $y] || $x != $x || $y != $y} {
+            error "quadratic_fit takes numbers, not '$x' and '$y'"
+        }
+        if {$x >= $low && $x <= $high} {
+            lappend fit_x $x
+            lappend fit_y $y
+        }
+    }
+    set count [llength $fit_x]
+    if {$count < 5} {
+        error "quadratic_fit needs at least five points from $low to $high, found $count"
+    }
+
+    # centred and scaled, so that the normal equations stay well conditioned
+    set centre [expr {($low + $high) / 2.0}]
+    set half [expr {($high - $low) / 2.0}]
+    foreach name {s0 s1 s2 s3 s4 t0 t1 t2} {
+        set $name 0.0
+    }
+    foreach x $fit_x y $fit_y {
+        set u [expr {($x - $centre) / $half}]
+        set s0 [expr {$s0 + 1}]
+        set s1 [expr {$s1 + $u}]
+        set s2 [expr {$s2 + $u * $u}]
+        set s3 [expr {$s3 + $u ** 3}]
+        set s4 [expr {$s4 + $u ** 4}]
+        set t0 [expr {$t0 + $y}]
+        set t1 [expr {$t1 + $u * $y}]
+        set t2 [expr {$t2 + $u * $u * $y}]
+    }
+    lassign [solve3 [list [list $s0 $s1 $s2] [list $s1 $s2 $s3] [list $s2 $s3 $s4]] [list $t0 $t1 $t2]] a0 a1 a2
+
+    # back to x
+    set c2 [expr {$a2 / ($half * $half)}]
+    set c1 [expr {$a1 / $half - 2.0 * $c2 * $centre}]
+    set c0 [expr {$a0 - $a1 * $centre / $half + $c2 * $centre * $centre}]
+    return [list $c0 $c1 $c2]
+}
+
+# a 3 x 3 linear system by Cramer's rule
+proc model::solve3 {matrix vector} {
+    set det [determinant3 $matrix]
+    if {abs($det) < 1e-12 * max(1.0, abs([lindex $matrix 0 0] * [lindex $matrix 1 1] * [lindex $matrix 2 2]))} {
+        error "quadratic_fit: the points do not fix a quadratic"
+    }
+    set result {}
+    foreach column {0 1 2} {
+        set replaced $matrix
+        foreach row {0 1 2} {
+            lset replaced $row $column [lindex $vector $row]
+        }
+        lappend result [expr {[determinant3 $replaced] / $det}]
+    }
+    return $result
+}
+
+proc model::determinant3 {m} {
+    lassign [lindex $m 0] a b c
+    lassign [lindex $m 1] d e f
+    lassign [lindex $m 2] g h i
+    return [expr {$a * ($e * $i - $f * $h) - $b * ($d * $i - $f * $g) + $c * ($d * $h - $e * $g)}]
+}
+
+# y = a x + b x^2 through the origin and two points, as {a b}
+proc model::through_origin {x1 y1 x2 y2} {
+    foreach value [list $x1 $y1 $x2 $y2] {
+        if {![string is double -strict $value] || $value != $value} {
+            error "through_origin takes numbers, not '$value'"
+        }
+    }
+    set det [expr {$x1 * $x2 * ($x2 - $x1)}]
+    if {$det == 0} {
+        error "through_origin needs two different points away from the origin"
+    }
+    set a [expr {($y1 * $x2 * $x2 - $y2 * $x1 * $x1) / $det}]
+    set b [expr {($y2 * $x1 - $y1 * $x2) / $det}]
+    return [list $a $b]
+}
+
+# the model's parameters from the read-path run's figures and the followers' curvature
+# (squares, a dict of sf_square_rst and sf_square_sig in 1/V from the DC sweep)
 # Levels are those that the CTIA would give, so the sampling switches' pedestals stay in the
-# followers' shifts and each bank's output offset.
-proc model::parameters {plan text vdd record slot} {
+# followers' shifts and each bank's output offset. Gains are chords from the low to the high
+# step, and offsets come from the second zero pixels.
+proc model::parameters {plan text vdd record slot squares} {
     variable tails
-    foreach read {0 1 2 3 4} {
+    variable reads
+    foreach name {sf_square_rst sf_square_sig} {
+        if {![dict exists $squares $name]} {
+            error "no $name among the followers' curvatures"
+        }
+        set $name [dict get $squares $name]
+    }
+    dict for {read index} $reads {
         foreach name {vout busr buss gater gates} {
-            set value($name,$read) [measure::printed $text ${name}_$read]
+            set value($name,$read) [measure::printed $text ${name}_$index]
         }
     }
     set reset [lindex $plan 0 1]
-    set step [expr {[lindex $plan 2 2] - [lindex $plan 0 2]}]
+    set low [expr {[lindex $plan [dict get $reads low_a] 2] - $reset}]
+    set high [expr {[lindex $plan [dict get $reads high_a] 2] - $reset}]
 
-    # reads 0 and 1 are zero pixels on A and B, 2 and 3 a signal step on each, and 4 the reset
-    # side's step on A
     # Each bank shares its own signal charge with the gate line, so that the small difference
     # of gain between the banks, which the drawn core's wiring gives, stays in the model.
-    set share_sig_a [expr {($value(gates,2) - $value(gates,0)) / $step}]
-    set share_sig_b [expr {($value(gates,3) - $value(gates,1)) / $step}]
-    set share_rst [expr {($value(gater,4) - $value(gater,2)) / $step}]
-    set sf_gain_sig [expr {($value(buss,2) - $value(buss,0)) / ($value(gates,2) - $value(gates,0))}]
-    set sf_gain_rst [expr {($value(busr,4) - $value(busr,2)) / ($value(gater,4) - $value(gater,2))}]
-    set sf_shift_sig [expr {$value(buss,0) - $sf_gain_sig * $share_sig_a * $reset}]
-    set sf_shift_rst [expr {$value(busr,0) - $sf_gain_rst * $share_rst * $reset}]
-    set difference0 [expr {$value(busr,0) - $value(buss,0)}]
-    set amp_gain [expr {($value(vout,2) - $value(vout,0)) / (($value(busr,2) - $value(buss,2)) - $difference0)}]
+    set share_sig_a [expr {($value(gates,high_a) - $value(gates,low_a)) / ($high - $low)}]
+    set share_sig_b [expr {($value(gates,high_b) - $value(gates,low_b)) / ($high - $low)}]
+    set share_rst [expr {($value(gater,reset_a) - $value(gater,high_a)) / $high}]
+
+    # followers on the model's gates, share times level, with the DC sweep's curvature
+    set gate_low [expr {$share_sig_a * ($reset + $low)}]
+    set gate_high [expr {$share_sig_a * ($reset + $high)}]
+    set sf_gain_sig [expr {($value(buss,high_a) - $value(buss,low_a) \
+        - $sf_square_sig * ($gate_high ** 2 - $gate_low ** 2)) / ($gate_high - $gate_low)}]
+    set gate_dark [expr {$share_sig_a * $reset}]
+    set sf_shift_sig [expr {$value(buss,dark_a) - $sf_gain_sig * $gate_dark - $sf_square_sig * $gate_dark ** 2}]
+    set gate_low [expr {$share_rst * $reset}]
+    set gate_high [expr {$share_rst * ($reset + $high)}]
+    set sf_gain_rst [expr {($value(busr,reset_a) - $value(busr,high_a) \
+        - $sf_square_rst * ($gate_high ** 2 - $gate_low ** 2)) / ($gate_high - $gate_low)}]
+    set sf_shift_rst [expr {$value(busr,dark_a) - $sf_gain_rst * $gate_low - $sf_square_rst * $gate_low ** 2}]
+
+    # The reset bus moves a little with the signal bus (0.3 mV from the low to the high step at
+    # tt), which the model's reset follower does not carry, so the amplifier's gain is taken
+    # against the signal bus alone to keep the model's swing.
+    set amp_gain [expr {($value(vout,low_a) - $value(vout,high_a)) / ($value(buss,high_a) - $value(buss,low_a))}]
     set vref_out 2.0
-    set offset_a [expr {$value(vout,0) - $vref_out - $amp_gain * $difference0}]
-    set signal_b [expr {$sf_shift_sig + $sf_gain_sig * $share_sig_b * $reset}]
-    set offset_b [expr {$value(vout,1) - $vref_out - $amp_gain * ($value(busr,0) - $signal_b)}]
+    set offset_a [expr {$value(vout,dark_a) - $vref_out - $amp_gain * ($value(busr,dark_a) - $value(buss,dark_a))}]
+    set gate_b [expr {$share_sig_b * $reset}]
+    set signal_b [expr {$sf_shift_sig + $sf_gain_sig * $gate_b + $sf_square_sig * $gate_b ** 2}]
+    set offset_b [expr {$value(vout,dark_b) - $vref_out - $amp_gain * ($value(busr,dark_a) - $signal_b)}]
 
     set result [dict create vdda $vdd vref_out $vref_out \
         share_rst $share_rst share_sig_a $share_sig_a share_sig_b $share_sig_b \
         sf_gain_rst $sf_gain_rst sf_gain_sig $sf_gain_sig \
         sf_shift_rst $sf_shift_rst sf_shift_sig $sf_shift_sig \
+        sf_square_rst $sf_square_rst sf_square_sig $sf_square_sig \
         amp_gain $amp_gain offset_a_v $offset_a offset_b_v $offset_b]
 
     foreach {name node edge first spacing} $tails {
@@ -218,6 +356,24 @@ proc model::parameters {plan text vdd record slot} {
         dict set result tau_${name}_ns [expr {[bus_tau $window_times $window_values $from] * 1e9}]
     }
     return $result
+}
+
+# the worst model error of each charge, from the reads' charges and errors in order, as a dict
+proc model::worst_by_charge {charges errors} {
+    if {[llength $charges] != [llength $errors] || [llength $charges] == 0} {
+        error "worst_by_charge needs equal lists of charges and errors"
+    }
+    set worst [dict create]
+    foreach charge $charges error $errors {
+        if {![string is double -strict $charge] || ![string is double -strict $error] || $error != $error} {
+            error "worst_by_charge takes numbers, not '$charge' and '$error'"
+        }
+        set size [expr {abs($error)}]
+        if {![dict exists $worst $charge] || $size > [dict get $worst $charge]} {
+            dict set worst $charge $size
+        }
+    }
+    return $worst
 }
 
 # the model run's reads as {bank vout}, in order
@@ -256,16 +412,31 @@ proc model::temporal_noise {reads} {
 # limits, from a dict of the model's parameters
 proc model::charge_limits {parameters} {
     set electron 1.602177e-19
-    foreach name {cint ctia_reset_v ctia_max_v bus_max_v sf_shift_sig sf_gain_sig share_sig_a share_sig_b} {
+    foreach name {cint ctia_reset_v ctia_max_v ctia_square bus_max_v sf_shift_sig sf_gain_sig sf_square_sig
+            share_sig_a share_sig_b} {
         if {![dict exists $parameters $name]} {
             error "no $name among the model's parameters"
         }
         set $name [dict get $parameters $name]
     }
-    set ctia [expr {($ctia_max_v - $ctia_reset_v) * $cint / $electron}]
-    set gate [expr {($bus_max_v - $sf_shift_sig) / $sf_gain_sig}]
-    set follower [expr {($gate / max($share_sig_a, $share_sig_b) - $ctia_reset_v) * $cint / $electron}]
+    set swing [small_root $ctia_square 1.0 [expr {$ctia_reset_v - $ctia_max_v}]]
+    set ctia [expr {$swing * $cint / $electron}]
+    set gate [small_root $sf_square_sig $sf_gain_sig [expr {$sf_shift_sig - $bus_max_v}]]
+    set level [expr {$gate / max($share_sig_a, $share_sig_b) - $ctia_reset_v}]
+    set follower [expr {[small_root $ctia_square 1.0 [expr {-$level}]] * $cint / $electron}]
     return [list $ctia $follower]
+}
+
+# the root of a x^2 + b x + c = 0 that a small a bends away from -c/b
+proc model::small_root {a b c} {
+    if {$b == 0} {
+        error "small_root needs a linear term"
+    }
+    set discriminant [expr {$b * $b - 4.0 * $a * $c}]
+    if {$discriminant < 0} {
+        error "no real root of $a x^2 + $b x + $c"
+    }
+    return [expr {-2.0 * $c / ($b + ($b < 0 ? -1 : 1) * sqrt($discriminant))}]
 }
 
 # a model parameter file as a dict

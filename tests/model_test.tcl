@@ -54,29 +54,145 @@ check_error bus_tau_no_step {
 
 # the read plan: levels of each frame, and banks that alternate from A
 check read_plan_levels {
-    set plan [model::read_plan 0.4 0.5]
-    list [lindex $plan 1] [lindex $plan 2] [lindex $plan 4]
-} {{B 0.4 0.4} {A 0.4 0.9} {A 0.9 0.9}}
+    set plan [model::read_plan 0.4 0.2 0.8]
+    list [lindex $plan 3] [lindex $plan 4] [lindex $plan 7] [lindex $plan 8]
+} {{B 0.4 0.4} {A 0.4 0.6000000000000001} {B 0.4 1.2000000000000002} {A 1.2000000000000002 1.2000000000000002}}
 check read_plan_banks {
     set banks {}
-    foreach frame [model::read_plan 0.4 0.5] {
+    foreach frame [model::read_plan 0.4 0.2 0.8] {
         lappend banks [lindex $frame 0]
     }
     set banks
-} {A B A B A B}
-check_error read_plan_garbled {model::read_plan 0.4 half} "*takes numbers*"
+} {A B A B A B A B A B}
+check read_plan_reads {
+    set plan [model::read_plan 0.4 0.2 0.8]
+    set levels {}
+    foreach {name index} $model::reads {
+        lappend levels $name [lindex $plan $index]
+    }
+    set levels
+} {dark_a {A 0.4 0.4} dark_b {B 0.4 0.4} low_a {A 0.4 0.6000000000000001} low_b {B 0.4 0.6000000000000001} high_a {A 0.4 1.2000000000000002} high_b {B 0.4 1.2000000000000002} reset_a {A 1.2000000000000002 1.2000000000000002}}
+check_error read_plan_garbled {model::read_plan 0.4 half 0.8} "*takes numbers*"
+check_error read_plan_swapped {model::read_plan 0.4 0.8 0.2} "*0 < low < high*"
+check_error read_plan_negative {model::read_plan 0.4 -0.2 0.8} "*0 < low < high*"
 
 # a sequence's sources: sel of the bank read in the frame after, pre around the frame's start
 check read_sources_sel {
-    set text [model::read_sources [model::read_plan 0.4 0.5] [expr {1.0 / 6e6}] 0.38]
+    set text [model::read_sources [model::read_plan 0.4 0.2 0.8] [expr {1.0 / 6e6}] 0.38]
     regexp -line {^vsel_a sel_a_in vss pwl\(0 0 (\S+) } $text -> first
     format %.4f [expr {($first - 3e-6) * 6e6}]
 } 11.0000
 check read_sources_pre {
-    set text [model::read_sources [model::read_plan 0.4 0.5] [expr {1.0 / 6e6}] 0.38]
-    regexp -line {^vpre pre_in vss pwl\(0 0 (\S+) } $text -> first
-    format %.4f [expr {($first - 3e-6) * 6e6}]
-} 9.5000
+    set text [model::read_sources [model::read_plan 0.4 0.2 0.8] [expr {1.0 / 6e6}] 0.38]
+    regexp -line {^vpre pre_in vss pwl\((.*)\)$} $text -> points
+    lassign [lrange $points 2 end] wake - - - wake_end - - - first
+    list [format %.4f [expr {$wake * 6e6}]] [format %.4f [expr {($wake_end - $wake) * 6e6}]] \
+        [format %.4f [expr {($first - 3e-6) * 6e6}]]
+} {3.0000 2.0000 9.5000}
+
+# tails and the buses' window lie in the read of the high step on A: sel of frame 7 is at slot 71
+check bus_window_start {
+    format %.4f [expr {([lindex [model::bus_window [expr {1.0 / 6e6}]] 0] - 3e-6) * 6e6}]
+} 71.0000
+check read_measures_tail {
+    set text [model::read_measures [model::read_plan 0.4 0.2 0.8] [expr {1.0 / 6e6}] xcore.xbank_sa]
+    regexp -line {^meas tran tau_sample_ns_1 find v\(xcore.xbank_sa\) at=(\S+)$} $text -> at
+    format %.4f [expr {($at - 3e-6) * 6e6}]
+} 67.1200
+
+# quadratic fits: y = 1.1 + 0.95 x - 0.004 x^2 over x from 0.4 to 1.4 of a sweep from 0 to 3 V,
+# and the same bow with its sign swapped, doubled or on a line
+proc sweep {c0 c1 c2} {
+    set xs {}
+    set ys {}
+    for {set k 0} {$k <= 300} {incr k} {
+        set x [expr {$k * 0.01}]
+        set y [expr {$c0 + $c1 * $x + $c2 * $x * $x}]
+        if {$y > 3.0} {
+            set y 3.0
+        }
+        lappend xs $x
+        lappend ys $y
+    }
+    return [list $xs $ys]
+}
+check quadratic_fit_square {
+    lassign [sweep 1.1 0.95 -0.004] x y
+    lindex [model::quadratic_fit $x $y 0.4 1.4] 2
+} -0.004 1e-9
+check quadratic_fit_square_positive {
+    lassign [sweep 1.1 0.95 0.008] x y
+    lindex [model::quadratic_fit $x $y 0.4 1.4] 2
+} 0.008 1e-9
+check quadratic_fit_line {
+    lassign [sweep 1.1 0.95 0.0] x y
+    lindex [model::quadratic_fit $x $y 0.4 1.4] 2
+} 0.0 1e-9
+check quadratic_fit_terms {
+    lassign [sweep 1.1 0.95 -0.004] x y
+    lassign [model::quadratic_fit $x $y 0.4 1.4] c0 c1
+    list [format %.6f $c0] [format %.6f $c1]
+} {1.100000 0.950000}
+check quadratic_fit_order {
+    lassign [sweep 1.1 0.95 -0.004] x y
+    lindex [model::quadratic_fit [lreverse $x] [lreverse $y] 0.4 1.4] 2
+} -0.004 1e-9
+check_error quadratic_fit_few {
+    lassign [sweep 1.1 0.95 -0.004] x y
+    model::quadratic_fit $x $y 0.4 0.42
+} "*at least five points*"
+check_error quadratic_fit_garbled {model::quadratic_fit {0.4 0.5 0.x6 0.7 0.8} {1 2 3 4 5} 0.4 0.8} "*takes numbers*"
+check_error quadratic_fit_unequal {model::quadratic_fit {0.4 0.5 0.6} {1 2} 0.4 0.8} "*equal lists"
+check_error quadratic_fit_one_x {model::quadratic_fit {0.5 0.5 0.5 0.5 0.5} {1 2 3 4 5} 0.4 0.8} "*do not fix a quadratic"
+
+# a quadratic through the origin: the CTIA's steps of a 160 fF Cint with a square term of
+# -0.002/V, at 2e5 and 8e5 electrons, given in either order
+proc ctia_steps {cint square} {
+    set points {}
+    foreach electrons {2e5 8e5} {
+        set charge [expr {$electrons * 1.602177e-19}]
+        set step [expr {$charge / $cint}]
+        lappend points $charge [expr {$step + $square * $step * $step}]
+    }
+    return $points
+}
+check through_origin_cint {
+    lassign [model::through_origin {*}[ctia_steps 160e-15 -0.002]] a b
+    expr {1e15 / $a}
+} 160.0 1e-9
+check through_origin_square {
+    lassign [model::through_origin {*}[ctia_steps 160e-15 -0.002]] a b
+    expr {$b / ($a * $a)}
+} -0.002 1e-12
+check through_origin_order {
+    lassign [ctia_steps 160e-15 0.003] x1 y1 x2 y2
+    lassign [model::through_origin $x2 $y2 $x1 $y1] a b
+    list [format %.6f [expr {1e15 / $a}]] [format %.6f [expr {$b / ($a * $a)}]]
+} {160.000000 0.003000}
+check_error through_origin_same {model::through_origin 1.0 2.0 1.0 2.0} "*two different points*"
+check_error through_origin_zero {model::through_origin 0.0 0.0 1.0 2.0} "*two different points*"
+check_error through_origin_garbled {model::through_origin 1.0 2.x 3.0 4.0} "*takes numbers*"
+
+# worst error of each charge, as a magnitude, whichever bank comes first
+check worst_by_charge_first {
+    dict get [model::worst_by_charge {0 5e5 5e5 9e5 9e5} {1.5 -2.1 0.4 0.3 0.2}] 5e5
+} 2.1 1e-12
+check worst_by_charge_second {
+    dict get [model::worst_by_charge {0 5e5 5e5 9e5 9e5} {1.5 0.4 -2.1 0.3 0.2}] 5e5
+} 2.1 1e-12
+check worst_by_charge_levels {
+    set worst [model::worst_by_charge {0 5e5 5e5 9e5 9e5} {1.5 0.4 -2.1 -0.3 0.7}]
+    list [dict get $worst 0] [dict get $worst 9e5]
+} {1.5 0.7}
+check_error worst_by_charge_unequal {model::worst_by_charge {0 5e5} {1.0}} "*equal lists*"
+check_error worst_by_charge_empty {model::worst_by_charge {} {}} "*equal lists*"
+check_error worst_by_charge_garbled {model::worst_by_charge {0 5e5} {1.0 nan}} "*takes numbers*"
+
+# roots of the swing limits: a line, and a square term of either sign
+check small_root_line {model::small_root 0.0 2.0 -3.0} 1.5 1e-12
+check small_root_bent {model::small_root -0.01 1.0 -1.0} [expr {(1 - sqrt(1 - 0.04)) / 0.02}] 1e-12
+check small_root_bent_up {model::small_root 0.01 1.0 -1.0} [expr {(-1 + sqrt(1 + 0.04)) / 0.02}] 1e-12
+check_error small_root_none {model::small_root -1.0 1.0 -1.0} "no real root*"
 
 # the model's reads: in order, and all of them
 check model_reads {
@@ -151,14 +267,24 @@ check_error temporal_noise_bank {model::temporal_noise {{0 1.0} {2 1.0} {0 1.0} 
 
 # swing limits in electrons: 1 V of headroom on 160.2 fF is one million electrons; a follower of
 # gain 1 and shift 1 V on a 0.5 sharing reaches a 2 V bus at a gate of 1 V, so a CTIA at 2 V,
-# 1.6 V above its 0.4 V reset
+# 1.6 V above its 0.4 V reset; a CTIA whose step bends by -0.1/V needs 1 V of charge (a million
+# electrons) for 0.9 V of step
 proc limit_parameters {} {
-    return [dict create cint 160.2177e-15 ctia_reset_v 0.4 ctia_max_v 1.4 bus_max_v 2.0 \
-        sf_shift_sig 1.0 sf_gain_sig 1.0 share_sig_a 0.5 share_sig_b 0.4]
+    return [dict create cint 160.2177e-15 ctia_reset_v 0.4 ctia_max_v 1.4 ctia_square 0.0 bus_max_v 2.0 \
+        sf_shift_sig 1.0 sf_gain_sig 1.0 sf_square_sig 0.0 share_sig_a 0.5 share_sig_b 0.4]
 }
 check charge_limit_ctia {expr {[lindex [model::charge_limits [limit_parameters]] 0] / 1e6}} 1.0 1e-6
 check charge_limit_follower {expr {[lindex [model::charge_limits [limit_parameters]] 1] / 1e6}} 1.6 1e-6
+check charge_limit_ctia_bent {
+    set parameters [dict replace [limit_parameters] ctia_square -0.1 ctia_max_v 1.3]
+    expr {[lindex [model::charge_limits $parameters] 0] / 1e6}
+} [expr {(1 - sqrt(1 - 0.36)) / 0.2}] 1e-6
+check charge_limit_follower_bent {
+    set parameters [dict replace [limit_parameters] sf_square_sig 0.25]
+    expr {[lindex [model::charge_limits $parameters] 1] / 1e6}
+} [expr {(-1 + sqrt(2.0)) / 0.5 / 0.5 - 0.4}] 1e-6
 check_error charge_limit_missing {model::charge_limits [dict remove [limit_parameters] bus_max_v]} "no bus_max_v*"
+check_error charge_limit_no_square {model::charge_limits [dict remove [limit_parameters] sf_square_sig]} "no sf_square_sig*"
 check_error read_parameters_garbled {model::read_parameters [file join $cases model_deck top.sp]} "*unreadable line*"
 
 # a record's window: the points from one time to another, both ends kept

@@ -5,24 +5,24 @@ parameters of `signoff sim signoff/weicds.toml model --corner tt`. These are mod
 Shot noise is drawn from each step's charge and the read noise of the noise bench's estimate at
 tt, 171.4 uV at the CTIA's output, is added to each signal sample, both from seed 7.
 Each level is 64 frames of frame_len 10. Signal and noise are in electrons at the model's
-gain of 0.9847 uV/e- at the output, fitted from 100 to 1,000,000 electrons.
+gain of 0.9818 uV/e- at the output, fitted from 100 to 1,000,000 electrons.
 A shot-noise-limited pixel has noise near the square root of its signal. The noise is each bank's
 own variance, averaged over the two banks, so the banks' offset difference stays out of it. With
 32 frames a bank the variance is known to about 25% (one sigma).
 
 | Charge (e-) | Signal (e-) | Noise (e- rms) | Square root of signal |
 |---|---|---|---|
-| 0 | 0 | 165.5 | - |
-| 100 | 126 | 171.6 | 11.2 |
-| 300 | 321 | 171.8 | 17.9 |
-| 1000 | 994 | 183.1 | 31.5 |
-| 3000 | 3037 | 195.4 | 55.1 |
-| 10000 | 10005 | 218.9 | 100.0 |
-| 30000 | 29980 | 230.0 | 173.1 |
-| 100000 | 100055 | 376.1 | 316.3 |
-| 200000 | 200071 | 525.7 | 447.3 |
-| 400000 | 400020 | 562.1 | 632.5 |
-| 600000 | 600041 | 905.6 | 774.6 |
-| 800000 | 799995 | 783.4 | 894.4 |
-| 1000000 | 1000005 | 1014.2 | 1000.0 |
-| 1200000 | 1200329 | 1324.5 | 1095.6 |
+| 0 | 0 | 165.6 | - |
+| 100 | 126 | 171.5 | 11.2 |
+| 300 | 322 | 171.9 | 17.9 |
+| 1000 | 994 | 183.2 | 31.5 |
+| 3000 | 3039 | 195.4 | 55.1 |
+| 10000 | 10011 | 219.0 | 100.1 |
+| 30000 | 29996 | 230.0 | 173.2 |
+| 100000 | 100103 | 376.4 | 316.4 |
+| 200000 | 200151 | 525.5 | 447.4 |
+| 400000 | 400117 | 562.2 | 632.5 |
+| 600000 | 600094 | 905.0 | 774.7 |
+| 800000 | 799941 | 782.8 | 894.4 |
+| 1000000 | 999782 | 1013.4 | 999.9 |
+| 1200000 | 1199874 | 1322.5 | 1095.4 |
