@@ -177,9 +177,9 @@ set ctia_min_v [measure::linear_limit $ramp_times $ramp_values \
 
 # followers' headroom and bow: both gates driven through their sampling and select switches, held
 # on, by a slow ramp
-# A DC sweep would step gmin at most of its points in signoff's compatibility mode (107 s at tt
-# against 2 s for the ramp). The ramp's buses lag by a uniform 0.2 mV, which neither the bow nor
-# the headroom sees.
+# A DC sweep steps gmin at about half of its points in signoff's compatibility mode (107 s at tt
+# against about 4 s for the ramp). The ramp's buses lag by a uniform 0.2 mV, which neither the bow
+# nor the headroom sees.
 set ramp_start 2e-6
 set ramp_end 22e-6
 set follower [start follower "
