@@ -109,7 +109,7 @@ pex:
 	signoff extract $(CORE_CONFIG) weicds_core
 	tclsh scripts/couplings.tcl build/extracted/weicds_core.spice weicds_core gate_rst gate_sig $(COUPLING_NETS)
 
-# the model's block runs and its match with the channel at mid-scale, at one corner
+# the model's block runs and its match with the channel at 25%, 50% and 90% of full scale, at one corner
 MODEL_CORNER ?= tt
 model-check: build
 	signoff sim $(CONFIG) model --corner $(MODEL_CORNER) --out build/model/$(MODEL_CORNER)
