@@ -1,4 +1,4 @@
-* weicds stability: CTIA loop in reset and in integration, difference amplifier loop with 2 pF
+* weicds stability: CTIA and its gain boost in reset and integration, difference amplifier with 2 pF
 .include ../cells/weicds_bias.spice
 .include ../cells/weicds_ctia.spice
 .include ../cells/weicds_diffamp.spice
@@ -48,6 +48,19 @@ ipix_r vss pix_r dc 0 ac 0
 iout_i vss out_i dc 0 ac 0
 ipix_i vss pix_i dc 0 ac 0
 
+* The gain-boost loop (fold_r, follower to shift_r, pair to casc_r, cascode back to fold_r) has
+* no passive section, so two nodes can't separate its forward path from its return. Three runs
+* inject at fold_r, shift_r and casc_r, and the loop gain is the return ratio of the
+* non-reciprocal part of the shift_r to casc_r transadmittance,
+* T = N Zsc / (1 - N Zsc), N = (Zff (Zsc - Zcs) + Zfs Zcf - Zfc Zsf) / det Z,
+* where Zxy is the voltage at x for a unit current into y.
+ifold_r vss xreset.fold_r dc 0 ac 0
+ishift_r vss xreset.shift_r dc 0 ac 0
+icasc_r vss xreset.casc_r dc 0 ac 0
+ifold_i vss xint.fold_r dc 0 ac 0
+ishift_i vss xint.shift_r dc 0 ac 0
+icasc_i vss xint.casc_r dc 0 ac 0
+
 * difference amplifier at the dark level, buses as their followers' 500 Ohm with 3 pF
 vrst rst_drive vss 1.6
 rrst rst_drive bus_rst 500
@@ -69,6 +82,7 @@ cload vout vss 2p
 
 .control
 save v(out_r) v(pix_r) v(out_i) v(pix_i) v(vout) v(ota_out) i(vprobe)
+save v(xreset.fold_r) v(xreset.shift_r) v(xreset.casc_r) v(xint.fold_r) v(xint.shift_r) v(xint.casc_r)
 
 * CTIA, injection at out, then at pix
 alter @iout_r[acmag] = 1
@@ -101,6 +115,64 @@ let ctia_dc_gain_db = g_r[0]
 print ctia_pm_reset_deg ctia_pm_int_deg ctia_pm_deg ctia_dc_gain_db
 alter @ipix_r[acmag] = 0
 alter @ipix_i[acmag] = 0
+
+* gain boost, injection at fold_r, shift_r, then casc_r
+alter @ifold_r[acmag] = 1
+alter @ifold_i[acmag] = 1
+ac dec 40 1 10g
+set fold_plot = $curplot
+alter @ifold_r[acmag] = 0
+alter @ifold_i[acmag] = 0
+alter @ishift_r[acmag] = 1
+alter @ishift_i[acmag] = 1
+ac dec 40 1 10g
+set shift_plot = $curplot
+alter @ishift_r[acmag] = 0
+alter @ishift_i[acmag] = 0
+alter @icasc_r[acmag] = 1
+alter @icasc_i[acmag] = 1
+ac dec 40 1 10g
+let zff_r = {$fold_plot}.v(xreset.fold_r)
+let zsf_r = {$fold_plot}.v(xreset.shift_r)
+let zcf_r = {$fold_plot}.v(xreset.casc_r)
+let zfs_r = {$shift_plot}.v(xreset.fold_r)
+let zss_r = {$shift_plot}.v(xreset.shift_r)
+let zcs_r = {$shift_plot}.v(xreset.casc_r)
+let zfc_r = v(xreset.fold_r)
+let zsc_r = v(xreset.shift_r)
+let zcc_r = v(xreset.casc_r)
+let zff_i = {$fold_plot}.v(xint.fold_r)
+let zsf_i = {$fold_plot}.v(xint.shift_r)
+let zcf_i = {$fold_plot}.v(xint.casc_r)
+let zfs_i = {$shift_plot}.v(xint.fold_r)
+let zss_i = {$shift_plot}.v(xint.shift_r)
+let zcs_i = {$shift_plot}.v(xint.casc_r)
+let zfc_i = v(xint.fold_r)
+let zsc_i = v(xint.shift_r)
+let zcc_i = v(xint.casc_r)
+let det_r = zff_r * (zss_r * zcc_r - zsc_r * zcs_r) - zfs_r * (zsf_r * zcc_r - zsc_r * zcf_r) + zfc_r * (zsf_r * zcs_r - zss_r * zcf_r)
+let det_i = zff_i * (zss_i * zcc_i - zsc_i * zcs_i) - zfs_i * (zsf_i * zcc_i - zsc_i * zcf_i) + zfc_i * (zsf_i * zcs_i - zss_i * zcf_i)
+let n_r = (zff_r * (zsc_r - zcs_r) + zfs_r * zcf_r - zfc_r * zsf_r) / det_r
+let n_i = (zff_i * (zsc_i - zcs_i) + zfs_i * zcf_i - zfc_i * zsf_i) / det_i
+let tb_r = n_r * zsc_r / (1 - n_r * zsc_r)
+let tb_i = n_i * zsc_i / (1 - n_i * zsc_i)
+let gb_r = db(tb_r)
+let gb_i = db(tb_i)
+let phb_r = cph(tb_r) * 180 / pi
+let phb_i = cph(tb_i) * 180 / pi
+meas ac boost_ugf_reset_hz when gb_r=0 fall=last
+meas ac boost_ugf_int_hz when gb_i=0 fall=last
+meas ac boost_phase_reset find phb_r at=boost_ugf_reset_hz
+meas ac boost_phase_int find phb_i at=boost_ugf_int_hz
+let boost_pm_reset_deg = 180 + boost_phase_reset
+let boost_pm_int_deg = 180 + boost_phase_int
+let boost_pm_deg = min(boost_pm_reset_deg, boost_pm_int_deg)
+let boost_dc_gain_reset_db = gb_r[0]
+let boost_dc_gain_int_db = gb_i[0]
+print boost_pm_reset_deg boost_pm_int_deg boost_pm_deg boost_ugf_reset_hz boost_ugf_int_hz
+print boost_dc_gain_reset_db boost_dc_gain_int_db
+alter @icasc_r[acmag] = 0
+alter @icasc_i[acmag] = 0
 
 * difference amplifier, voltage then current injection
 alter @vprobe[acmag] = 1

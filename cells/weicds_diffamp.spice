@@ -66,6 +66,15 @@ xns pd_sense vbn_quiet vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 nf=1 ad=2.9
 * pull-down, small, so its leakage stays far under the sink diode's current
 xnpd sink_gate pd_sense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* output stage off and output to vss in power-down
+* Power-down left stage1 near its operating level, so xm6 stayed on while only xm4's subthreshold
+* current lifted stage1, and vout, inn and the signal bus crept up by 35 to 50 mV for every e-fold
+* of time asleep. An inverter on pd_sense drives a pull-up on stage1, and a pull-down holds vout.
+xpsi pd_run pd_sense vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnsi pd_run pd_sense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpsu stage1 pd_run vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnpo out pd_sense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * Miller compensation
 * 4.8 pF with gm1 near 2.75 mS puts the loop crossover near 50 MHz. The input stage's share of
 * the output noise falls with this capacitor.
