@@ -19,5 +19,6 @@ Fix: the capacitor on casc_r grew to 0.65 pF (18 x 18 um), which moves the cross
 
 The CTIA's own reset margin fell by 2.2 to 2.8 deg with the larger capacitor. A 0.9 pF capacitor
 gave the boost loop 82 to 85 deg but left the CTIA 64.0 deg at ff_hot, so 0.65 pF balances the
-two. The noise bench at tt reads 171.4 e- against 171.5 e- before (`signoff sim
-signoff/weicds.toml noise --corner tt`, estimate with the extracted wiring).
+two. The noise bench at tt read 171.4 e- against 171.5 e- before, with the noise bench and layout of
+that time (`signoff sim signoff/weicds.toml noise --corner tt`, estimate with the extracted
+wiring).
