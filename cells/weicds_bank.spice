@@ -4,7 +4,7 @@
 
 * sampling resistor, shared by the four paths
 * 34.8 squares of 0.69 um high-po, 11.8 kOhm at tt, with the switch's 1.3 kOhm limit the
-* CTIA's sampled noise bandwidth to a 26 ns time constant on 2 pF
+* CTIA's sampled noise bandwidth, 26 ns on 2 pF (30 ns with the CTIA's output resistance)
 xrs ctia_out sample vss sky130_fd_pr__res_high_po w=0.69 l=24
 
 * sampling switches

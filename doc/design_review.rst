@@ -2,8 +2,10 @@ Design review of weicds
 =======================
 
 The plan was reviewed before any circuit existed, and a second reading of the plan and the
-specification followed. Rows 17 onward are cases found in the first whole channel, its
-crossings and its drawn core. Each row below is a failing case that held for the plan, how severe it
+specification followed. Rows 17 to 25 are cases found in the first whole channel, its
+crossings and its drawn core, and rows 26 to 32 cases found by reading the landed channel as a
+whole (cells, benches, measurements, model, layout script and extraction) and by trying the
+specification's calls on a fresh clone. Each row below is a failing case that held for the plan, how severe it
 was, what was changed, and the run that now covers it. Figures are from the schematic, in the
 run named (``signoff run`` or ``signoff sim`` at the corner given), with the core extracted
 from its layout where the row says so.
@@ -25,7 +27,7 @@ from its layout where the row says so.
        estimate adds a kT/C term only for switches that open before the output sample.
      - noise bench prints one line per switch, ``noise_ktc_sel_*_uv = 0``; frame bench prints
        ``sel_after_sample_ns`` (83 ns) and ``sample_drift_mv`` (vout over the 20 ns before the
-       sample, under 0.1 mV); the Tcl test ``ktc_after_sample_left_out``; seqbench case
+       sample: -0.11 mV at tt, -0.50 mV at ss_cold, -0.02 mV at ff_hot, see row 19); the Tcl test ``ktc_after_sample_left_out``; seqbench case
        sel_through_valid (sel of the read bank high from before valid rises to 20 ns after it
        falls), which the planted fault seq_sel_with_valid must fail.
    * - 2
@@ -83,9 +85,10 @@ from its layout where the row says so.
    * - 9
      - CTIA sampled thermal noise and small folding sinks' 1/f exceeded the noise line.
      - major
-     - About 15 kOhm in each sampling path, folding sinks of 774 um2 each.
-     - noise bench prints the CTIA term on its own line (108.9 uV at tt, total 171.5 e- on the
-       extracted core, see case 17). The
+     - About 13 kOhm in each sampling path (11.8 kOhm of high-po and the switch), folding sinks of
+       774 um2 each.
+     - noise bench prints the CTIA term on its own line (113.6 uV at tt with the sampling path
+       at its measured 13.1 kOhm, total 176.1 e- on the extracted core, see rows 17 and 29). The
        CTIA also had to stop passing the tail's bias noise into pix through the input pair's
        gate-to-body capacitance.
    * - 10
@@ -207,3 +210,74 @@ from its layout where the row says so.
      - The flow reads the RTL with Yosys's own reader, which maps the pair to
        sky130_fd_sc_hd__dfbbp_1 with pd keeping priority.
      - seqflow (routed, slack at the slow and fast corners); the seqbench cases run on the RTL.
+   * - 26
+     - On a fresh clone, ``make sim CORNER=ss TEMP=-20 VDD=3.0`` stopped in the build: make hands
+       command-line variables to the programs it runs, and iverilog took TEMP=-20 as its
+       temporary folder wherever TMPDIR is unset. Once built, make sim ran the schematic core at
+       nominal passives.
+     - blocker
+     - The Makefile unexports TEMP. make sim takes the drawn core's extraction once ``make
+       layout`` has run, the passives of the locked corner with the same process (RES and CAP
+       override them), and prints both in its first lines.
+     - The specification's five calls from a fresh clone with only PATH, HOME and the kit's
+       variables set; runs/make-sim.md (``make sim-record``).
+   * - 27
+     - The model's gains were secants through the same 5e5 e- pixel that model_match judged, so
+       the row agreed by construction, and the model's INL record showed no curvature.
+     - major
+     - Gains from the 20% and 80% pixels, square terms of the CTIA (from its own 20% and 80%
+       steps) and of the followers (from a slow ramp of the core), offsets from each bank's
+       second dark pixel. The model is judged at 25%, 50% and 90% of full scale, worst 1.35 mV
+       (90%, ff_hot). runs/model-transfer.md names the curvature it carries.
+     - model bench at every corner, rows model_match, model_match_25 and model_match_90;
+       runs/model-attempts.md, attempt 4.
+   * - 28
+     - pre ran beside gate_sig (6.6 fF) but not gate_rst (0.4 fF), pd_a_b likewise (4.3 against
+       0.6 fF), and load_bias the other way (5.2 against 9.6 fF). pre's fall put about 20 fC on
+       the signal gate alone, most of the 9 mV dark level at tt, with 5.0 mV of it per volt of
+       vdda.
+     - major
+     - Each gate line runs between vss lines with the same neighbours, pre and pd_a_b behind
+       their own vss lines, load_bias clear of both gates, and dummy stubs where one gate saw a
+       control stub. Couplings now agree within 0.012 fF, the dark level is -0.2 mV at tt
+       (v_dark_a 1.9998 V) and moves 2.3 mV per volt of vdda.
+     - ``make pex`` prints each coupling; rows core_pre_coupling, core_pd_a_b_coupling and
+       core_load_bias_coupling (0.1 fF) in signoff/weicds_core.toml; frame bench at tt.
+   * - 29
+     - The noise estimate took the select switches as noiseless 3 kOhm although sel stays on
+       through the output sample, and the sampling path as 15 kOhm where it measures 13.1 kOhm.
+     - minor
+     - Both are measured at the corner at the dark hold level. The select switches' 1.25 kOhm is
+       noisy in the read deck and printed as ``noise_select_uv`` (22.6 uV at tt), and the CTIA
+       term grows to 113.6 uV with the wider sampled band. The total is 176.1 e- at tt.
+     - noise bench, ``noise_select_uv``, ``noise_sample_ohm`` and ``noise_select_ohm``;
+       doc/notes/noise-bench-switch-resistance.md.
+   * - 30
+     - The wake bench slept 1.08 us, entered from an operating point solved before the sequencer
+       drove pd_a. Asleep, the amplifier's output stage stayed partly on, so vout, inn and the
+       signal bus crept up by 35 to 50 mV for every e-fold of time asleep, and vout's level at
+       release depended on the length of the sleep.
+     - minor
+     - In power-down a small PMOS pulls the amplifier's first stage to vdda and a small NMOS
+       holds vout at vss. The wake bench sleeps 10 us and prints each node's drift over the last
+       microsecond before release (under 0.004 mV at every corner) and its level asleep. The
+       first pixel is within 0.30 mV after 4.42 us.
+     - wake bench at every corner, rows wake, wake_start_output, wake_start_buses and
+       wake_start_hold (0.1 mV); powerdown bench; doc/notes/diffamp-output-powerdown.md.
+   * - 31
+     - Docs against the logs: row 1 gave ``sample_drift_mv`` under 0.1 mV (-0.50 mV at
+       ss_cold), the model's records were said to run to 160% of full scale (they stop at 120%),
+       and the README quoted make-sim figures that no record held.
+     - minor
+     - Each figure is copied from the run named beside it. make sim's output is committed as
+       runs/make-sim.md by ``make sim-record``.
+     - README, datasheet and this table against build logs of the runs they name; runs/.
+   * - 32
+     - The CTIA's gain-boost loop had no stability figure. Measured, it kept 54.1 deg in reset at
+       tt and 56.0 deg at ff_hot, under 60 deg.
+     - major
+     - The boost compensation on casc_r grows from 0.45 to 0.65 pF. The boost loop keeps 71.5 deg
+       at worst, and the CTIA's own reset margin falls by 2 to 3 deg, to 64 deg at worst.
+     - stability bench at every corner, row ctia_boost_phase_margin (60 deg), measured by three
+       current injections with the main loop closed; doc/notes/ctia-boost-margin.md and
+       doc/notes/ctia-boost-loop-probe.md.

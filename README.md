@@ -35,48 +35,56 @@ blocks other than the core stay schematics.
 
 | Row | Limit | Figure | Where | Source | Bench |
 |---|---|---|---|---|---|
-| Conversion gain, typical | 0.95 to 1.05 uV/e- | 0.982 | tt | extracted core | frame |
-| Conversion gain, every corner | 0.8 to 1.2 uV/e- | 0.867 to 1.113 | ss_cold, ff_hot | extracted core | frame |
-| INL, 2% to 95% of full scale | 0.3% | 0.061% | ss_cold | extracted core | inl |
-| Input-referred noise | 200 e- rms | 171.5 | tt | estimate, extracted wiring | noise |
-| Bus settling to 1 mV, reset rise / fall | 75 ns | 48.1 / 26.7 | ss_cold | extracted core | settle |
-| Bus settling to 1 mV, signal rise / fall | 75 ns | 34.5 / 48.5 | ss_cold | extracted core | settle |
-| Bank A to B offset, sigma of 30 samples | 2 mV | 0.118 | tt | extracted core | offset |
-| Active power at 3.3 V | 7.5 mW | 6.65 | tt | extracted core | power |
-| Power-down current, vdda + vref_out + vref_ctia | 2 uA | 0.269 | ff_hot | extracted core | powerdown |
+| Conversion gain, typical | 0.95 to 1.05 uV/e- | 0.979 | tt | extracted core | frame |
+| Conversion gain, every corner | 0.8 to 1.2 uV/e- | 0.865 to 1.110 | ss_cold, ff_hot | extracted core | frame |
+| INL, 2% to 95% of full scale | 0.3% | 0.068% | ss_cold | extracted core | inl |
+| Input-referred noise | 200 e- rms | 176.1 | tt | estimate, extracted wiring | noise |
+| Bus settling to 1 mV, reset rise / fall | 75 ns | 47.4 / 26.6 | ss_cold | extracted core | settle |
+| Bus settling to 1 mV, signal rise / fall | 75 ns | 34.7 / 46.2 | ss_cold | extracted core | settle |
+| Bank A to B offset, sigma of 30 samples | 2 mV | 0.096 | tt | extracted core | offset |
+| Active power at 3.3 V | 7.5 mW | 6.64 | tt | extracted core | power |
+| Power-down current, vdda + vref_out + vref_ctia | 2 uA | 0.187 | ff_hot | extracted core | powerdown |
 | Wake-up to first pixel within 1 mV | 5 us | 4.42 | ss_cold | extracted core | wake |
-| CTIA phase margin, reset and integrating | 60 deg | 67.3 | ff_hot | schematic | stability |
+| CTIA phase margin, reset and integrating | 60 deg | 65.1 | ff_hot | schematic | stability |
 | Difference amplifier phase margin, 2 pF | 60 deg | 74.8 | ff_hot | schematic | stability |
 | Reference start-up, supply ramp and pd release | 2 us | 1.64 | ss_cold | schematic | startup |
-| Noise, stretch | 140 e- rms | 171.5 (missed) | tt | estimate, extracted wiring | noise |
-| Dynamic range, stretch | 74 dB | 73.94 (missed) | ff_hot | estimate, extracted wiring | noise |
-| Lag, dark after bright, read slot 5 (own row) | 1 mV | 0.426 | tt | extracted core | frame |
-| Dark spread, read slot frame_len-1 (own row) | 1 mV | 0.636 | ff_hot | extracted core | frame_late |
-| INL under constant light, 40-slot frames (own row) | 0.3% | 0.119% | ss_cold | extracted core | inl_light |
-| CTIA phase margin at ff, 85 C, 3.0 V (own row) | 60 deg | 66.7 | ff_hot at 3.0 V | schematic | stability |
-| Model against the channel, mid-scale output | 3 mV | 1.78 | ff_hot | model and extracted core | model |
+| Noise, stretch | 140 e- rms | 176.1 (missed) | tt | estimate, extracted wiring | noise |
+| Dynamic range, stretch | 74 dB | 73.58 (missed) | ff_hot | estimate, extracted wiring | noise |
+| Lag, dark after bright, read slot 5 (own row) | 1 mV | 0.705 | ff_hot | extracted core | frame |
+| Dark spread, read slot frame_len-1 (own row) | 1 mV | 0.599 | ff_hot | extracted core | frame_late |
+| INL under constant light, 40-slot frames (own row) | 0.3% | 0.111% | ss_cold | extracted core | inl_light |
+| CTIA phase margin at ff, 85 C, 3.0 V (own row) | 60 deg | 64.4 | ff_hot at 3.0 V | schematic | stability |
+| CTIA gain-boost loop phase margin (own row) | 60 deg | 71.5 | tt | schematic | stability |
+| Drift before wake-up release, vout / buses / hold nodes (own rows) | 0.1 mV | 0.0004 / 0.0032 / 0.0023 | ff_hot | extracted core | wake |
+| Model against the channel, mid-scale output | 3 mV | 0.95 | ff_hot | model and extracted core | model |
+| Model against the channel at 25% / 90% of full scale (own rows) | 3 mV | 0.83 / 1.35 | ss_cold / ff_hot | model and extracted core | model |
 | Sequencer testbench failures | 0 | 0 | none | RTL and model in Icarus | seqbench |
 | Sequencer reset test, unknown outputs | 0 | 0 | none | RTL in Icarus | seqbench |
 | Sequencer setup / hold slack, ss 100 C 1.60 V, 5% derate | 0 ns | 15.12 / 0.326 | slow | routed layout | seqflow |
 | Sequencer setup / hold slack, ff -40 C 1.95 V, 5% derate | 0 ns | 17.92 / 0.124 | fast | routed layout | seqflow |
 | Sequencer routed DRC violations | 0 | 0 | none | routed layout | seqflow |
 
-The noise at tt is made of the CTIA (108.9 uV after CDS from 100 Hz, and a bound of 0.7 uV
+The noise at tt is made of the CTIA (113.6 uV after CDS from 100 Hz, and a bound of 0.7 uV
 below it), the kT/C of the reset and signal samples (45.6 uV each), the precharge kT/C after
-charge sharing (11.1 uV each gate), the followers and buses (23.5 uV), the difference amplifier
-(111.7 uV from 0.1 Hz) and the read path's 1/f noise from 1 mHz to 0.1 Hz (10.9 uV), all
-referred to the CTIA output, where 1 uV is one electron. The drawn gate lines carry about 85 fF
-each, so the charge sharing is 0.937 at tt (0.968 with the schematic's estimate), and the
-output-side terms grow with it. The first pixel after wake-up lies within 0.42 mV of its settled
-value at every corner.
+charge sharing (11.3 uV each gate), the followers and buses (23.5 uV), the select switches'
+on-resistance (22.6 uV), the difference amplifier (112.0 uV from 0.1 Hz) and the read path's
+1/f noise from 1 mHz to 0.1 Hz (10.9 uV), all referred to the CTIA output, where 1 uV is one
+electron. The bench measures the sampling path (13.1 kOhm, high-po and switch) and a select
+switch (1.25 kOhm) at the dark hold level, and the gate lines come from the extraction, so each
+follower gate carries 140.9 fF and the charge sharing is 0.934 at tt. The first pixel after
+wake-up lies within 0.30 mV of its settled value at every corner, after a 10 us sleep in which
+vout is held at vss, the signal bus follows it and the reset bus rests at vref_out.
 
 The drawn core alone is judged by its own configuration, `signoff run signoff/weicds_core.toml`:
-DRC and LVS clean, an area of 40689 um2, and each bus settling to 1 mV after a 1.0 V step in
-38.1 ns at worst (ss_cold) (core_step bench, extracted, with 3 pF and the amplifier's input leg on
-each bus). Its layout is below, drawn from the built GDS by `make layout-png` (metal layers
-only). The sixteen 0.5 pF hold units sit in a 4 x 4 common-centroid array inside a ring of
-dummy units, with banks A and B mirrored about its axis, and the followers and their loads are
-to the right.
+DRC and LVS clean, an area of 40988 um2, each bus settling to 1 mV after a 1.0 V step in
+38.5 ns at worst (ss_cold) (core_step bench, extracted, with 3 pF and the amplifier's input leg on
+each bus), and pre, pd_a_b and load_bias each coupling alike to the two follower gates (0.001,
+0.002 and 0.012 fF apart, against 0.1 fF, couplings bench on the extraction). Its layout is
+below, drawn from the built GDS by `make layout-png` (metal layers only). The sixteen 0.5 pF hold
+units sit in a 4 x 4 common-centroid array inside a ring of dummy units, with banks A and B
+mirrored about its axis, and the followers and their loads are to the right. Each follower gate
+line runs between vss lines with the same neighbours as the other, so that a control edge kicks
+both gates alike (doc/notes/layout-gate-neighbours.md).
 
 ![drawn core](doc/layout.png)
 
@@ -85,13 +93,15 @@ every row with its source and run, the conditions under which the figures hold, 
 curves.
 
 The real-number model, model/weicds_model.sv, follows the channel's equations and runs with the
-sequencer's RTL. The model bench takes its parameters at each corner from block runs on the
-kit (the CTIA alone, the drawn core read frame by frame through the difference amplifier, and a
-DC sweep of the followers), every control going through a kit buffer and a level shifter as in
-the channel. It then runs the model and the transistor channel on the same mid-scale pixels. The
-two agree within 0.55 mV at tt, 1.29 mV at ss_cold and 1.78 mV at ff_hot. The model bench prints
-every parameter, so `make model-check` shows them at one corner. runs/model-attempts.md records
-the three attempts that it took to get there.
+sequencer's RTL. The model bench takes its parameters at each corner from block runs on the kit
+(the CTIA alone, the drawn core read frame by frame through the difference amplifier, and a slow
+ramp of the followers), every control going through a kit buffer and a level shifter as in the
+channel. Its gains are chords between the 20% and 80% pixels, and it carries the square terms of
+the CTIA and the followers. It then runs the model and the transistor channel on the same pixels
+and judges them at 25%, 50% and 90% of full scale, away from the calibration points. The two agree
+within 0.47, 0.24 and 0.32 mV at tt, 0.64, 0.83 and 0.68 mV at ss_cold and 0.95, 0.63 and 1.35 mV
+at ff_hot (mid-scale, 25% and 90%). The model bench prints every parameter, so `make model-check`
+shows them at one corner. runs/model-attempts.md records its four attempts.
 
 The sequencer's own testbench, rtl/weicds_seq_tb.sv, runs in Icarus with eight self-checking
 cases: sel of the read bank high through valid, pre clear of every sampling and select edge, no
@@ -114,10 +124,12 @@ target. No row of the specification is open.
 On a fresh machine of this workplace, which carries ngspice with d_cosim, Icarus Verilog, Magic,
 Netgen, the sky130A PDK and signoff:
 
-    make sim CORNER=tt TEMP=27 VDD=3.3    # one 1200-slot frame and its read, any corner
-    make check                            # builds the sequencer and runs the measurement tests
+    make sim CORNER=ss TEMP=-20 VDD=3.0   # one 1200-slot frame and its read, any corner
+    make noise                            # the noise estimate at tt
     make layout && make drc lvs pex       # draws the core, then checks and extracts it
+    make wake                             # wake-up from power-down at every corner
     make model-check                      # the model bench at tt (MODEL_CORNER=ss_cold, ...)
+    make check                            # builds the sequencer and runs the measurement tests
 
 `make sim` takes 5 to 10 minutes. It runs the product frame (5e5 electrons in a 1200-slot
 frame, read in slot 0 of the next) and the frame bench beside it at the same conditions, and
@@ -130,14 +142,14 @@ capacitance for ss, as ss_cold, low for ff, as ff_hot, nominal otherwise), and R
 (nom, high or low) name others. Its first lines say which netlists and passives it ran.
 `make sim-record` runs it at tt, at the specification's call `make sim CORNER=ss TEMP=-20
 VDD=3.0` and at ff, 85 C, 3.6 V, and writes the output of each into runs/make-sim.md.
-`make noise` and `make wake` run those benches, and
-`make signoff` the whole sign-off. `make layout` draws the core from layout/weicds_core.tcl into
+`make noise` and `make wake` run those benches, and `make signoff` the whole sign-off.
+`make layout` draws the core from layout/weicds_core.tcl into
 build/layout/weicds_core.gds in a few seconds, `make drc`, `make lvs` and `make pex` check and
 extract it through signoff/weicds_core.toml, and `make layout-png` draws doc/layout.png.
 
 `make model-records` runs the model bench at each corner and the noise bench at tt, then uses the
 model for records too long for CI: runs/model-transfer.md (the transfer curve and INL at 1%
-steps from 0 to 160% of full scale at each corner) and runs/model-ptc.md (a photon transfer curve
+steps from 0 to 120% of full scale at each corner) and runs/model-ptc.md (a photon transfer curve
 at tt, with shot noise from each step's charge and the noise estimate as read noise, seed 7). It
 takes about 4 minutes. `make plots` runs the inl, noise, settle and wake benches into build/plots
 and draws doc/transfer.png, doc/noise.png, doc/settling.png and doc/wakeup.png with gnuplot
@@ -163,7 +175,7 @@ signoff/pending and runs `signoff run` whole on signoff/weicds_core.toml and
 signoff/weicds.toml. On a clean clone with an empty HOME both ended in `SIGNOFF PASS`, in a wall
 time of 855 s on 8 cores, with the benches of every corner, the 30 offset samples, the model
 bench, the sequencer's testbench and its flow running side by side. The two stretch rows are
-printed as missed (noise 171.5 e- against 140, dynamic range 73.94 dB at ff_hot against 74) and
+printed as missed (noise 176.1 e- against 140, dynamic range 73.58 dB at ff_hot against 74) and
 gate nothing. signoff/pending also keeps the CTIA's low-end block target, which no row judges.
 
 Four planted faults are patches in tests/faults that signoff applies to a copy. In the layout

@@ -21,7 +21,7 @@ about 2.01 V dark by about 1 mV per thousand electrons.
  [beta-multiplier reference, start-up, power-down] ─ vbn, vbp to every block
 ```
 
-The bank, the followers and the select switches form the drawn core (doc/layout.png), 40689 um2.
+The bank, the followers and the select switches form the drawn core (doc/layout.png), 40988 um2.
 The reference, CTIA, difference amplifier and level shifters are schematics, and the sequencer
 (rtl/weicds_seq.sv) is synthesised with the kit's sky130_fd_sc_hd cells.
 
@@ -94,13 +94,16 @@ valid     ________________________/‾‾‾\_______________________
 The first frame after rst_n or a wake-up has sampled nothing on bank Y, so neither sel nor valid
 rises in it. Power-down sets pd_a at once, with no clock edge, and so turns the reference off,
 holds the CTIA in reset, opens every sampling and select switch and pulls both follower gates to
-vdda. pd is released through two flip-flops, then the sequencer counts 12 slots before it starts
+vdda. In power-down the difference amplifier holds vout at vss (within 4 uV at every corner in
+the wake bench), the signal bus follows it to within 30 uV of vss, and the reset bus rests at
+vref_out through the resistor network, so that a channel wakes from the same levels however long
+it slept. pd is released through two flip-flops, then the sequencer counts 12 slots before it starts
 frame 0 and raises ready.
 
 ## Performance
 
-Each figure is the worst over the three corners, from `signoff run signoff/weicds.toml` (the
-bench named) unless the run column says otherwise. "Extracted core" means that the channel ran
+Each figure is the worst over the three corners, from `signoff sim signoff/weicds.toml BENCH
+--corner CORNER` at each corner (the bench named) unless the run column says otherwise. "Extracted core" means that the channel ran
 with the drawn core's extracted netlist and the other blocks as schematics, "schematic" that the
 block's schematic alone was simulated, "estimate" that the figure comes from `.noise` and kT/C
 terms, and "model" that it comes from the real-number model. The sequencer's figures come from
@@ -108,20 +111,20 @@ Icarus and from its routed layout.
 
 | Row | Limit | Worst | Corner | Source | Run |
 |---|---|---|---|---|---|
-| Conversion gain, typical | 0.95 to 1.05 uV/e- | 0.982 | tt | extracted core | frame |
-| Conversion gain, every corner | 0.8 to 1.2 uV/e- | 0.867 and 1.113 | ss_cold, ff_hot | extracted core | frame |
-| INL, 2% to 95% of full scale | 0.3% | 0.061% | ss_cold | extracted core | inl |
-| Input-referred noise | 200 e- rms | 171.5 | tt | estimate, extracted wiring | noise |
-| Bus settling to 1 mV after 1.0 V, reset rise / fall | 75 ns | 48.1 / 26.7 | ss_cold | extracted core | settle |
-| Bus settling to 1 mV after 1.0 V, signal rise / fall | 75 ns | 34.5 / 48.5 | ss_cold | extracted core | settle |
-| Bank A to B offset, sigma of 30 mismatch samples | 2 mV | 0.118 | tt | extracted core | offset |
-| Active power from 3.3 V | 7.5 mW | 6.65 | tt | extracted core | power |
-| Power-down current, vdda, vref_out and vref_ctia | 2 uA | 0.269 | ff_hot | extracted core | powerdown |
+| Conversion gain, typical | 0.95 to 1.05 uV/e- | 0.979 | tt | extracted core | frame |
+| Conversion gain, every corner | 0.8 to 1.2 uV/e- | 0.865 and 1.110 | ss_cold, ff_hot | extracted core | frame |
+| INL, 2% to 95% of full scale | 0.3% | 0.068% | ss_cold | extracted core | inl |
+| Input-referred noise | 200 e- rms | 176.1 | tt | estimate, extracted wiring | noise |
+| Bus settling to 1 mV after 1.0 V, reset rise / fall | 75 ns | 47.4 / 26.6 | ss_cold | extracted core | settle |
+| Bus settling to 1 mV after 1.0 V, signal rise / fall | 75 ns | 34.7 / 46.2 | ss_cold | extracted core | settle |
+| Bank A to B offset, sigma of 30 mismatch samples | 2 mV | 0.096 | tt | extracted core | offset |
+| Active power from 3.3 V | 7.5 mW | 6.64 | tt | extracted core | power |
+| Power-down current, vdda, vref_out and vref_ctia | 2 uA | 0.187 | ff_hot | extracted core | powerdown |
 | Wake-up to first pixel within 1 mV (frame_len 10) | 5 us | 4.42 | ss_cold | extracted core | wake |
-| CTIA phase margin, reset and integrating | 60 deg | 67.3 | ff_hot | schematic | stability |
+| CTIA phase margin, reset and integrating | 60 deg | 65.1 | ff_hot | schematic | stability |
 | Difference amplifier phase margin, 2 pF | 60 deg | 74.8 | ff_hot | schematic | stability |
 | Reference start-up, supply ramp and pd release | 2 us | 1.64 | ss_cold | schematic | startup |
-| Model against the channel, mid-scale output | 3 mV | 1.78 | ff_hot | model and extracted core | model |
+| Model against the channel, mid-scale output | 3 mV | 0.95 | ff_hot | model and extracted core | model |
 | Sequencer testbench failures | 0 | 0 | none | RTL and model in Icarus | seqbench |
 | Sequencer reset test, unknown outputs | 0 | 0 | none | RTL in Icarus | seqbench |
 | Sequencer setup slack, ss 100 C 1.60 V, 5% derate | 0 ns | 15.12 | slow | routed layout | seqflow |
@@ -129,13 +132,20 @@ Icarus and from its routed layout.
 | Sequencer setup slack, ff -40 C 1.95 V, 5% derate | 0 ns | 17.92 | fast | routed layout | seqflow |
 | Sequencer hold slack, ff -40 C 1.95 V, 5% derate | 0 ns | 0.124 | fast | routed layout | seqflow |
 | Sequencer routed DRC violations | 0 | 0 | none | routed layout | seqflow |
-| Noise, stretch | 140 e- rms | 171.5 (missed) | tt | estimate, extracted wiring | noise |
-| Dynamic range, stretch | 74 dB | 73.94 (missed) | ff_hot | estimate, extracted wiring | noise |
-| Lag, dark pixel after a bright one, read slot 5 | 1 mV | 0.426 | tt | extracted core | frame |
-| Dark spread, read slot frame_len-1 | 1 mV | 0.636 | ff_hot | extracted core | frame_late |
-| INL under constant light, 40-slot frames | 0.3% | 0.119% | ss_cold | extracted core | inl_light |
-| CTIA phase margin at ff, 85 C, 3.0 V | 60 deg | 66.7 | ff_hot at 3.0 V | schematic | stability |
-| Drawn core, bus settling to 1 mV, own loads | 75 ns | 38.1 | ss_cold | extracted core | core_step (signoff/weicds_core.toml) |
+| Noise, stretch | 140 e- rms | 176.1 (missed) | tt | estimate, extracted wiring | noise |
+| Dynamic range, stretch | 74 dB | 73.58 (missed) | ff_hot | estimate, extracted wiring | noise |
+| Lag, dark pixel after a bright one, read slot 5 | 1 mV | 0.705 | ff_hot | extracted core | frame |
+| Dark spread, read slot frame_len-1 | 1 mV | 0.599 | ff_hot | extracted core | frame_late |
+| INL under constant light, 40-slot frames | 0.3% | 0.111% | ss_cold | extracted core | inl_light |
+| CTIA phase margin at ff, 85 C, 3.0 V | 60 deg | 64.4 | ff_hot at 3.0 V | schematic | stability |
+| CTIA gain-boost loop phase margin, reset and integrating | 60 deg | 71.5 | tt | schematic | stability |
+| Drift of vout over the last us before wake-up release | 0.1 mV | 0.0004 | ff_hot | extracted core | wake |
+| Drift of either bus over the last us before release | 0.1 mV | 0.0032 | ff_hot | extracted core | wake |
+| Drift of any hold node over the last us before release | 0.1 mV | 0.0023 | ff_hot | extracted core | wake |
+| Model against the channel at 25% of full scale | 3 mV | 0.83 | ss_cold | model and extracted core | model |
+| Model against the channel at 90% of full scale | 3 mV | 1.35 | ff_hot | model and extracted core | model |
+| Drawn core, bus settling to 1 mV, own loads | 75 ns | 38.5 | ss_cold | extracted core | core_step (signoff/weicds_core.toml) |
+| Drawn core, pre / pd_a_b / load_bias coupling to gate_rst less gate_sig | 0.1 fF | 0.001 / 0.002 / 0.012 | none | extracted core | couplings (signoff/weicds_core.toml) |
 
 The sequencer's Liberty corners are the kit's nearest to the logic supply's range (sky130_fd_sc_hd
 ss at 100 C and 1.60 V, ff at -40 C and 1.95 V), with the flow's own parasitics of the routed
@@ -155,13 +165,14 @@ first frame and the read in the second frame:
 
     t_wake = (about 13.5 + frame_len + read_slot + 3) x 166.7 ns
 
-which is 4.4 us with frame_len 10 and read_slot 0, as the wake row runs it, and about 203 us in a
-1200-slot product frame. The 5 us of the specification holds for frame_len + read_slot up to 12.
+which is 4.4 us with frame_len 10 and read_slot 0, as the wake row runs it after a 10 us sleep,
+and about 203 us in a 1200-slot product frame. The 5 us of the specification holds for frame_len + read_slot up to 12.
 
 Noise is an estimate. ngspice has no periodic noise analysis and its devices are silent in
 transient, so the noise bench adds the CTIA's noise after CDS weighting, from `.noise` with the
-sampling switches replaced by their on-resistance, to a kT/C term for every switch that opens
-before the output sample (doc/noise.png). The read path takes the followers' schematic with the
+sampling path replaced by its on-resistance, to a kT/C term for every switch that opens before
+the output sample and to the thermal noise of the select switches, which stay on through it
+(doc/noise.png). Both resistances are measured at the corner at the dark hold level. The read path takes the followers' schematic with the
 extracted gate and bus wiring. The dynamic range row divides the linear full scale by this
 estimate.
 
@@ -184,37 +195,41 @@ headroom, and the output is vref_out plus the amplifier's gain times reset bus m
 plus the read bank's offset, with its own time constant.
 
 The model bench (`make model-check`, or `signoff sim signoff/weicds.toml model --corner C`) takes
-each parameter from block runs at the corner: the CTIA alone in 10-slot frames (Cint, reset
-levels, swing), the drawn core with the difference amplifier read frame by frame (charge sharing
-of each bank, the followers' gain and shift, the amplifier's gain, each bank's offset, the time
-constants) and a DC sweep of the followers (headroom). Every control in those runs goes through a
-kit buffer and a level shifter, as in the channel. It then runs the model and the transistor
-channel on the same mid-scale pixels and prints the worst difference.
+each parameter from block runs at the corner: the CTIA alone in 10-slot frames (Cint, its square
+term, reset levels, swing), the drawn core with the difference amplifier read frame by frame
+(charge sharing of each bank, the followers' gain and shift, the amplifier's gain, each bank's
+offset, the time constants) and a slow ramp of the followers (their square terms and headroom).
+The gains are chords between the 20% and 80% pixels and the offsets come from each bank's second
+dark pixel. Every control in those runs goes through a kit buffer and a level shifter, as in the
+channel. It then runs the model and the transistor channel on the same pixels and prints the
+worst difference at mid-scale, at 25% and at 90% of full scale, none of them a calibration point.
 
 The parameters at each corner below come from `make model-records`, whose model bench runs use
 the drawn core's extracted netlist. The swing limits are where a charge ramp leaves its straight
 line by 10 mV (1% of full scale), and the followers' headroom where the bus leaves its line by
-10 mV in the DC sweep.
+10 mV in the ramp.
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | Cint (fF) | 160.1 | 182.4 | 139.5 |
+| CTIA square term (1/V) | -6.8e-4 | -7.5e-4 | -5.5e-4 |
 | CTIA level in reset (V) | 0.3995 | 0.3994 | 0.3995 |
 | CTIA level after reset (V) | 0.4255 | 0.4185 | 0.4333 |
-| CTIA linear swing, low / high (V) | 0.13 / 3.10 | 0.10 / 2.86 | 0.20 / 3.24 |
-| Sampling time constant (ns) | 29.6 | 35.7 | 24.1 |
-| Charge sharing, reset side | 0.9415 | 0.9482 | 0.9347 |
-| Charge sharing, signal side, bank A / B | 0.9421 / 0.9401 | 0.9496 / 0.9476 | 0.9348 / 0.9330 |
-| Follower gain, reset / signal | 0.9405 / 0.9535 | 0.9406 / 0.9547 | 0.9371 / 0.9492 |
-| Follower shift, reset / signal (V) | 1.1301 / 1.1044 | 1.2175 / 1.1938 | 1.0473 / 1.0205 |
-| Followers' headroom, bus (V) | 3.145 | 2.894 | 3.389 |
-| Bus time constant, reset / signal (ns) | 4.54 / 3.66 | 5.81 / 4.81 | 3.51 / 2.89 |
-| Difference amplifier gain | 1.0970 | 1.0961 | 1.0965 |
-| Output offset, bank A / B (mV) | -11.81 / -13.88 | -8.51 / -10.57 | -16.82 / -18.57 |
-| Output time constant (ns) | 36.5 | 45.8 | 28.8 |
+| CTIA linear swing, low / high (V) | 0.13 / 3.09 | 0.10 / 2.86 | 0.20 / 3.23 |
+| Sampling time constant (ns) | 29.9 | 36.1 | 24.5 |
+| Charge sharing, reset side | 0.9363 | 0.9432 | 0.9291 |
+| Charge sharing, signal side, bank A / B | 0.9377 / 0.9380 | 0.9444 / 0.9447 | 0.9308 / 0.9311 |
+| Follower gain, reset / signal | 0.9452 / 0.9531 | 0.9515 / 0.9560 | 0.9373 / 0.9471 |
+| Follower square term, reset / signal (1/V) | -3.5e-3 / -1.3e-4 | -8.8e-3 / -2.0e-3 | -2.1e-5 / 1.4e-3 |
+| Follower shift, reset / signal (V) | 1.1294 / 1.1145 | 1.2153 / 1.2018 | 1.0483 / 1.0320 |
+| Followers' headroom, bus (V) | 3.147 | 2.893 | 3.390 |
+| Bus time constant, reset / signal (ns) | 5.04 / 3.87 | 6.31 / 5.15 | 3.85 / 2.96 |
+| Difference amplifier gain | 1.0960 | 1.0952 | 1.0953 |
+| Output offset, bank A / B (mV) | -12.07 / -11.94 | -8.79 / -8.99 | -17.10 / -16.90 |
+| Output time constant (ns) | 36.5 | 45.7 | 28.8 |
 
 Records too long for CI use the model with these parameters: runs/model-transfer.md holds the
-transfer curve and INL at 1% steps from 0 to 160% of full scale at each corner, and
+transfer curve and INL at 1% steps from 0 to 120% of full scale at each corner, and
 runs/model-ptc.md a photon transfer curve at tt, with shot noise drawn from each step's charge and
 the noise estimate as read noise (`make model-records`).
 

@@ -16,7 +16,7 @@ high-po resistor (`noise_sample_ohm` and `noise_select_ohm` in its log).
 The last column is the layout with alike neighbours for both gate lines
 (doc/notes/layout-gate-neighbours.md), whose gate wiring is heavier.
 
-The shorter sampling time constant (26 ns against 30 ns on 2 pF) lets more of the CTIA's
+The shorter time constant of the resistor on 2 pF (26 ns against 30 ns) lets more of the CTIA's
 wideband noise onto the hold capacitor. The select switches stay on through the output sample,
 so their noise is not frozen as kT/C but passes the followers and the amplifier. ngspice's noise
 analysis with one point per summary gives each resistor's integrated share at vout, and
