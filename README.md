@@ -141,7 +141,9 @@ schematic. The passives follow the locked corner of the same process (high resis
 capacitance for ss, as ss_cold, low for ff, as ff_hot, nominal otherwise), and RES and CAP
 (nom, high or low) name others. Its first lines say which netlists and passives it ran.
 `make sim-record` runs it at tt, at the specification's call `make sim CORNER=ss TEMP=-20
-VDD=3.0` and at ff, 85 C, 3.6 V, and writes the output of each into runs/make-sim.md.
+VDD=3.0` and at ff, 85 C, 3.6 V, and writes the output of each into runs/make-sim.md. There the
+5e5 e- pixel of the product frame reads 497005 e- at tt, 497887 e- at ss, -20 C, 3.0 V and
+498972 e- at ff, 85 C, 3.6 V, each at its own frame bench's gain.
 `make noise` and `make wake` run those benches, and `make signoff` the whole sign-off.
 `make layout` draws the core from layout/weicds_core.tcl into
 build/layout/weicds_core.gds in a few seconds, `make drc`, `make lvs` and `make pex` check and
