@@ -87,7 +87,7 @@ from its layout where the row says so.
      - major
      - About 13 kOhm in each sampling path (11.8 kOhm of high-po and the switch), folding sinks of
        774 um2 each.
-     - noise bench prints the CTIA term on its own line (113.6 uV at tt with the sampling path
+     - noise bench prints the CTIA term on its own line (113.5 uV at tt with the sampling path
        at its measured 13.1 kOhm, total 176.1 e- on the extracted core, see rows 17 and 29). The
        CTIA also had to stop passing the tail's bias noise into pix through the input pair's
        gate-to-body capacitance.
@@ -249,7 +249,7 @@ from its layout where the row says so.
      - minor
      - Both are measured at the corner at the dark hold level. The select switches' 1.25 kOhm is
        noisy in the read deck and printed as ``noise_select_uv`` (22.6 uV at tt), and the CTIA
-       term grows to 113.6 uV with the wider sampled band. The total is 176.1 e- at tt.
+       term grows to 113.5 uV with the wider sampled band. The total is 176.1 e- at tt.
      - noise bench, ``noise_select_uv``, ``noise_sample_ohm`` and ``noise_select_ohm``;
        doc/notes/noise-bench-switch-resistance.md.
    * - 30

@@ -64,7 +64,7 @@ blocks other than the core stay schematics.
 | Sequencer setup / hold slack, ff -40 C 1.95 V, 5% derate | 0 ns | 17.92 / 0.124 | fast | routed layout | seqflow |
 | Sequencer routed DRC violations | 0 | 0 | none | routed layout | seqflow |
 
-The noise at tt is made of the CTIA (113.6 uV after CDS from 100 Hz, and a bound of 0.7 uV
+The noise at tt is made of the CTIA (113.5 uV after CDS from 100 Hz, and a bound of 0.7 uV
 below it), the kT/C of the reset and signal samples (45.6 uV each), the precharge kT/C after
 charge sharing (11.3 uV each gate), the followers and buses (23.5 uV), the select switches'
 on-resistance (22.6 uV), the difference amplifier (112.0 uV from 0.1 Hz) and the read path's

@@ -258,7 +258,7 @@ settle --corner ss_cold --out build/plots/settle_ss_cold`.
 ![wake-up](wakeup.png)
 
 vout and valid after power-down release at tt, extracted core. The first valid pixel comes
-4.42 us after release, 0.25 mV from the sixth. Run: `signoff sim signoff/weicds.toml wake --corner
+4.42 us after release, 0.30 mV from the sixth. Run: `signoff sim signoff/weicds.toml wake --corner
 tt --out build/plots/wake_tt`.
 
 ![drawn core](layout.png)
