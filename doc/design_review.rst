@@ -155,8 +155,8 @@ from its layout where the row says so.
      - settle bench at every corner on the extracted core, worst 48.5 ns (ss_cold), with
        ``signal_step_v`` and ``reset_step_v`` printed; runs/settle-attempts.md, attempt 3.
    * - 19
-     - At ss_cold vout still moves 0.57 mV in the 20 ns before the output sample, so the pixel is
-       taken about 1 mV short of its settled value.
+     - At ss_cold vout still moves 0.57 mV in the 20 ns before the output sample (0.50 mV on the
+       present channel), so the pixel is taken about 1 mV short of its settled value.
      - minor
      - None. The amplifier's output time constant (46 ns at ss_cold) against the 333 ns from sel
        to the sample sets it, and it acts as a gain error of about 0.15%, which no row misses.
@@ -269,9 +269,10 @@ from its layout where the row says so.
        ss_cold), the model's records were said to run to 160% of full scale (they stop at 120%),
        and the README quoted make-sim figures that no record held.
      - minor
-     - Each figure is copied from the run named beside it. make sim's output is committed as
+     - The row tables of the README and datasheet, and the figures in this table, are copied from
+       the logs of the runs named beside them. make sim's output is committed as
        runs/make-sim.md by ``make sim-record``.
-     - README, datasheet and this table against build logs of the runs they name; runs/.
+     - the runs named in the README and datasheet; runs/make-sim.md.
    * - 32
      - The CTIA's gain-boost loop had no stability figure. Measured, it kept 54.1 deg in reset at
        tt and 56.0 deg at ff_hot, under 60 deg.

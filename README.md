@@ -161,7 +161,8 @@ and draws doc/transfer.png, doc/noise.png, doc/settling.png and doc/wakeup.png w
 temperature and passives (benches/crossings.toml, kept outside signoff/ so that CI does not run
 it), plus inl_light at ss with low passives, and writes runs/crossings.md. It takes about 6
 minutes on 8 cores. In its last run every row that reads those benches was met at every
-crossing.
+crossing, the thinnest being the CTIA's gain-boost loop at ss, -20 C, 3.0 V with low passives
+(60.1 deg against 60).
 
 Full scale under constant light needs frame_len of at least 40. The CTIA integrates from the end
 of reset to the next reset (frame_len-2 slots) while CDS sees frame_len-6 of them, so in shorter

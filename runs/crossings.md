@@ -11,7 +11,7 @@ Each block's shortest bench runs at the crossings of the specification's ranges 
 | ss_cold_low_passives | ss, 3 V, -20 C, res low, cap low |
 | ff_hot_high_passives | ff, 3.6 V, 85 C, res high, cap high |
 
-make crossings took 339 s of wall time.
+make crossings took 291 s of wall time.
 
 ## ls
 
@@ -84,11 +84,11 @@ Commands:
 | Figure | ss_cold | ff_hot_low_supply | ss_cold_low_passives | ff_hot_high_passives |
 |---|---|---|---|---|
 | idd_avg | -0.00023426 | -0.00057026 | -0.0003796 | -0.00035697 |
-| t_lo | 3.6993e-07 | 3.4426e-07 | 3.48e-07 | 3.6131e-07 |
+| t_lo | 3.6995e-07 | 3.4427e-07 | 3.4799e-07 | 3.6133e-07 |
 | t_hi | 1.9667e-06 | 1.5658e-06 | 1.5698e-06 | 1.9578e-06 |
-| ctia_ramp_err_mv | 0.17205 | 0.12177 | 0.29037 | 0.028249 |
-| ctia_out_min_v | 0.24395 | 0.38027 | 0.24442 | 0.29427 |
-| ctia_out_max_v | 2.3736 | 2.2945 | 2.5353 | 2.3794 |
+| ctia_ramp_err_mv | 0.15816 | 0.11532 | 0.31067 | 0.030775 |
+| ctia_out_min_v | 0.23381 | 0.39403 | 0.24653 | 0.30315 |
+| ctia_out_max_v | 2.3736 | 2.2941 | 2.5353 | 2.3794 |
 | ctia_idd_ua | 234.26 | 570.26 | 379.6 | 356.97 |
 
 No row of signoff/weicds.toml reads this bench.
@@ -104,40 +104,53 @@ Commands:
 
 | Figure | ss_cold | ff_hot_low_supply | ss_cold_low_passives | ff_hot_high_passives |
 |---|---|---|---|---|
-| ctia_ugf_reset_hz | 1.9697e+07 | 4.0337e+07 | 3.716e+07 | 2.3004e+07 |
-| ctia_ugf_int_hz | 1.8278e+07 | 2.9992e+07 | 2.7905e+07 | 2.1299e+07 |
-| ctia_phase_reset | -108.35 | -113.28 | -112.9 | -107.37 |
-| ctia_phase_int | -100.68 | -100.89 | -100.01 | -101.67 |
-| ctia_pm_reset_deg | 71.646 | 66.718 | 67.103 | 72.63 |
-| ctia_pm_int_deg | 79.324 | 79.114 | 79.993 | 78.335 |
-| ctia_pm_deg | 71.646 | 66.718 | 67.103 | 72.63 |
+| ctia_ugf_reset_hz | 1.9146e+07 | 3.9247e+07 | 3.6202e+07 | 2.2427e+07 |
+| ctia_ugf_int_hz | 1.761e+07 | 2.93e+07 | 2.7387e+07 | 2.0521e+07 |
+| ctia_phase_reset | -110.98 | -115.59 | -116.13 | -109.48 |
+| ctia_phase_int | -102.78 | -102.56 | -102.4 | -103.16 |
+| ctia_pm_reset_deg | 69.016 | 64.409 | 63.874 | 70.52 |
+| ctia_pm_int_deg | 77.224 | 77.436 | 77.598 | 76.845 |
+| ctia_pm_deg | 69.016 | 64.409 | 63.874 | 70.52 |
 | ctia_dc_gain_db | 90.094 | 81.778 | 89.04 | 86.962 |
-| diffamp_ugf_hz | 3.924e+07 | 6.1169e+07 | 6.2954e+07 | 4.2754e+07 |
-| diffamp_phase | -97.682 | -106.08 | -108.33 | -94.007 |
-| diffamp_pm_deg | 82.318 | 73.924 | 71.672 | 85.993 |
+| boost_ugf_reset_hz | 2.5805e+07 | 4.6529e+07 | 5.0073e+07 | 2.5777e+07 |
+| boost_ugf_int_hz | 2.3934e+07 | 4.0345e+07 | 4.3934e+07 | 2.3849e+07 |
+| boost_phase_reset | -104.33 | -108.19 | -119.86 | -98.387 |
+| boost_phase_int | -101.93 | -104.7 | -111.97 | -98.549 |
+| boost_pm_reset_deg | 75.671 | 71.808 | 60.138 | 81.613 |
+| boost_pm_int_deg | 78.072 | 75.296 | 68.031 | 81.451 |
+| boost_pm_deg | 75.671 | 71.808 | 60.138 | 81.451 |
+| boost_dc_gain_reset_db | 16.376 | 21.664 | 17.591 | 21.023 |
+| boost_dc_gain_int_db | 16.376 | 21.664 | 17.591 | 21.023 |
+| diffamp_ugf_hz | 3.9238e+07 | 6.1165e+07 | 6.295e+07 | 4.2752e+07 |
+| diffamp_phase | -97.691 | -106.08 | -108.34 | -94.015 |
+| diffamp_pm_deg | 82.309 | 73.915 | 71.662 | 85.985 |
 | diffamp_dc_gain_db | 53.361 | 45.115 | 51.286 | 53.318 |
 
 Rows, as signoff printed them:
 
-    row ctia_phase_margin, met on the schematic: 71.6456 deg (at least 60) at ss_cold
-    row diffamp_phase_margin, met on the schematic: 82.31758 deg (at least 60) at ss_cold
-    row ctia_phase_margin_low_supply, met on the schematic: 71.6456 deg (at least 60) at ss_cold vdd=3.0
-    row ctia_phase_margin, met on the schematic: 66.7177 deg (at least 60) at ff_hot_low_supply
-    row diffamp_phase_margin, met on the schematic: 73.9243 deg (at least 60) at ff_hot_low_supply
-    row ctia_phase_margin_low_supply, met on the schematic: 66.7177 deg (at least 60) at ff_hot_low_supply vdd=3.0
-    row ctia_phase_margin, met on the schematic: 67.103 deg (at least 60) at ss_cold_low_passives
-    row diffamp_phase_margin, met on the schematic: 71.6723 deg (at least 60) at ss_cold_low_passives
-    row ctia_phase_margin_low_supply, met on the schematic: 67.103 deg (at least 60) at ss_cold_low_passives vdd=3.0
-    row ctia_phase_margin, met on the schematic: 72.6304 deg (at least 60) at ff_hot_high_passives
-    row diffamp_phase_margin, met on the schematic: 85.99334 deg (at least 60) at ff_hot_high_passives
-    row ctia_phase_margin_low_supply, met on the schematic: 72.2821 deg (at least 60) at ff_hot_high_passives vdd=3.0
+    row ctia_phase_margin, met on the schematic: 69.0155 deg (at least 60) at ss_cold
+    row diffamp_phase_margin, met on the schematic: 82.30908 deg (at least 60) at ss_cold
+    row ctia_phase_margin_low_supply, met on the schematic: 69.0155 deg (at least 60) at ss_cold vdd=3.0
+    row ctia_boost_phase_margin, met on the schematic: 75.6705 deg (at least 60) at ss_cold
+    row ctia_phase_margin, met on the schematic: 64.4085 deg (at least 60) at ff_hot_low_supply
+    row diffamp_phase_margin, met on the schematic: 73.915 deg (at least 60) at ff_hot_low_supply
+    row ctia_phase_margin_low_supply, met on the schematic: 64.4085 deg (at least 60) at ff_hot_low_supply vdd=3.0
+    row ctia_boost_phase_margin, met on the schematic: 71.8079 deg (at least 60) at ff_hot_low_supply
+    row ctia_phase_margin, met on the schematic: 63.8745 deg (at least 60) at ss_cold_low_passives
+    row diffamp_phase_margin, met on the schematic: 71.6622 deg (at least 60) at ss_cold_low_passives
+    row ctia_phase_margin_low_supply, met on the schematic: 63.8745 deg (at least 60) at ss_cold_low_passives vdd=3.0
+    row ctia_boost_phase_margin, met on the schematic: 60.1378 deg (at least 60) at ss_cold_low_passives
+    row ctia_phase_margin, met on the schematic: 70.5203 deg (at least 60) at ff_hot_high_passives
+    row diffamp_phase_margin, met on the schematic: 85.98472 deg (at least 60) at ff_hot_high_passives
+    row ctia_phase_margin_low_supply, met on the schematic: 70.1117 deg (at least 60) at ff_hot_high_passives vdd=3.0
+    row ctia_boost_phase_margin, met on the schematic: 81.45079 deg (at least 60) at ff_hot_high_passives
 
 Other output:
 
-    ss_cold: stability ss_cold vdd=3.0: ctia_ugf_reset_hz=1.9697e+07, ctia_ugf_int_hz=1.8278e+07, ctia_phase_reset=-108.35, ctia_phase_int=-100.68, ctia_pm_reset_deg=71.646, ctia_pm_int_deg=79.324, ctia_pm_deg=71.646, ctia_dc_gain_db=90.094, diffamp_ugf_hz=3.924e+07, diffamp_phase=-97.682, diffamp_pm_deg=82.318, diffamp_dc_gain_db=53.361
-    ff_hot_low_supply: stability ff_hot_low_supply vdd=3.0: ctia_ugf_reset_hz=4.0337e+07, ctia_ugf_int_hz=2.9992e+07, ctia_phase_reset=-113.28, ctia_phase_int=-100.89, ctia_pm_reset_deg=66.718, ctia_pm_int_deg=79.114, ctia_pm_deg=66.718, ctia_dc_gain_db=81.778, diffamp_ugf_hz=6.1169e+07, diffamp_phase=-106.08, diffamp_pm_deg=73.924, diffamp_dc_gain_db=45.115
-    ss_cold_low_passives: stability ss_cold_low_passives vdd=3.0: ctia_ugf_reset_hz=3.716e+07, ctia_ugf_int_hz=2.7905e+07, ctia_phase_reset=-112.9, ctia_phase_int=-100.01, ctia_pm_reset_deg=67.103, ctia_pm_int_deg=79.993, ctia_pm_deg=67.103, ctia_dc_gain_db=89.04, diffamp_ugf_hz=6.2954e+07, diffamp_phase=-108.33, diffamp_pm_deg=71.672, diffamp_dc_gain_db=51.286
-    ff_hot_high_passives: stability ff_hot_high_passives vdd=3.0: ctia_ugf_reset_hz=2.2047e+07, ctia_ugf_int_hz=2.0261e+07, ctia_phase_reset=-107.72, ctia_phase_int=-101.27, ctia_pm_reset_deg=72.282, ctia_pm_int_deg=78.734, ctia_pm_deg=72.282, ctia_dc_gain_db=86.394, diffamp_ugf_hz=3.8718e+07, diffamp_phase=-95.346, diffamp_pm_deg=84.654, diffamp_dc_gain_db=48.244
+    ss_cold: stability ss_cold vdd=3.0: ctia_ugf_reset_hz=1.9146e+07, ctia_ugf_int_hz=1.761e+07, ctia_phase_reset=-110.98, ctia_phase_int=-102.78, ctia_pm_reset_deg=69.016, ctia_pm_int_deg=77.224, ctia_pm_deg=69.016, ctia_dc_gain_db=90.094, boost_ugf_reset_hz=2.5805e+07, boost_ugf_int_hz=2.3934e+07, boost_phase_reset=-104.33, boost_phase_int=-101.93, boost_pm_reset_deg=75.671, boost_pm_int_deg=78.072, boost_pm_deg=75.671, boost_dc_gain_reset_db=16.376, boost_dc_gain_int_db=16.376, diffamp_ugf_hz=3.9238e+07, diffamp_phase=-97.691, diffamp_pm_deg=82.309, diffamp_dc_gain_db=53.361
+    ff_hot_low_supply: stability ff_hot_low_supply vdd=3.0: ctia_ugf_reset_hz=3.9247e+07, ctia_ugf_int_hz=2.93e+07, ctia_phase_reset=-115.59, ctia_phase_int=-102.56, ctia_pm_reset_deg=64.409, ctia_pm_int_deg=77.436, ctia_pm_deg=64.409, ctia_dc_gain_db=81.778, boost_ugf_reset_hz=4.6529e+07, boost_ugf_int_hz=4.0345e+07, boost_phase_reset=-108.19, boost_phase_int=-104.7, boost_pm_reset_deg=71.808, boost_pm_int_deg=75.296, boost_pm_deg=71.808, boost_dc_gain_reset_db=21.664, boost_dc_gain_int_db=21.664, diffamp_ugf_hz=6.1165e+07, diffamp_phase=-106.08, diffamp_pm_deg=73.915, diffamp_dc_gain_db=45.115
+    ss_cold_low_passives: stability ss_cold_low_passives vdd=3.0: ctia_ugf_reset_hz=3.6202e+07, ctia_ugf_int_hz=2.7387e+07, ctia_phase_reset=-116.13, ctia_phase_int=-102.4, ctia_pm_reset_deg=63.874, ctia_pm_int_deg=77.598, ctia_pm_deg=63.874, ctia_dc_gain_db=89.04, boost_ugf_reset_hz=5.0073e+07, boost_ugf_int_hz=4.3934e+07, boost_phase_reset=-119.86, boost_phase_int=-111.97, boost_pm_reset_deg=60.138, boost_pm_int_deg=68.031, boost_pm_deg=60.138, boost_dc_gain_reset_db=17.591, boost_dc_gain_int_db=17.591, diffamp_ugf_hz=6.295e+07, diffamp_phase=-108.34, diffamp_pm_deg=71.662, diffamp_dc_gain_db=51.286
+    ff_hot_high_passives: stability ff_hot_high_passives vdd=3.0: ctia_ugf_reset_hz=2.1487e+07, ctia_ugf_int_hz=1.9519e+07, ctia_phase_reset=-109.89, ctia_phase_int=-102.8, ctia_pm_reset_deg=70.112, ctia_pm_int_deg=77.196, ctia_pm_deg=70.112, ctia_dc_gain_db=86.394, boost_ugf_reset_hz=2.5007e+07, boost_ugf_int_hz=2.3053e+07, boost_phase_reset=-98.519, boost_phase_int=-98.307, boost_pm_reset_deg=81.481, boost_pm_int_deg=81.693, boost_pm_deg=81.481, boost_dc_gain_reset_db=20.386, boost_dc_gain_int_db=20.386, diffamp_ugf_hz=3.8717e+07, diffamp_phase=-95.354, diffamp_pm_deg=84.646, diffamp_dc_gain_db=48.244
 
 Commands:
 
@@ -161,7 +174,7 @@ Commands:
 | bus_settle_ns | 35.575 | 23.775 | 24.775 | 32.275 |
 | diffamp_settle_fall_ns | 315.43 | 204.97 | 192.78 | 326.57 |
 | bus_settle_fall_ns | 39.275 | 24.675 | 26.525 | 33.525 |
-| diffamp_inn_swing_mv | 134.77 | 113.92 | 125.74 | 112.42 |
+| diffamp_inn_swing_mv | 134.78 | 113.92 | 125.76 | 112.43 |
 
 No row of signoff/weicds.toml reads this bench.
 
@@ -180,35 +193,35 @@ Commands:
 | t_signal_fall | 2.8117e-06 | 2.8114e-06 | 2.8117e-06 | 2.8113e-06 |
 | t_reset_fall | 3.6117e-06 | 3.6114e-06 | 3.6117e-06 | 3.6113e-06 |
 | t_reset_rise | 4.0117e-06 | 4.0114e-06 | 4.0117e-06 | 4.0113e-06 |
-| signal_low_v | 1.571 | 1.3727 | 1.5896 | 1.355 |
-| signal_high_v | 2.6062 | 2.4075 | 2.6294 | 2.3904 |
-| reset_high_v | 2.6565 | 2.4887 | 2.7023 | 2.4416 |
-| reset_low_v | 1.6479 | 1.4698 | 1.6829 | 1.4352 |
-| signal_step_v | 1.0352 | 1.0347 | 1.0398 | 1.0354 |
-| reset_step_v | 1.0086 | 1.0188 | 1.0194 | 1.0064 |
-| signal_rise_ns | 34.507 | 18.31 | 22.607 | 27.226 |
-| signal_fall_ns | 48.506 | 42.306 | 43.406 | 45.359 |
-| reset_rise_ns | 48.11 | 22.713 | 28.71 | 35.764 |
-| reset_fall_ns | 26.708 | 18.309 | 17.108 | 26.661 |
+| signal_low_v | 1.5782 | 1.3794 | 1.5965 | 1.3635 |
+| signal_high_v | 2.6097 | 2.4056 | 2.629 | 2.3915 |
+| reset_high_v | 2.6513 | 2.4818 | 2.6956 | 2.4362 |
+| reset_low_v | 1.6511 | 1.4738 | 1.6868 | 1.4382 |
+| signal_step_v | 1.0315 | 1.0262 | 1.0325 | 1.028 |
+| reset_step_v | 1.0002 | 1.008 | 1.0088 | 0.99803 |
+| signal_rise_ns | 34.707 | 18.41 | 22.807 | 27.326 |
+| signal_fall_ns | 46.206 | 39.606 | 40.706 | 43.059 |
+| reset_rise_ns | 47.41 | 22.413 | 28.21 | 35.364 |
+| reset_fall_ns | 26.608 | 18.109 | 17.008 | 26.461 |
 
 Rows, as signoff printed them:
 
-    row settle_reset_rise, met on the schematic: 48.11 ns (at most 75) at ss_cold
-    row settle_reset_fall, met on the schematic: 26.708 ns (at most 75) at ss_cold
-    row settle_signal_rise, met on the schematic: 34.507 ns (at most 75) at ss_cold
-    row settle_signal_fall, met on the schematic: 48.506 ns (at most 75) at ss_cold
-    row settle_reset_rise, met on the schematic: 22.713 ns (at most 75) at ff_hot_low_supply
-    row settle_reset_fall, met on the schematic: 18.309 ns (at most 75) at ff_hot_low_supply
-    row settle_signal_rise, met on the schematic: 18.31 ns (at most 75) at ff_hot_low_supply
-    row settle_signal_fall, met on the schematic: 42.306 ns (at most 75) at ff_hot_low_supply
-    row settle_reset_rise, met on the schematic: 28.71 ns (at most 75) at ss_cold_low_passives
-    row settle_reset_fall, met on the schematic: 17.108 ns (at most 75) at ss_cold_low_passives
-    row settle_signal_rise, met on the schematic: 22.607 ns (at most 75) at ss_cold_low_passives
-    row settle_signal_fall, met on the schematic: 43.406 ns (at most 75) at ss_cold_low_passives
-    row settle_reset_rise, met on the schematic: 35.764 ns (at most 75) at ff_hot_high_passives
-    row settle_reset_fall, met on the schematic: 26.661 ns (at most 75) at ff_hot_high_passives
-    row settle_signal_rise, met on the schematic: 27.226 ns (at most 75) at ff_hot_high_passives
-    row settle_signal_fall, met on the schematic: 45.359 ns (at most 75) at ff_hot_high_passives
+    row settle_reset_rise, met on the schematic: 47.41 ns (at most 75) at ss_cold
+    row settle_reset_fall, met on the schematic: 26.608 ns (at most 75) at ss_cold
+    row settle_signal_rise, met on the schematic: 34.707 ns (at most 75) at ss_cold
+    row settle_signal_fall, met on the schematic: 46.206 ns (at most 75) at ss_cold
+    row settle_reset_rise, met on the schematic: 22.413 ns (at most 75) at ff_hot_low_supply
+    row settle_reset_fall, met on the schematic: 18.109 ns (at most 75) at ff_hot_low_supply
+    row settle_signal_rise, met on the schematic: 18.41 ns (at most 75) at ff_hot_low_supply
+    row settle_signal_fall, met on the schematic: 39.606 ns (at most 75) at ff_hot_low_supply
+    row settle_reset_rise, met on the schematic: 28.21 ns (at most 75) at ss_cold_low_passives
+    row settle_reset_fall, met on the schematic: 17.008 ns (at most 75) at ss_cold_low_passives
+    row settle_signal_rise, met on the schematic: 22.807 ns (at most 75) at ss_cold_low_passives
+    row settle_signal_fall, met on the schematic: 40.706 ns (at most 75) at ss_cold_low_passives
+    row settle_reset_rise, met on the schematic: 35.364 ns (at most 75) at ff_hot_high_passives
+    row settle_reset_fall, met on the schematic: 26.461 ns (at most 75) at ff_hot_high_passives
+    row settle_signal_rise, met on the schematic: 27.326 ns (at most 75) at ff_hot_high_passives
+    row settle_signal_fall, met on the schematic: 43.059 ns (at most 75) at ff_hot_high_passives
 
 Commands:
 
@@ -222,21 +235,21 @@ Commands:
 | Figure | ss_cold | ff_hot_low_supply | ss_cold_low_passives | ff_hot_high_passives |
 |---|---|---|---|---|
 | pre_at_entry | 1.62 | 1.62 | 1.62 | 1.98 |
-| idda_avg | -1.4036e-07 | -2.5875e-07 | -1.3141e-07 | -2.7422e-07 |
-| irefo_avg | 3.6288e-09 | 5.0441e-09 | 3.4624e-09 | 5.1915e-09 |
-| irefc_avg | -1.6059e-10 | -2.3492e-10 | -1.5555e-10 | -2.3726e-10 |
+| idda_avg | -7.4771e-08 | -1.7781e-07 | -7.4264e-08 | -1.8481e-07 |
+| irefo_avg | 1.8755e-09 | 2.0692e-09 | 1.7748e-09 | 2.193e-09 |
+| irefc_avg | -1.6073e-10 | -2.3493e-10 | -1.5559e-10 | -2.3731e-10 |
 | gate_rst_v | 3 | 3 | 3 | 3.6 |
-| idd_ua | 0.14415 | 0.26403 | 0.13503 | 0.27964 |
-| vdda_ua | 0.14036 | 0.25875 | 0.13141 | 0.27422 |
-| vref_out_ua | 0.0036288 | 0.0050441 | 0.0034624 | 0.0051915 |
-| vref_ctia_ua | 0.00016059 | 0.00023492 | 0.00015555 | 0.00023726 |
+| idd_ua | 0.076807 | 0.18012 | 0.076194 | 0.18724 |
+| vdda_ua | 0.074771 | 0.17781 | 0.074264 | 0.18481 |
+| vref_out_ua | 0.0018755 | 0.0020692 | 0.0017748 | 0.002193 |
+| vref_ctia_ua | 0.00016073 | 0.00023493 | 0.00015559 | 0.00023731 |
 
 Rows, as signoff printed them:
 
-    row power_down, met on the schematic: 0.1441533 uA (at most 2) at ss_cold
-    row power_down, met on the schematic: 0.2640291 uA (at most 2) at ff_hot_low_supply
-    row power_down, met on the schematic: 0.1350282 uA (at most 2) at ss_cold_low_passives
-    row power_down, met on the schematic: 0.2796445 uA (at most 2) at ff_hot_high_passives
+    row power_down, met on the schematic: 0.0768072 uA (at most 2) at ss_cold
+    row power_down, met on the schematic: 0.1801166 uA (at most 2) at ff_hot_low_supply
+    row power_down, met on the schematic: 0.07619395 uA (at most 2) at ss_cold_low_passives
+    row power_down, met on the schematic: 0.1872381 uA (at most 2) at ff_hot_high_passives
 
 Commands:
 
@@ -250,15 +263,15 @@ Commands:
 | Figure | ss_cold_low_passives |
 |---|---|
 | ctia_peak_v | 1.4926 |
-| inl_pct | 0.1176 |
+| inl_pct | 0.1139 |
 | inl_points | 6 |
-| swing_low_pct | 2.12 |
-| swing_high_pct | 92.78 |
-| follower_bow_mv | 0.647 |
+| swing_low_pct | 2.14 |
+| swing_high_pct | 92.55 |
+| follower_bow_mv | 0.655 |
 
 Rows, as signoff printed them:
 
-    row inl_constant_light, met on the schematic: 0.1176 % (at most 0.3) at ss_cold_low_passives
+    row inl_constant_light, met on the schematic: 0.1139 % (at most 0.3) at ss_cold_low_passives
 
 Commands:
 
