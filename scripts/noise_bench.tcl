@@ -72,6 +72,12 @@ set switches ""
 if {![regexp -nocase -line {^\.subckt\s+weicds_tgate\s} $netlist]} {
     set switches ".include [file normalize cells/weicds_bank.spice]"
 }
+# the bank's own sampling resistor, so that the deck follows its size
+set bank_text [measure::read_text [file normalize cells/weicds_bank.spice]]
+if {![regexp -line {^xrs\s+ctia_out\s+sample\s+vss\s+(sky130_fd_pr__res_high_po\s+w=\S+\s+l=\S+)\s*$} \
+        $bank_text -> sample_resistor]} {
+    error "cells/weicds_bank.spice has no sampling resistor xrs from ctia_out to sample"
+}
 set hold_level 0.42
 set switch_text [simulate switches "$bias
 $switches
@@ -80,7 +86,7 @@ vsb sb vss $hold_level
 xsel sa vdda vss sb vdda vss weicds_tgate
 vpa pa vss [expr {$hold_level + 1e-3}]
 vpb pb vss $hold_level
-xrs pa pm vss sky130_fd_pr__res_high_po w=0.69 l=24
+xrs pa pm vss $sample_resistor
 xsample pm vdda vss pb vdda vss weicds_tgate
 .control
 op
