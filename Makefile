@@ -8,6 +8,7 @@ RES ?=
 CAP ?=
 CONFIG := signoff/weicds.toml
 VVP := build/rtl/weicds_seq.vvp
+GDS := build/layout/weicds_core.gds
 
 # make hands command-line variables to the programs it runs, and iverilog takes TEMP as its
 # temporary folder, so TEMP=-20 would stop the build wherever TMPDIR is unset
@@ -30,7 +31,7 @@ sim: build
 # make sim's record at the typical corner, the specification's slow call and fast and hot
 SIM_RECORDS := tt_27_3.3 ss_-20_3.0 ff_85_3.6
 
-sim-record: build
+sim-record: build $(GDS)
 	rm -f $(SIM_RECORDS:%=build/sim-record/%.txt)
 	test ! -f build/layout/weicds_core.gds || signoff extract $(CORE_CONFIG) weicds_core
 	$(MAKE) --no-print-directory -j3 $(SIM_RECORDS:%=build/sim-record/%.txt)
@@ -47,16 +48,16 @@ build/sim-record/%.txt:
 	{ echo "$$command"; $(MAKE) --no-print-directory -s sim CORNER=$$1 TEMP=$$2 VDD=$$3; } > $@.part \
 		&& mv $@.part $@ || { cat $@.part; exit 1; }
 
-noise: build
+noise: build $(GDS)
 	signoff sim $(CONFIG) noise --corner tt
 
-wake: build
+wake: build $(GDS)
 	signoff sim $(CONFIG) wake
 
 check: build
 	tclsh tests/all.tcl
 
-signoff: build
+signoff: build $(GDS)
 	signoff run $(CONFIG)
 
 # each block's shortest bench at the crossings of process, supply, temperature and passives
@@ -68,7 +69,7 @@ CROSSING_EXTRAS := ss_cold_low_passives/inl_light
 CROSSING_LOGS := $(CROSSING_EXTRAS:%=build/crossings/%.log) \
 	$(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(corner)/$(bench).log))
 
-crossings: build
+crossings: build $(GDS)
 	rm -rf build/crossings
 	start=$$(date +%s); $(MAKE) --no-print-directory -j3 crossing-runs; \
 	echo "wall time $$(( $$(date +%s) - start )) s" > build/crossings/wall_time.txt
@@ -87,37 +88,43 @@ CORE_CONFIG := signoff/weicds_core.toml
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 # the drawn core, from the Magic script; a failed draw leaves no GDS behind
+# Every target that simulates the channel needs the GDS, because signoff/weicds.toml gives the
+# core its layout, so they draw it first where it is missing or older than the script.
 layout:
+	rm -rf build/layout
+	$(MAKE) --no-print-directory $(GDS)
+
+$(GDS): layout/weicds_core.tcl
 	rm -rf build/layout
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/weicds_core.tcl < /dev/null > magic.log 2>&1 \
 		|| { tail -20 magic.log; rm -f weicds_core.gds; exit 1; }
-	@test -s build/layout/weicds_core.gds || { tail -20 build/layout/magic.log; echo "make layout: no GDS written"; exit 1; }
+	@test -s $(GDS) || { tail -20 build/layout/magic.log; echo "make layout: no GDS written"; exit 1; }
 
 layout-png: layout
 	klayout -zz -r layout/draw_png.py
 
-drc:
+drc: $(GDS)
 	signoff run $(CORE_CONFIG) --only drc
 
-lvs:
+lvs: $(GDS)
 	signoff run $(CORE_CONFIG) --only lvs
 
 # the extracted core, then what each control line couples to the two follower gates
 COUPLING_NETS := pre pd_a_b load_bias
-pex:
+pex: $(GDS)
 	signoff extract $(CORE_CONFIG) weicds_core
 	tclsh scripts/couplings.tcl build/extracted/weicds_core.spice weicds_core gate_rst gate_sig $(COUPLING_NETS)
 
 # the model's block runs and its match with the channel at 25%, 50% and 90% of full scale, at one corner
 MODEL_CORNER ?= tt
-model-check: build
+model-check: build $(GDS)
 	signoff sim $(CONFIG) model --corner $(MODEL_CORNER) --out build/model/$(MODEL_CORNER)
 
 # records too long for CI, from the model with each corner's parameters: the transfer curve and
 # INL at 1% steps (runs/model-transfer.md) and a photon transfer curve at tt (runs/model-ptc.md)
 MODEL_CORNERS := tt ss_cold ff_hot
-model-records: build
+model-records: build $(GDS)
 	rm -rf build/model build/model_records
 	$(MAKE) --no-print-directory -j2 model-runs
 	tclsh scripts/model_records.tcl transfer runs/model-transfer.md \

@@ -214,13 +214,15 @@ from its layout where the row says so.
      - On a fresh clone, ``make sim CORNER=ss TEMP=-20 VDD=3.0`` stopped in the build: make hands
        command-line variables to the programs it runs, and iverilog took TEMP=-20 as its
        temporary folder wherever TMPDIR is unset. Once built, make sim ran the schematic core at
-       nominal passives.
+       nominal passives. The second call, ``make noise``, stopped too, because the channel's
+       configuration simulates the drawn core and nothing had drawn it yet.
      - blocker
-     - The Makefile unexports TEMP. make sim takes the drawn core's extraction once ``make
-       layout`` has run, the passives of the locked corner with the same process (RES and CAP
-       override them), and prints both in its first lines.
+     - The Makefile unexports TEMP, and every target that simulates the channel draws the core
+       first where its GDS is missing or older than the script. make sim takes the drawn core's
+       extraction once the layout exists, the passives of the locked corner with the same
+       process (RES and CAP override them), and prints both in its first lines.
      - The specification's five calls from a fresh clone with only PATH, HOME and the kit's
-       variables set; runs/make-sim.md (``make sim-record``).
+       variables set; runs/make-sim.md (``make sim-record``); doc/notes/make-fresh-clone.md.
    * - 27
      - The model's gains were secants through the same 5e5 e- pixel that model_match judged, so
        the row agreed by construction, and the model's INL record showed no curvature.
