@@ -176,7 +176,7 @@ for the drawn core it also runs DRC, LVS and extraction. Only its last line `SIG
 signed off. CI (`.ci/run`) builds the sequencer and the layout, runs `make check`, prints
 signoff/pending and runs `signoff run` whole on signoff/weicds_core.toml and
 signoff/weicds.toml. On a clean clone with an empty HOME both ended in `SIGNOFF PASS`, in a wall
-time of 902 s on 8 cores, with the benches of every corner, the 30 offset samples, the model
+time of 846 s on 8 cores, with the benches of every corner, the 30 offset samples, the model
 bench, the sequencer's testbench and its flow running side by side. The two stretch rows are
 printed as missed (noise 176.1 e- against 140, dynamic range 73.58 dB at ff_hot against 74) and
 gate nothing. signoff/pending also keeps the CTIA's low-end block target, which no row judges.
