@@ -69,7 +69,7 @@ proc model::control {name intervals} {
 x${name}_line ${name}_in $name ${name}_b vdda vddl vss model_line"
 }
 
-# a control held on or off, for a DC sweep
+# a control held on or off, for the followers' ramp
 proc model::static_control {name on} {
     return "v$name ${name}_in vss [expr {$on ? "{vddl}" : 0}]
 x${name}_line ${name}_in $name ${name}_b vdda vddl vss model_line"
@@ -282,7 +282,7 @@ proc model::through_origin {x1 y1 x2 y2} {
 }
 
 # the model's parameters from the read-path run's figures and the followers' curvature
-# (squares, a dict of sf_square_rst and sf_square_sig in 1/V from the DC sweep)
+# (squares, a dict of sf_square_rst and sf_square_sig in 1/V from the followers' ramp)
 # Levels are those that the CTIA would give, so the sampling switches' pedestals stay in the
 # followers' shifts and each bank's output offset. Gains are chords from the low to the high
 # step, and offsets come from the second zero pixels.
@@ -310,7 +310,7 @@ proc model::parameters {plan text vdd record slot squares} {
     set share_sig_b [expr {($value(gates,high_b) - $value(gates,low_b)) / ($high - $low)}]
     set share_rst [expr {($value(gater,reset_a) - $value(gater,high_a)) / $high}]
 
-    # followers on the model's gates, share times level, with the DC sweep's curvature
+    # followers on the model's gates, share times level, with the ramp's curvature
     set gate_low [expr {$share_sig_a * ($reset + $low)}]
     set gate_high [expr {$share_sig_a * ($reset + $high)}]
     set sf_gain_sig [expr {($value(buss,high_a) - $value(buss,low_a) \
