@@ -91,3 +91,42 @@ proc deck::finish {run} {
     }
     return $text
 }
+
+# a command bench's deck in folder, on signoff's header and netlist
+# The sequencer's buffers are kit logic cells, which the netlist holds only when a deck of the
+# configuration has named them, so the kit's library comes in where they are missing.
+proc deck::write {folder name title cells body} {
+    global env
+    set path [file join $folder $name.sp]
+    set handle [open $path w]
+    puts $handle "* $title, $name"
+    puts $handle ".include $env(SIGNOFF_HEADER)"
+    puts $handle ".include $env(SIGNOFF_NETLIST)"
+    if {"sky130_fd_sc_hd__buf_2" ni $cells} {
+        puts $handle ".include $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    }
+    puts $handle $body
+    puts $handle ".end"
+    close $handle
+    return $path
+}
+
+# the subcircuit names that signoff's netlist defines, lower case
+proc deck::netlist_cells {netlist} {
+    set cells {}
+    foreach {line name} [regexp -all -inline -nocase -line {^\.subckt\s+(\S+)} $netlist] {
+        lappend cells [string tolower $name]
+    }
+    return $cells
+}
+
+# The sequencer is built into the run's folder from this tree's RTL, so that a run on a patched
+# copy uses its own.
+proc deck::sequencer {root folder} {
+    set built [file join $folder weicds_seq.vvp]
+    if {[catch {exec iverilog -g2012 -s weicds_seq_cosim -o $built [file join $root rtl weicds_seq_cosim.sv] \
+            [file join $root rtl weicds_seq.sv]} message]} {
+        error "iverilog failed on the sequencer: $message"
+    }
+    return $built
+}

@@ -504,3 +504,120 @@ proc measure::window {times values from to} {
     }
     return [list $window_times $window_values]
 }
+
+# wrdata file of one vector after an .ac run: one row a frequency, (frequency real imaginary)
+proc measure::read_phasors {path} {
+    if {![file readable $path]} {
+        error "no record at $path"
+    }
+    set rows {}
+    foreach line [split [read_text $path] \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != 3} {
+            error "$path: expected 3 columns, got [llength $words]: $line"
+        }
+        foreach word $words {
+            if {![string is double -strict $word]} {
+                error "$path: not a number: $word"
+            }
+        }
+        lappend rows [lmap word $words {expr {double($word)}}]
+    }
+    if {[llength $rows] == 0} {
+        error "$path holds no frequency"
+    }
+    return $rows
+}
+
+proc measure::magnitude {phasor} {
+    lassign $phasor real imaginary
+    return [expr {hypot($real, $imaginary)}]
+}
+
+# electrons per mV of supply ripple on a dark pixel of the long frame
+# hold is the supply's transfer to a hold capacitor while it samples, output its transfer to
+# vout while the pixel is read, and read_gain the gain from a held sample to vout. The reset and
+# signal samples and the read lie hundreds of microseconds apart, so each takes the ripple at
+# any phase: the worst pixel adds the magnitudes, the hold's twice.
+proc measure::ripple_electrons {hold output read_gain cint} {
+    if {$read_gain <= 0 || $cint <= 0} {
+        error "ripple_electrons needs a positive read gain and Cint, got $read_gain and $cint"
+    }
+    set volts [expr {2 * [magnitude $hold] + [magnitude $output] / $read_gain}]
+    return [expr {$volts * 1e-3 * $cint / 1.602177e-19}]
+}
+
+# the largest value from low to high, with its frequency
+proc measure::band_worst {freqs values low high} {
+    if {[llength $freqs] != [llength $values]} {
+        error "band_worst needs equal lists"
+    }
+    set worst {}
+    foreach f $freqs value $values {
+        if {$f < $low || $f > $high} continue
+        if {$worst eq "" || $value > [lindex $worst 1]} {
+            set worst [list $f $value]
+        }
+    }
+    if {$worst eq ""} {
+        error "no frequency lies from $low to $high"
+    }
+    return $worst
+}
+
+# for each output sample, the latest signal sample before it and the latest reset sample before
+# that, as {t_reset t_signal t_out}
+proc measure::pixel_samples {reset_edges signal_edges out_edges} {
+    set pixels {}
+    foreach t_out $out_edges {
+        set t_signal ""
+        foreach t $signal_edges {
+            if {$t < $t_out && ($t_signal eq "" || $t > $t_signal)} {
+                set t_signal $t
+            }
+        }
+        set t_reset ""
+        foreach t $reset_edges {
+            if {$t_signal ne "" && $t < $t_signal && ($t_reset eq "" || $t > $t_reset)} {
+                set t_reset $t
+            }
+        }
+        if {$t_reset eq ""} {
+            error "the output sample at $t_out has no reset and signal sample before it"
+        }
+        lappend pixels [list $t_reset $t_signal $t_out]
+    }
+    return $pixels
+}
+
+# a dark pixel's change at vout under the supply ripple amplitude * sin(2 pi frequency t), from the
+# same transfers as ripple_electrons and the pixel's sample times
+proc measure::ripple_change {frequency amplitude hold output read_gain t_reset t_signal t_out} {
+    set w [expr {2 * acos(-1) * $frequency}]
+    lassign $hold hold_re hold_im
+    lassign $output out_re out_im
+    set d_re [expr {cos($w * $t_reset) - cos($w * $t_signal)}]
+    set d_im [expr {sin($w * $t_reset) - sin($w * $t_signal)}]
+    set imaginary [expr {$read_gain * ($hold_re * $d_im + $hold_im * $d_re) \
+        + $out_re * sin($w * $t_out) + $out_im * cos($w * $t_out)}]
+    return [expr {$amplitude * $imaginary}]
+}
+
+# worst difference between measured and predicted changes, as % of the largest prediction
+proc measure::prediction_error {measured predicted} {
+    if {[llength $measured] != [llength $predicted] || [llength $measured] == 0} {
+        error "prediction_error needs equal lists of at least one change"
+    }
+    set largest 0.0
+    set worst 0.0
+    foreach m $measured p $predicted {
+        set largest [expr {max($largest, abs($p))}]
+        set worst [expr {max($worst, abs($m - $p))}]
+    }
+    if {$largest == 0} {
+        error "the prediction is zero"
+    }
+    return [expr {100.0 * $worst / $largest}]
+}

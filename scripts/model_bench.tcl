@@ -14,10 +14,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 set folder $env(SIGNOFF_DIR)
 set vdd $env(SIGNOFF_VDD)
 set netlist [measure::read_text $env(SIGNOFF_NETLIST)]
-set cells [list]
-foreach {line name} [regexp -all -inline -nocase -line {^\.subckt\s+(\S+)} $netlist] {
-    lappend cells [string tolower $name]
-}
+set cells [deck::netlist_cells $netlist]
 foreach cell {weicds_bias weicds_ctia weicds_core weicds_diffamp weicds_ls} {
     if {$cell ni $cells} {
         error "the netlist holds no $cell"
@@ -39,35 +36,14 @@ set judged [dict create mid 5e5 25 2.5e5 90 9e5]
 set electron 1.602177e-19
 set slot [expr {1.0 / 6e6}]
 
-# every deck has the kit's logic cells for the sequencer's buffers
-proc deck_file {name body} {
-    global folder env cells
-    set path [file join $folder $name.sp]
-    set handle [open $path w]
-    puts $handle "* weicds model bench, $name"
-    puts $handle ".include $env(SIGNOFF_HEADER)"
-    puts $handle ".include $env(SIGNOFF_NETLIST)"
-    if {"sky130_fd_sc_hd__buf_2" ni $cells} {
-        puts $handle ".include $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-    }
-    puts $handle $body
-    puts $handle ".end"
-    close $handle
-    return $path
-}
-
 # ngspice in the background, read when its log is wanted
 proc start {name body} {
-    return [deck::start $name [deck_file $name $body]]
+    global folder cells
+    return [deck::start $name [deck::write $folder $name "weicds model bench" $cells $body]]
 }
 
 # the transistor channel: frame 0 dark on bank A, then each judged level on B and on A
-# The sequencer is built here from this tree's RTL, so that a run on a patched copy uses its own.
-set sequencer [file join $folder weicds_seq.vvp]
-if {[catch {exec iverilog -g2012 -s weicds_seq_cosim -o $sequencer [file join $root rtl weicds_seq_cosim.sv] \
-        [file join $root rtl weicds_seq.sv]} message]} {
-    error "iverilog failed on the sequencer: $message"
-}
+deck::sequencer $root $folder
 set channel_text [deck::local_sequencer [deck::inline [file join $root benches channel.inc] $root $cells] $root]
 set charges [list 0]
 dict for {name electrons} $judged {
