@@ -15,7 +15,7 @@ GDS := build/layout/weicds_core.gds
 unexport TEMP
 
 .PHONY: build sim sim-record noise wake check signoff crossings crossing-runs layout layout-png drc lvs pex \
-	model-check model-records model-runs seqflow plots plot-runs gnuplot-present clean
+	model-check model-records model-runs psrr-record psrr-runs seqflow plots plot-runs gnuplot-present clean
 
 build: $(VVP)
 
@@ -142,12 +142,25 @@ build/model/%.log:
 	@mkdir -p $(@D)
 	signoff sim $(CONFIG) model --corner $* --out build/model/$* > $@ 2>&1 || { cat $@; exit 1; }
 
+# supply rejection at every corner, its whole curve to 6 MHz for each supply, into runs/psrr.md
+PSRR_CORNERS := tt ss_cold ff_hot
+psrr-record: build $(GDS)
+	rm -rf build/psrr
+	$(MAKE) --no-print-directory -j3 psrr-runs
+	tclsh scripts/psrr_record.tcl runs/psrr.md $(PSRR_CORNERS:%=build/psrr/%)
+
+psrr-runs: $(PSRR_CORNERS:%=build/psrr/%.log)
+
+build/psrr/%.log:
+	@mkdir -p $(@D)
+	signoff sim $(CONFIG) psrr --corner $* --out build/psrr/$* > $@ 2>&1 || { cat $@; exit 1; }
+
 # the sequencer through the stock OpenROAD flow on sky130hd, with its slack and routed DRC
 seqflow:
 	tclsh scripts/seqflow.tcl
 
 # datasheet plots: the runs go into build/plots, the PNGs into doc (gnuplot, Debian's gnuplot-nox)
-PLOT_RUNS := inl_tt inl_ss_cold inl_ff_hot noise_tt settle_ss_cold wake_tt
+PLOT_RUNS := inl_tt inl_ss_cold inl_ff_hot noise_tt settle_ss_cold wake_tt psrr_tt psrr_ss_cold psrr_ff_hot
 
 plots: gnuplot-present build layout
 	rm -f $(PLOT_RUNS:%=build/plots/%.log)
@@ -156,6 +169,7 @@ plots: gnuplot-present build layout
 	tclsh scripts/plot_noise.tcl doc/noise.png build/plots/noise_tt
 	tclsh scripts/plot_settling.tcl doc/settling.png build/plots/settle_ss_cold
 	tclsh scripts/plot_wakeup.tcl doc/wakeup.png build/plots/wake_tt
+	tclsh scripts/plot_psrr.tcl doc/psrr.png build/plots/psrr_tt build/plots/psrr_ss_cold build/plots/psrr_ff_hot
 
 gnuplot-present:
 	@command -v gnuplot > /dev/null || { echo "make plots: gnuplot is missing (apt-get install -y gnuplot-nox)"; exit 1; }

@@ -167,7 +167,6 @@ proc transfers {name} {
     }
     return [list $hold $out]
 }
-set curve [list]
 foreach supply {vdda vddl} {
     lassign [transfers $supply] holds outs
     set freqs {}
@@ -194,14 +193,7 @@ foreach supply {vdda vddl} {
     puts [format "%s_hold_e_per_mv = %.4g" $supply $ctia_part]
     puts [format "%s_read_e_per_mv = %.4g" $supply $read_part]
     puts [format "%s_to_6meg_e_per_mv = %.4g" $supply [lindex [measure::band_worst $freqs $electrons 0 6.4e6] 1]]
-    lappend curve $supply $freqs $electrons
 }
-set handle [open [file join $folder psrr_curve.txt] w]
-puts $handle "# frequency_hz vdda_e_per_mv vddl_e_per_mv"
-foreach f [lindex $curve 1] vdda [lindex $curve 2] vddl [lindex $curve 5] {
-    puts $handle [format "%.6g %.6g %.6g" $f $vdda $vddl]
-}
-close $handle
 
 # short frames against the prediction from the same transfers
 set check_hold [lrange [lindex [measure::read_phasors [file join $folder check_hold.txt]] 0] 1 2]

@@ -45,3 +45,10 @@ check psrr_error_first {measure::prediction_error {1.0 -2.0 0.5} {1.2 -2.0 0.4}}
 check psrr_error_last {measure::prediction_error {0.5 -2.0 1.0} {0.4 -2.0 1.2}} 10.0 1e-9
 check_error psrr_error_zero {measure::prediction_error {1.0} {0.0}} "*prediction is zero*"
 check_error psrr_error_unequal {measure::prediction_error {1.0 2.0} {1.0}} "*equal lists*"
+
+# a run of the bench as the record and the plot read it, its lines out of frequency order
+source [file join [file dirname $here] scripts psrr_runs.tcl]
+check psrr_run_curve {dict get [psrr::run [file join $cases psrr_run]] curve vdda} {{13 3.25} {100 4.5} {1000 6}}
+check psrr_run_summary {dict get [psrr::run [file join $cases psrr_run]] vdda_read_e_per_mv} 1
+check_error psrr_run_missing_figure {psrr::run [file join $cases psrr_short]} "no vdda_read_e_per_mv in the log"
+check_error psrr_run_no_folder {psrr::run [file join $cases no_such_run]} "expected one corner of psrr*"

@@ -1,0 +1,1 @@
+* weicds_core, extracted by Magic
