@@ -21,7 +21,6 @@ vsup vdda 0 {vdd}
 
 * level-shifted lines with 2 ns edges
 vrst rst 0 pulse({vdd} 0 {t_rst} 2n 2n 10u 20u)
-vrst_b rst_b 0 pulse(0 {vdd} {t_rst} 2n 2n 10u 20u)
 vsam sam 0 pulse(0 {vdd} {t_on} 2n 2n {t_slot2 - 2n} 20u)
 vsam_b sam_b 0 pulse({vdd} 0 {t_on} 2n 2n {t_slot2 - 2n} 20u)
 
@@ -30,7 +29,7 @@ vpre pre 0 pulse(1 0 {t_pre} 1n 1n 10u 20u)
 .model precharge sw vt=0.5 vh=0 ron=10 roff=1e15
 
 * one copy: own bias diodes, so no kick reaches the others through vbn and vbp
-.subckt kick_copy vdda out hold sam sam_b rst rst_b pre iph=0 offset=0
+.subckt kick_copy vdda out hold sam sam_b rst pre iph=0 offset=0
 ibn vdda vbn {ibias}
 xbn vbn vbn 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 ibp vbp 0 {ibias}
@@ -39,7 +38,7 @@ cbn vbn 0 50f
 cbp vbp 0 50f
 vref ref 0 0.4
 rref ref inp 1k
-xctia vdda 0 vbn vbp pix inp rst rst_b out weicds_ctia
+xctia vdda 0 vbn vbp pix inp rst out weicds_ctia
 cpd pix 0 0.2p
 iph pix 0 pulse(0 {iph} {t_int} 2n 2n 156n 20u)
 
@@ -61,12 +60,12 @@ spre start hold pre 0 precharge
 .ends kick_copy
 
 * kick up: out at 0.5 V, hold from 1.5 V
-xup vdda out_up hold_up sam sam_b rst rst_b pre kick_copy iph=100n offset=1.0
-xup_ref vdda out_up_ref hold_up_ref sam sam_b rst rst_b pre kick_copy iph=100n offset=0
+xup vdda out_up hold_up sam sam_b rst pre kick_copy iph=100n offset=1.0
+xup_ref vdda out_up_ref hold_up_ref sam sam_b rst pre kick_copy iph=100n offset=0
 
 * kick down: out at 1.4 V, hold from 0.4 V
-xdn vdda out_dn hold_dn sam sam_b rst rst_b pre kick_copy iph=1u offset=-1.0
-xdn_ref vdda out_dn_ref hold_dn_ref sam sam_b rst rst_b pre kick_copy iph=1u offset=0
+xdn vdda out_dn hold_dn sam sam_b rst pre kick_copy iph=1u offset=-1.0
+xdn_ref vdda out_dn_ref hold_dn_ref sam sam_b rst pre kick_copy iph=1u offset=0
 
 .control
 save v(out_up) v(hold_up) v(out_up_ref) v(hold_up_ref) v(out_dn) v(hold_dn) v(out_dn_ref) v(hold_dn_ref)

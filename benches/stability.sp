@@ -23,7 +23,7 @@ cbp_a vbp_a vdda 3.6p
 * CTIA in reset: unity feedback through the switch, light load
 vref_r ref_r vss 0.4
 rref_r ref_r inp_r 1k
-xreset vdda vss vbn_r vbp_r pix_r inp_r vdda vss out_r weicds_ctia
+xreset vdda vss vbn_r vbp_r pix_r inp_r vdda out_r weicds_ctia
 cpd_r pix_r vss 0.2p
 cload_r out_r vss 0.3p
 
@@ -31,7 +31,7 @@ cload_r out_r vss 0.3p
 * on out; the inductor only sets the DC level and is open above a few hundred hertz
 vref_i ref_i vss 0.4
 rref_i ref_i inp_i 1k
-xint vdda vss vbn_i vbp_i pix_i inp_i vss vdda out_i weicds_ctia
+xint vdda vss vbn_i vbp_i pix_i inp_i vss out_i weicds_ctia
 cpd_i pix_i vss 0.2p
 cload_i out_i vss 0.3p
 rsamp_i out_i samp_i 15k

@@ -20,7 +20,7 @@ xlpd pd_a pd_h pd_hb vdda vddl vss weicds_line
 
 * blocks
 xbias vdda vss pd_h pd_hb vbn vbp weicds_bias
-xctia vdda vss vbn vbp pix vref_ctia rst_h rst_hb ctia_out weicds_ctia
+xctia vdda vss vbn vbp pix vref_ctia rst_h ctia_out weicds_ctia
 xcore vdda vss vbn ctia_out r1_h r1_hb s1_h s1_hb r2_h r2_hb s2_h s2_hb
 + sel_a_h sel_a_hb sel_b_h sel_b_hb pre_h pd_hb bus_rst bus_sig weicds_core
 xamp vdda vss vbn vbp bus_rst bus_sig vref_out vout weicds_diffamp

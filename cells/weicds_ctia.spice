@@ -1,18 +1,28 @@
 * weicds charge amplifier (CTIA), folded cascode with PMOS inputs
-.subckt weicds_ctia vdda vss vbn vbp pix vref_ctia rst rst_b out
+.subckt weicds_ctia vdda vss vbn vbp pix vref_ctia rst out
+
+* vbp filter
+* The reference's vbp follows vdda by only 97.5% at 1 MHz, and every p unit here turns that error
+* into current. 20 kOhm and 10 pF to vdda hold the CTIA's own gates on vdda above 0.6 MHz, and
+* their 0.26 us settle well inside the wake-up time.
+xrf vbp vbp_f vss sky130_fd_pr__res_high_po w=1 l=62
+xcf vbp_f vdda sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
 * sink bias
 * one p unit into a diode at 1/13.7 of the sinks' W/L, so each sink runs at 137 uA
 xnsd sink_bias sink_bias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=28.3 l=2 nf=1 ad=8.207 as=8.207 pd=57.18 ps=57.18
 * p unit, 10 uA
-xpsb sink_bias vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpsb psb_top vbp_f vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* cascode, so the unit's drain no longer moves with vdda
+xpsbc sink_bias casc_p psb_top vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * NMOS cascode bias
 * W/L 3 puts the sinks' drains at about 1.6 times their saturation voltage: 0.15 V at tt,
 * 0.10 V at ss_cold and 0.21 V at ff_hot
 xncd casc_n casc_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=9 l=3 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
 * p unit, 10 uA
-xpcb casc_n vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpcb pcb_top vbp_f vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpcbc casc_n casc_p pcb_top vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * PMOS cascode bias
 * W/L 1 leaves the mirror about 0.45 V, enough for its output resistance
@@ -22,14 +32,18 @@ xncb casc_p vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 nf=1 ad=1.45 as=1.4
 
 * tail
 * 20 p units, 200 uA, for input gm against the folding sinks' noise and for kick recovery
-xtail tail vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=200 l=2 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4
+xtail tail_top vbp_f vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=200 l=2 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4
+* The tail node now carries the pair's wells, so its current must not follow vdda. The cascode
+* takes the tail's output conductance out of that, with 0.4 V left across the tail at tt.
+xtc tail casc_p tail_top vdda sky130_fd_pr__pfet_g5v0d10v5 w=200 l=1 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4
 
-* input pair, bodies on vdda
-* With the bodies on the tail, the gate-to-body capacitance coupled tail noise into pix, and the
-* tail still has 1.2 V left at ss_cold with the body effect.
-* 67 um2 each keeps the gate load on pix and so the noise gain low, W/L 268 keeps weak inversion
-xinp fold_l vref_ctia tail vdda sky130_fd_pr__pfet_g5v0d10v5 w=134 l=0.5 nf=8 ad=19.43 as=24.29 pd=136.3 ps=170.4
-xinn fold_r pix tail vdda sky130_fd_pr__pfet_g5v0d10v5 w=134 l=0.5 nf=8 ad=19.43 as=24.29 pd=136.3 ps=170.4
+* input pair, bodies on the tail
+* With the wells on vdda, the gate-to-body capacitance (40 to 50 fF) put vdda straight onto pix.
+* On the tail they carry only the tail's own movement, which the cascoded tail keeps small.
+* 50 um2 each gave the lowest CTIA noise with the wells on the tail, W/L 200 keeps weak inversion.
+* The smaller gate also couples less of the tail's movement into pix.
+xinp fold_l vref_ctia tail tail sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 nf=6 ad=14.5 as=19.33 pd=101.74 ps=135.65
+xinn fold_r pix tail tail sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 nf=6 ad=14.5 as=19.33 pd=101.74 ps=135.65
 
 * folding sinks, 137 uA
 * 774 um2 each keeps their 1/f noise low. W/L 194 lowers their gm, and with it their thermal
@@ -52,8 +66,8 @@ xcnr out casc_r fold_r vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=1 nf=8 ad=11.6 as
 xbfr vss fold_r shift_r shift_r sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xbfl vss fold_l shift_l shift_l sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * two p units, 20 uA each
-xbsr shift_r vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xbsl shift_l vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xbsr shift_r vbp_f vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xbsl shift_l vbp_f vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * pair, W/L 40 near weak inversion for the most gm at 20 uA
 xbpr casc_r shift_r boost_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 xbpl boost_load shift_l boost_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
@@ -64,7 +78,11 @@ xbtl boost_tail vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 nf=1 ad=5.8 as
 xcbst casc_r vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 * mirror load, p unit size, low gm against the pair
 xbll boost_load boost_load vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xblr casc_r boost_load vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xblr blr_top boost_load vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* Cascode on the output side only. Without it a vdda ripple changes the output device's drain
+* voltage and not the diode's, the boost moves fold_r against fold_l, and the right sink turns that
+* into an input error (about 5 dB worse at ff_hot).
+xblc casc_r casc_p blr_top vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * PMOS mirror, low-voltage cascode
 * W/L 20 at L 1, a small gate area keeps the mirror pole well above the loop's crossover
@@ -81,9 +99,9 @@ xcint pix out sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8
 * reset switch
 * W 2 is the smallest that keeps 60 deg in reset, where its resistance and the pix load add a
 * pole to the loop. Its injection, a few mV on out, is a fixed offset that CDS removes.
+* NMOS only. A PMOS half never conducts at the 0.4 V reset level, and its overlap to rst_b and its
+* well tied pix to vdda while integrating.
 xrsn out rst pix vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* same width, so the two gate edges' overlap charges cancel
-xrsp out rst_b pix vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * output compensation
 * The reset loop has four times the integrating loop's feedback factor, so it gets a larger
