@@ -15,3 +15,7 @@ removes the gate-to-body path and lowers the input capacitance on pix, which als
 noise gain for every other source. The reference's share of the CTIA line fell from 99 uV to
 about 25 uV (noise bench, tt, schematic). The tail still has about 1.2 V at ss_cold with the body
 effect.
+
+The wells later went back to the tail, because on vdda the gate-to-body capacitance put vdda on
+pix at -14.7 dB. The tail is now cascoded, its gate filtered to vdda, and the pair is W 100, which
+keeps the CTIA line at 113.3 uV (doc/notes/ctia-supply-paths.md).
