@@ -125,6 +125,8 @@ print follower_gain
 .endc"]
 
 # short frames, quiet and with the ripple on vdda
+# At ngspice's default reltol of 1e-3 a dark pixel wanders by up to 0.2 mV from frame to frame,
+# as much as the ripple moves it, so these runs take 1e-5, which holds it within 10 uV.
 deck::sequencer $root $folder
 set frames [deck::local_sequencer [deck::inline [file join $root benches channel.inc] $root $cells] $root]
 set quiet_supply "vvdda vdda vss {vdd}"
@@ -139,6 +141,7 @@ proc frames {supply} {
 vclk clk_src vss pulse(0 {vddl} 0 1n 1n {slot/2 - 1n} {slot})
 vpd pd_src vss pwl(0 {vddl} 100n {vddl} 101n 0)
 .csparam tstop={t_frame0 + $check_reads*frame_len*slot + (read_slot + 4)*slot}
+.option reltol=1e-5
 .control
 save v(vout) v(valid) v(r1) v(r2) v(s1) v(s2)
 tran 1n \$&tstop
