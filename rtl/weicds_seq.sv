@@ -119,7 +119,9 @@ module weicds_seq #(
   logic rst_q, r1_q, s1_q, r2_q, s2_q, sel_q, valid_q, ready_q;
   wire  reset_slot  = next_slot <= 12'd1;
   wire  r_slot      = next_slot == 12'd3 || next_slot == 12'd4;
-  wire  s_slot      = next_slot == length - 12'd3 || next_slot == length - 12'd2;
+  // sX closes a slot before the sample needs it, so the CTIA has three slots to recover from
+  // a hold capacitor that still holds a bright pixel
+  wire  s_slot      = next_slot >= length - 12'd4 && next_slot <= length - 12'd2;
   wire  [2:0] next_phase = read_starts ? 3'd1 : (phase == 3'd4 || phase == 3'd0) ? 3'd0 : phase + 3'd1;
   wire  read_ok_next = read_starts ? done_pixel : read_ok;
 

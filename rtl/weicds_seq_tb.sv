@@ -400,7 +400,7 @@ module weicds_seq_tb;
                             wake_low, wake_high));
   end
 
-  // frame shape: rst in slots 0 and 1, rX in 3 and 4, sX in length-3 and length-2
+  // frame shape: rst in slots 0 and 1, rX in 3 and 4, sX from length-4 to length-2
   always @(negedge clk) begin
     int slot;
     bit bank;
@@ -410,9 +410,9 @@ module weicds_seq_tb;
       bank = frame_now() % 2;
       expected[4] = slot <= 1;
       expected[3] = !bank && (slot == 3 || slot == 4);
-      expected[2] = !bank && (slot == length - 3 || slot == length - 2);
+      expected[2] = !bank && slot >= length - 4 && slot <= length - 2;
       expected[1] = bank && (slot == 3 || slot == 4);
-      expected[0] = bank && (slot == length - 3 || slot == length - 2);
+      expected[0] = bank && slot >= length - 4 && slot <= length - 2;
       checks[phase]++;
       if ({rst, r1, s1, r2, s2} !== expected)
         fail(phase, $sformatf("slot %0d of frame %0d: rst r1 s1 r2 s2 = %b, expected %b", slot, frame_now(),

@@ -98,6 +98,7 @@ xshift vddl vdda vss low low_b out out_b weicds_ls
 # at the reset switch's release couples into the follower gate that is being read.
 # pre also runs for two slots early in the wake count, as the sequencer raises it there to pull
 # the follower gates down from vdda before the first frame
+# The signal level steps in the middle of slot 5, after rX opens and before sX closes.
 proc model::read_sources {plan slot in_reset} {
     variable wake_pre
     set levels [list 0 $in_reset]
@@ -108,13 +109,13 @@ proc model::read_sources {plan slot in_reset} {
         lassign [lindex $plan $frame] bank reset signal
         set start [frame_start $frame $slot]
         set release [expr {$start + 2 * $slot}]
-        set change [expr {$start + 6 * $slot}]
+        set change [expr {$start + 5.5 * $slot}]
         lappend levels [expr {$start + 10e-9}] $in_reset $release $in_reset \
             [expr {$release + 10e-9}] $reset $change $reset [expr {$change + 5e-9}] $signal \
             [expr {$start + 10 * $slot}] $signal
         set index [expr {$bank eq "A" ? 1 : 2}]
         dict lappend intervals r$index [list [expr {$start + 3 * $slot}] [expr {$start + 5 * $slot}]]
-        dict lappend intervals s$index [list [expr {$start + 7 * $slot}] [expr {$start + 9 * $slot}]]
+        dict lappend intervals s$index [list [expr {$start + 6 * $slot}] [expr {$start + 9 * $slot}]]
         if {$frame > 0} {
             set read [expr {[lindex $plan [expr {$frame - 1}] 0] eq "A" ? "sel_a" : "sel_b"}]
             dict lappend intervals pre [list [expr {$start - 0.5 * $slot}] [expr {$start + 0.5 * $slot}]]
@@ -168,7 +169,7 @@ proc model::read_measures {plan slot hold} {
         if {$edge eq "sel"} {
             set at [expr {[frame_start [expr {$frame + 1}] $slot] + $slot}]
         } else {
-            set at [expr {[frame_start $frame $slot] + 7 * $slot}]
+            set at [expr {[frame_start $frame $slot] + 6 * $slot}]
         }
         for {set k 1} {$k <= 3} {incr k} {
             set t [expr {$at + $first + ($k - 1) * $spacing}]

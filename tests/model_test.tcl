@@ -98,7 +98,7 @@ check read_measures_tail {
     set text [model::read_measures [model::read_plan 0.4 0.2 0.8] [expr {1.0 / 6e6}] xcore.xbank_sa]
     regexp -line {^meas tran tau_sample_ns_1 find v\(xcore.xbank_sa\) at=(\S+)$} $text -> at
     format %.4f [expr {($at - 3e-6) * 6e6}]
-} 67.1200
+} 66.1200
 
 # quadratic fits: y = 1.1 + 0.95 x - 0.004 x^2 over x from 0.4 to 1.4 of a sweep from 0 to 3 V,
 # and the same bow with its sign swapped, doubled or on a line
