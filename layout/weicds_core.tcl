@@ -241,12 +241,15 @@ set rail_x0 -3
 set rail_x1 [expr {$array_x1 + 3}]
 
 # hold tracks down to their rails, shields tied to the sheet in the dummy rows
+# The shields run on down beside the tracks to the last hold rail. Where they stopped at the
+# array, the bare track ends coupled 0.84 fF between rb and sb, and a bright pixel's signal
+# sample then pulled the next reset sample of its bank.
 foreach {net tx} $gap_tracks {
     wire metal5 $tx [expr {$rail_y($net) - 0.9}] $tx [expr {$array_y1 - 1}] 1.6
     stack 2 5 $tx $rail_y($net)
 }
 foreach sx $shields {
-    wire metal5 $sx [expr {$array_y0 + 1}] $sx [expr {$array_y1 - 1}] 1.6
+    wire metal5 $sx [expr {$rail_y(sb) - 0.5}] $sx [expr {$array_y1 - 1}] 1.6
     foreach y [list [expr {$array_y0 + 0.5 * $pitch}] [expr {$array_y1 - 0.5 * $pitch}]] {
         stack 3 5 $sx $y
     }
