@@ -5,7 +5,8 @@ The plan was reviewed before any circuit existed, and a second reading of the pl
 specification followed. Rows 17 to 25 are cases found in the first whole channel, its
 crossings and its drawn core, and rows 26 to 32 cases found by reading the landed channel as a
 whole (cells, benches, measurements, model, layout script and extraction) and by trying the
-specification's calls on a fresh clone. Each row below is a failing case that held for the plan, how severe it
+specification's calls on a fresh clone. Row 33 is the channel's recovery from a pixel far beyond
+full scale. Each row below is a failing case that held for the plan, how severe it
 was, what was changed, and the run that now covers it. Figures are from the schematic, in the
 run named (``signoff run`` or ``signoff sim`` at the corner given), with the core extracted
 from its layout where the row says so.
@@ -284,3 +285,14 @@ from its layout where the row says so.
      - stability bench at every corner, row ctia_boost_phase_margin (60 deg), measured by three
        current injections with the main loop closed; doc/notes/ctia-boost-margin.md and
        doc/notes/ctia-boost-loop-probe.md.
+   * - 33
+     - After a pixel at 3 times full scale, the next dark pixel sampled on the same bank read
+       1.07 mV from the quiet dark level at tt and 1.74 mV at ss_cold. The signal hold capacitor
+       was still settling from the kick of its old charge when it opened, and its 2.4 V fall
+       during the sample pulled the bank's reset sample through 0.84 fF of hold track coupling.
+     - major
+     - sX closes in slot frame_len-4 and still opens at the end of frame_len-2, and the m5
+       shields between the hold tracks run on down to the hold rails (0.33 fF between rb and
+       sb). The worst is now 0.73 mV (ff_hot).
+     - overload bench at every corner, row overload_recovery (1 mV);
+       doc/notes/channel-overload-recovery.md and doc/notes/layout-hold-track-ends.md.

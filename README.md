@@ -35,12 +35,12 @@ blocks other than the core stay schematics.
 
 | Row | Limit | Figure | Where | Source | Bench |
 |---|---|---|---|---|---|
-| Conversion gain, typical | 0.95 to 1.05 uV/e- | 0.979 | tt | extracted core | frame |
-| Conversion gain, every corner | 0.8 to 1.2 uV/e- | 0.865 to 1.110 | ss_cold, ff_hot | extracted core | frame |
-| INL, 2% to 95% of full scale | 0.3% | 0.068% | ss_cold | extracted core | inl |
+| Conversion gain, typical | 0.95 to 1.05 uV/e- | 0.980 | tt | extracted core | frame |
+| Conversion gain, every corner | 0.8 to 1.2 uV/e- | 0.867 to 1.110 | ss_cold, ff_hot | extracted core | frame |
+| INL, 2% to 95% of full scale | 0.3% | 0.064% | ss_cold | extracted core | inl |
 | Input-referred noise | 200 e- rms | 176.1 | tt | estimate, extracted wiring | noise |
 | Bus settling to 1 mV, reset rise / fall | 75 ns | 47.4 / 26.6 | ss_cold | extracted core | settle |
-| Bus settling to 1 mV, signal rise / fall | 75 ns | 34.7 / 46.2 | ss_cold | extracted core | settle |
+| Bus settling to 1 mV, signal rise / fall | 75 ns | 34.7 / 45.8 | ss_cold | extracted core | settle |
 | Bank A to B offset, sigma of 30 samples | 2 mV | 0.096 | tt | extracted core | offset |
 | Active power at 3.3 V | 7.5 mW | 6.64 | tt | extracted core | power |
 | Power-down current, vdda + vref_out + vref_ctia | 2 uA | 0.187 | ff_hot | extracted core | powerdown |
@@ -50,14 +50,15 @@ blocks other than the core stay schematics.
 | Reference start-up, supply ramp and pd release | 2 us | 1.64 | ss_cold | schematic | startup |
 | Noise, stretch | 140 e- rms | 176.1 (missed) | tt | estimate, extracted wiring | noise |
 | Dynamic range, stretch | 74 dB | 73.58 (missed) | ff_hot | estimate, extracted wiring | noise |
-| Lag, dark after bright, read slot 5 (own row) | 1 mV | 0.705 | ff_hot | extracted core | frame |
-| Dark spread, read slot frame_len-1 (own row) | 1 mV | 0.599 | ff_hot | extracted core | frame_late |
-| INL under constant light, 40-slot frames (own row) | 0.3% | 0.111% | ss_cold | extracted core | inl_light |
+| Lag, dark after bright, read slot 5 (own row) | 1 mV | 0.802 | ff_hot | extracted core | frame |
+| Dark spread, read slot frame_len-1 (own row) | 1 mV | 0.392 | ss_cold | extracted core | frame_late |
+| INL under constant light, 40-slot frames (own row) | 0.3% | 0.138% | ss_cold | extracted core | inl_light |
 | CTIA phase margin at ff, 85 C, 3.0 V (own row) | 60 deg | 64.4 | ff_hot at 3.0 V | schematic | stability |
 | CTIA gain-boost loop phase margin (own row) | 60 deg | 71.5 | tt | schematic | stability |
+| Overload recovery, next two dark pixels of each bank after 1.5 to 10 times full scale (own row) | 1 mV | 0.730 | ff_hot | extracted core | overload |
 | Drift before wake-up release, vout / buses / hold nodes (own rows) | 0.1 mV | 0.0004 / 0.0032 / 0.0023 | ff_hot | extracted core | wake |
-| Model against the channel, mid-scale output | 3 mV | 0.95 | ff_hot | model and extracted core | model |
-| Model against the channel at 25% / 90% of full scale (own rows) | 3 mV | 0.83 / 1.35 | ss_cold / ff_hot | model and extracted core | model |
+| Model against the channel, mid-scale output | 3 mV | 0.76 | ff_hot | model and extracted core | model |
+| Model against the channel at 25% / 90% of full scale (own rows) | 3 mV | 0.77 / 1.33 | ss_cold / ff_hot | model and extracted core | model |
 | Sequencer testbench failures | 0 | 0 | none | RTL and model in Icarus | seqbench |
 | Sequencer reset test, unknown outputs | 0 | 0 | none | RTL in Icarus | seqbench |
 | Sequencer setup / hold slack, ss 100 C 1.60 V, 5% derate | 0 ns | 15.12 / 0.326 | slow | routed layout | seqflow |
@@ -99,7 +100,7 @@ ramp of the followers), every control going through a kit buffer and a level shi
 channel. Its gains are chords between the 20% and 80% pixels, and it carries the square terms of
 the CTIA and the followers. It then runs the model and the transistor channel on the same pixels
 and judges them at 25%, 50% and 90% of full scale, away from the calibration points. The two agree
-within 0.47, 0.24 and 0.32 mV at tt, 0.64, 0.83 and 0.68 mV at ss_cold and 0.95, 0.63 and 1.35 mV
+within 0.21, 0.20 and 0.25 mV at tt, 0.66, 0.77 and 0.71 mV at ss_cold and 0.76, 0.65 and 1.33 mV
 at ff_hot (mid-scale, 25% and 90%). The model bench prints every parameter, so `make model-check`
 shows them at one corner. runs/model-attempts.md records its four attempts.
 

@@ -75,7 +75,7 @@ edge of valid, while sel still holds the follower gates on their hold capacitors
 slot      | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 |10 |11 | 0
 rst       ‾‾‾‾‾‾‾‾\_______________________________________/‾‾‾
 rX        ____________/‾‾‾‾‾‾‾\_______________________________
-sX        ____________________________________/‾‾‾‾‾‾‾\_______
+sX        ________________________________/‾‾‾‾‾‾‾‾‾‾‾\_______
 pre       ______________/‾‾‾\_________________________________
 sel of Y  ____________________/‾‾‾‾‾‾‾‾‾\_____________________
 valid     ________________________/‾‾‾\_______________________
@@ -85,11 +85,16 @@ valid     ________________________/‾‾‾\_______________________
 |---|---|
 | CTIA reset | 0 and 1 |
 | reset sample rX | 3 and 4 |
-| signal sample sX | frame_len-3 and frame_len-2 |
+| signal sample sX | frame_len-4 to frame_len-2 |
 | CDS interval | frame_len-6 slots |
 | pre | middle of read_slot-1 to middle of read_slot |
 | sel of the read bank | start of read_slot+1 to middle of read_slot+3 |
 | valid | read_slot+2, output sampled at its end |
+
+sX closes a slot earlier than the sample needs. When a bank samples again, its signal hold
+capacitor still holds the pixel of two frames before, and after an overload that is up to 3.2 V
+away from the new level. With three slots the kick decays to about 0.02 mV at ss_cold, and only
+the opening edge at the end of slot frame_len-2 sets the sample.
 
 The first frame after rst_n or a wake-up has sampled nothing on bank Y, so neither sel nor valid
 rises in it. Power-down sets pd_a at once, with no clock edge, and so turns the reference off,
@@ -111,12 +116,12 @@ Icarus and from its routed layout.
 
 | Row | Limit | Worst | Corner | Source | Run |
 |---|---|---|---|---|---|
-| Conversion gain, typical | 0.95 to 1.05 uV/e- | 0.979 | tt | extracted core | frame |
-| Conversion gain, every corner | 0.8 to 1.2 uV/e- | 0.865 and 1.110 | ss_cold, ff_hot | extracted core | frame |
-| INL, 2% to 95% of full scale | 0.3% | 0.068% | ss_cold | extracted core | inl |
+| Conversion gain, typical | 0.95 to 1.05 uV/e- | 0.980 | tt | extracted core | frame |
+| Conversion gain, every corner | 0.8 to 1.2 uV/e- | 0.867 and 1.110 | ss_cold, ff_hot | extracted core | frame |
+| INL, 2% to 95% of full scale | 0.3% | 0.064% | ss_cold | extracted core | inl |
 | Input-referred noise | 200 e- rms | 176.1 | tt | estimate, extracted wiring | noise |
 | Bus settling to 1 mV after 1.0 V, reset rise / fall | 75 ns | 47.4 / 26.6 | ss_cold | extracted core | settle |
-| Bus settling to 1 mV after 1.0 V, signal rise / fall | 75 ns | 34.7 / 46.2 | ss_cold | extracted core | settle |
+| Bus settling to 1 mV after 1.0 V, signal rise / fall | 75 ns | 34.7 / 45.8 | ss_cold | extracted core | settle |
 | Bank A to B offset, sigma of 30 mismatch samples | 2 mV | 0.096 | tt | extracted core | offset |
 | Active power from 3.3 V | 7.5 mW | 6.64 | tt | extracted core | power |
 | Power-down current, vdda, vref_out and vref_ctia | 2 uA | 0.187 | ff_hot | extracted core | powerdown |
@@ -124,7 +129,7 @@ Icarus and from its routed layout.
 | CTIA phase margin, reset and integrating | 60 deg | 65.1 | ff_hot | schematic | stability |
 | Difference amplifier phase margin, 2 pF | 60 deg | 74.8 | ff_hot | schematic | stability |
 | Reference start-up, supply ramp and pd release | 2 us | 1.64 | ss_cold | schematic | startup |
-| Model against the channel, mid-scale output | 3 mV | 0.95 | ff_hot | model and extracted core | model |
+| Model against the channel, mid-scale output | 3 mV | 0.76 | ff_hot | model and extracted core | model |
 | Sequencer testbench failures | 0 | 0 | none | RTL and model in Icarus | seqbench |
 | Sequencer reset test, unknown outputs | 0 | 0 | none | RTL in Icarus | seqbench |
 | Sequencer setup slack, ss 100 C 1.60 V, 5% derate | 0 ns | 15.12 | slow | routed layout | seqflow |
@@ -134,16 +139,17 @@ Icarus and from its routed layout.
 | Sequencer routed DRC violations | 0 | 0 | none | routed layout | seqflow |
 | Noise, stretch | 140 e- rms | 176.1 (missed) | tt | estimate, extracted wiring | noise |
 | Dynamic range, stretch | 74 dB | 73.58 (missed) | ff_hot | estimate, extracted wiring | noise |
-| Lag, dark pixel after a bright one, read slot 5 | 1 mV | 0.705 | ff_hot | extracted core | frame |
-| Dark spread, read slot frame_len-1 | 1 mV | 0.599 | ff_hot | extracted core | frame_late |
-| INL under constant light, 40-slot frames | 0.3% | 0.111% | ss_cold | extracted core | inl_light |
+| Lag, dark pixel after a bright one, read slot 5 | 1 mV | 0.802 | ff_hot | extracted core | frame |
+| Dark spread, read slot frame_len-1 | 1 mV | 0.392 | ss_cold | extracted core | frame_late |
+| INL under constant light, 40-slot frames | 0.3% | 0.138% | ss_cold | extracted core | inl_light |
 | CTIA phase margin at ff, 85 C, 3.0 V | 60 deg | 64.4 | ff_hot at 3.0 V | schematic | stability |
 | CTIA gain-boost loop phase margin, reset and integrating | 60 deg | 71.5 | tt | schematic | stability |
+| Next two dark pixels of each bank after 1.5 to 10 times full scale | 1 mV | 0.730 | ff_hot | extracted core | overload |
 | Drift of vout over the last us before wake-up release | 0.1 mV | 0.0004 | ff_hot | extracted core | wake |
 | Drift of either bus over the last us before release | 0.1 mV | 0.0032 | ff_hot | extracted core | wake |
 | Drift of any hold node over the last us before release | 0.1 mV | 0.0023 | ff_hot | extracted core | wake |
-| Model against the channel at 25% of full scale | 3 mV | 0.83 | ss_cold | model and extracted core | model |
-| Model against the channel at 90% of full scale | 3 mV | 1.35 | ff_hot | model and extracted core | model |
+| Model against the channel at 25% of full scale | 3 mV | 0.77 | ss_cold | model and extracted core | model |
+| Model against the channel at 90% of full scale | 3 mV | 1.33 | ff_hot | model and extracted core | model |
 | Drawn core, bus settling to 1 mV, own loads | 75 ns | 38.5 | ss_cold | extracted core | core_step (signoff/weicds_core.toml) |
 | Drawn core, pre / pd_a_b / load_bias coupling to gate_rst less gate_sig | 0.1 fF | 0.001 / 0.002 / 0.012 | none | extracted core | couplings (signoff/weicds_core.toml) |
 
