@@ -133,9 +133,9 @@ Icarus and from its routed layout.
 | Sequencer testbench failures | 0 | 0 | none | RTL and model in Icarus | seqbench |
 | Sequencer reset test, unknown outputs | 0 | 0 | none | RTL in Icarus | seqbench |
 | Sequencer setup slack, ss 100 C 1.60 V, 5% derate | 0 ns | 15.12 | slow | routed layout | seqflow |
-| Sequencer hold slack, ss 100 C 1.60 V, 5% derate | 0 ns | 0.326 | slow | routed layout | seqflow |
-| Sequencer setup slack, ff -40 C 1.95 V, 5% derate | 0 ns | 17.92 | fast | routed layout | seqflow |
-| Sequencer hold slack, ff -40 C 1.95 V, 5% derate | 0 ns | 0.124 | fast | routed layout | seqflow |
+| Sequencer hold slack, ss 100 C 1.60 V, 5% derate | 0 ns | 0.905 | slow | routed layout | seqflow |
+| Sequencer setup slack, ff -40 C 1.95 V, 5% derate | 0 ns | 17.94 | fast | routed layout | seqflow |
+| Sequencer hold slack, ff -40 C 1.95 V, 5% derate | 0 ns | 0.204 | fast | routed layout | seqflow |
 | Sequencer routed DRC violations | 0 | 0 | none | routed layout | seqflow |
 | Noise, stretch | 140 e- rms | 176.1 (missed) | tt | estimate, extracted wiring | noise |
 | Dynamic range, stretch | 74 dB | 73.58 (missed) | ff_hot | estimate, extracted wiring | noise |
