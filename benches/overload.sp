@@ -8,9 +8,10 @@ vpd pd_src vss pwl(0 {vddl} 100n {vddl} 101n 0)
 * frames: 0 to 3 dark, 4 at 1.5x (bank A), 9 at 3x (B), 14 at 10x (A), every other frame dark
 * Frames 0 and 1 follow the wake-up, so the quiet levels come from frames 2 and 3.
 * Each charge is a 250 ns photocurrent pulse from slot 5, as in the frame bench, and full scale
-* is 1e6 electrons. Nothing in the bench holds pix once the CTIA clips: the n+ junction of the
-* reset switch on pix catches it a diode drop below vss and takes the rest of the pulse. The
-* kit's photodiode junction is left out because it stalled some overload runs.
+* is 1e6 electrons. Once the CTIA clips, nothing in the bench holds pix but the n+ junction of the
+* reset switch, which catches it a diode drop below vss (-0.69 V at ss_cold in the 10x pulse)
+* and takes the rest of the charge. The kit's photodiode junction is left out because it stalled
+* some overload runs.
 .param full=1e6
 .param i1={1.5*full*1.602177e-19/250n} i2={3*full*1.602177e-19/250n} i3={10*full*1.602177e-19/250n}
 .param tq1={t_frame0 + 4*frame_len*slot + 5*slot + 20n}

@@ -41,7 +41,7 @@ blocks other than the core stay schematics.
 | Input-referred noise | 200 e- rms | 176.1 | tt | estimate, extracted wiring | noise |
 | Bus settling to 1 mV, reset rise / fall | 75 ns | 47.4 / 26.6 | ss_cold | extracted core | settle |
 | Bus settling to 1 mV, signal rise / fall | 75 ns | 34.7 / 45.8 | ss_cold | extracted core | settle |
-| Bank A to B offset, sigma of 30 samples | 2 mV | 0.096 | tt | extracted core | offset |
+| Bank A to B offset, sigma of 30 samples | 2 mV | 0.072 | tt | extracted core | offset |
 | Active power at 3.3 V | 7.5 mW | 6.64 | tt | extracted core | power |
 | Power-down current, vdda + vref_out + vref_ctia | 2 uA | 0.187 | ff_hot | extracted core | powerdown |
 | Wake-up to first pixel within 1 mV | 5 us | 4.42 | ss_cold | extracted core | wake |
