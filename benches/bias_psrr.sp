@@ -40,6 +40,22 @@ let vbp_dc = v(vdda) - v(vbp)
 let iref_n_ua = in_dc * 1e6
 let iref_p_ua = ip_dc * 1e6
 print iref_n_ua iref_p_ua vbn_dc vbp_dc
+
+* least drain voltage above vdsat over the mirrors, cascodes and cascode bias sources
+let over_xmp1 = abs(@m.xbias.xmp1.msky130_fd_pr__pfet_g5v0d10v5[vds]) - @m.xbias.xmp1.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+let over_xmp6 = abs(@m.xbias.xmp6.msky130_fd_pr__pfet_g5v0d10v5[vds]) - @m.xbias.xmp6.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+let over_xmp3a = abs(@m.xbias.xmp3a.msky130_fd_pr__pfet_g5v0d10v5[vds]) - @m.xbias.xmp3a.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+let over_xmp7 = abs(@m.xbias.xmp7.msky130_fd_pr__pfet_g5v0d10v5[vds]) - @m.xbias.xmp7.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+let over_xmp8 = abs(@m.xbias.xmp8.msky130_fd_pr__pfet_g5v0d10v5[vds]) - @m.xbias.xmp8.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+let over_xmn2a = @m.xbias.xmn2a.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xbias.xmn2a.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+let over_xmn6 = @m.xbias.xmn6.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xbias.xmn6.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+let over_xmn4a = @m.xbias.xmn4a.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xbias.xmn4a.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+let over_xmn7 = @m.xbias.xmn7.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xbias.xmn7.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+let over_xmn9 = @m.xbias.xmn9.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xbias.xmn9.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+let headroom_p = min(min(min(min(over_xmp1, over_xmp6), over_xmp3a), over_xmp7), over_xmp8)
+let headroom_n = min(min(min(min(over_xmn2a, over_xmn6), over_xmn4a), over_xmn7), over_xmn9)
+let headroom_v = min(headroom_p, headroom_n)
+print headroom_v
 ac dec 40 1k 10meg
 
 * percent of the unit current per volt of vdda, and the gate against its rail in mV per volt

@@ -19,3 +19,7 @@ which would reach the other blocks' bias lines too. Or the pair's wells could si
 tail only very slowly (for example through a pseudo-resistor onto a capacitor to vss), which
 would take the gate-to-body capacitance off the tail. That needs its own study of leakage at 85 C
 and of power-down, and an estimate from the probes puts the gain near 4 dB.
+
+The reference now has cascoded core and output mirrors and cancels vbp's capacitive load current,
+and ctia_psrr reads -54.7, -54.0 and -53.8 dB at tt, ss_cold and ff_hot
+(doc/notes/bias-supply-rejection.md).
