@@ -176,12 +176,12 @@ alter @icasc_i[acmag] = 0
 
 * difference amplifier, voltage then current injection
 alter @vprobe[acmag] = 1
-ac dec 40 1 2g
+ac dec 40 1 10g
 let tv = -v(ota_out) / v(vout)
 set voltage_plot = $curplot
 alter @vprobe[acmag] = 0
 alter @iprobe[acmag] = 1
-ac dec 40 1 2g
+ac dec 40 1 10g
 let ti = i(vprobe) / (1 - i(vprobe))
 let tvc = {$voltage_plot}.tv
 * Middlebrook's combination, exact with loading on both sides of the break
@@ -192,6 +192,20 @@ meas ac diffamp_ugf_hz when tdb=0 fall=1
 meas ac diffamp_phase find tph at=diffamp_ugf_hz
 let diffamp_pm_deg = 180 + diffamp_phase
 let diffamp_dc_gain_db = tdb[0]
-print diffamp_pm_deg diffamp_dc_gain_db
+
+* gain margin
+* The highest loop gain wherever the phase lies beyond -180 deg counts as well as the gain at
+* the first phase crossing, so that a shelf near 0 dB above the crossover is seen. The crossing
+* is interpolated because the sampled points alone read up to 1 dB optimistic. Should the phase
+* never pass -180 deg by 10 GHz, the margin below the loop gain at 10 GHz stands in for it.
+let past = tph le -180
+let top = length(tdb) - 1
+let diffamp_gm_db = -tdb[top]
+if vecmax(past) gt 0
+  meas ac diffamp_phase_cross_hz when tph=-180 cross=1
+  meas ac diffamp_cross_gain_db find tdb at=diffamp_phase_cross_hz
+  let diffamp_gm_db = min(-diffamp_cross_gain_db, -vecmax(tdb * past - 1000 * (1 - past)))
+end
+print diffamp_pm_deg diffamp_gm_db diffamp_dc_gain_db
 .endc
 .end

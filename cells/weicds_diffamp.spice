@@ -29,6 +29,18 @@ xm3 mirror mirror vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=75 l=1 nf=5 ad=21.75 
 * matched to xm3
 xm4 stage1 mirror vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=75 l=1 nf=5 ad=21.75 as=21.75 pd=77.9 ps=77.9
 
+* supply ripple cancellation
+* The Miller capacitor makes stage1 follow vdda, and the current that charges Cc and the stage1
+* node for it came through the loop, so vdda reached vout at about -35 dB near 1 MHz. The
+* capacitor holds the mirror gate back against vdda, so xm4 itself delivers s C vdda into
+* stage1. 45/45 (about 4.1 pF) nulls the ripple near 1 MHz over the three corners, since it
+* tracks Cc and not any gm.
+xcm mirror cancel sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+* About 0.7 kOhm. Without it the capacitor put a mirror pole near 40 MHz, under the crossover,
+* which cost 7 to 10 deg of phase margin and 1.2 e- of noise. More resistance lets the ripple
+* back in at ss_cold (-49 dB with 1.3 kOhm).
+xrm cancel vss vss sky130_fd_pr__res_high_po w=1 l=1.2
+
 * output stage
 * 175/1 at 550 uA leaves stage1 80 mV under the mirror voltage, a systematic offset of 3 mV at
 * tt that the dark level absorbs. A wider device raised the output noise through its gate

@@ -20,7 +20,9 @@ The OTA has an NMOS input pair (480/0.5, 150 uA each at tt) with its common mode
 runs at a high overdrive from its own diode. The tail takes its gate from vbn through a local
 100 kOhm and 2 pF filter, and the sink's gate has a filter of its own, so the output swing does
 not reach the shared line. Compensation is 4.8 pF with a 0.7 kOhm zero resistor, and 2 pF of
-MIM sits on vout beside the 2 pF load. vbp is not used.
+MIM sits on vout beside the 2 pF load. About 4.1 pF with 0.7 kOhm from the mirror gate to vss
+cancels the supply ripple that the Miller capacitor would bring to vout
+(diffamp-supply-rejection.md). vbp is not used.
 
 The sizes of the first cut (a 240/1 pair, 3.2 pF, a 350 uA sink and one unit throughout the
 network) are kept in the results table below for their history.

@@ -51,7 +51,10 @@ stability bench shows why. The cascode and the capacitor form a left-half-plane 
 gm_c / (2 pi Cc), about 83 MHz by hand, right at the crossover, so the loop gain stays between
 -0.3 and -3 dB from 90 to 210 MHz instead of falling. The phase reaches -180 deg at 252 MHz with the gain
 at -4.2 dB, so the gain margin is about 4 dB, and the closed loop peaks there. The phase margin
-row (82.5 deg at tt) does not see this, because it reads the first crossing only.
+row (82.5 deg at tt) does not see this, because it reads the first crossing only. The stability
+bench now prints diffamp_gm_db, which also counts the highest loop gain wherever the phase lies
+beyond -180 deg. Side runs of its deck with this attempt's OTA (ngspice by hand in signoff's
+compatibility mode) read 4.2, 4.5 and 4.6 dB at tt, ss_cold and ff_hot.
 
 The shelf sits near beta gm1 / gm_c, where beta is the feedback factor, so it does not move with
 Cc. Side runs at tt confirmed this: 6 pF with a 480/0.5 cascode and 4 pF on the output gave
