@@ -592,32 +592,133 @@ proc measure::pixel_samples {reset_edges signal_edges out_edges} {
     return $pixels
 }
 
-# a dark pixel's change at vout under the supply ripple amplitude * sin(2 pi frequency t), from the
-# same transfers as ripple_electrons and the pixel's sample times
-proc measure::ripple_change {frequency amplitude hold output read_gain t_reset t_signal t_out} {
-    set w [expr {2 * acos(-1) * $frequency}]
-    lassign $hold hold_re hold_im
-    lassign $output out_re out_im
-    set d_re [expr {cos($w * $t_reset) - cos($w * $t_signal)}]
-    set d_im [expr {sin($w * $t_reset) - sin($w * $t_signal)}]
-    set imaginary [expr {$read_gain * ($hold_re * $d_im + $hold_im * $d_re) \
-        + $out_re * sin($w * $t_out) + $out_im * cos($w * $t_out)}]
-    return [expr {$amplitude * $imaginary}]
+# the solution of the square system matrix x = vector, by Gaussian elimination with pivoting
+proc measure::solve {matrix vector} {
+    set size [llength $vector]
+    if {[llength $matrix] != $size} {
+        error "solve needs as many rows as unknowns"
+    }
+    set rows {}
+    foreach row $matrix value $vector {
+        if {[llength $row] != $size} {
+            error "solve needs a square matrix"
+        }
+        lappend rows [lmap x [concat $row [list $value]] {expr {double($x)}}]
+    }
+    set scale 0.0
+    foreach row $matrix {
+        foreach value $row {
+            set scale [expr {max($scale, abs($value))}]
+        }
+    }
+    for {set column 0} {$column < $size} {incr column} {
+        set pivot $column
+        for {set r [expr {$column + 1}]} {$r < $size} {incr r} {
+            if {abs([lindex $rows $r $column]) > abs([lindex $rows $pivot $column])} {
+                set pivot $r
+            }
+        }
+        if {abs([lindex $rows $pivot $column]) <= 1e-12 * $scale} {
+            error "the system is singular"
+        }
+        set swap [lindex $rows $pivot]
+        lset rows $pivot [lindex $rows $column]
+        lset rows $column $swap
+        for {set r 0} {$r < $size} {incr r} {
+            if {$r == $column} continue
+            set factor [expr {[lindex $rows $r $column] / [lindex $rows $column $column]}]
+            set updated {}
+            foreach a [lindex $rows $r] b [lindex $rows $column] {
+                lappend updated [expr {$a - $factor * $b}]
+            }
+            lset rows $r $updated
+        }
+    }
+    set result {}
+    for {set r 0} {$r < $size} {incr r} {
+        lappend result [expr {[lindex $rows $r end] / [lindex $rows $r $r]}]
+    }
+    return $result
 }
 
-# worst difference between measured and predicted changes, as % of the largest prediction
-proc measure::prediction_error {measured predicted} {
-    if {[llength $measured] != [llength $predicted] || [llength $measured] == 0} {
-        error "prediction_error needs equal lists of at least one change"
+# a dark pixel's level against a sine ripple amplitude * sin(2 pi frequency t) on the supply
+# Each pixel is {t_reset t_signal t_out}, and its level is its bank's dark level plus
+# amplitude * Im(w exp(j 2 pi frequency t_reset)), where the complex w gathers every effect of
+# the ripple in the pixel's life, each at its own delay from the reset sample. The delays must
+# be the same for every pixel. The result is {w_re w_im signal_delay out_delay residual_pct},
+# the residual being the largest misfit as % of amplitude |w|.
+proc measure::fit_ripple {pixels values banks frequency amplitude} {
+    set count [llength $pixels]
+    if {[llength $values] != $count || [llength $banks] != $count} {
+        error "fit_ripple needs a value and a bank for every pixel"
     }
-    set largest 0.0
+    if {$count < 5 || [llength [lsort -unique $banks]] != 2} {
+        error "fit_ripple needs at least five pixels from two banks"
+    }
+    set w [expr {2 * acos(-1) * $frequency}]
+    lassign [lindex $pixels 0] t_reset t_signal t_out
+    set signal_delay [expr {$t_signal - $t_reset}]
+    set out_delay [expr {$t_out - $t_reset}]
+    set bank_names [lsort -unique $banks]
+    set normal [lrepeat 4 [lrepeat 4 0.0]]
+    set right [lrepeat 4 0.0]
+    set basis {}
+    foreach pixel $pixels value $values bank $banks {
+        lassign $pixel t_reset t_signal t_out
+        if {abs($t_signal - $t_reset - $signal_delay) > 1e-9 || abs($t_out - $t_reset - $out_delay) > 1e-9} {
+            error "the pixels' sample delays differ"
+        }
+        set first [expr {$bank eq [lindex $bank_names 0] ? 1.0 : 0.0}]
+        set row [list $first [expr {1.0 - $first}] [expr {$amplitude * sin($w * $t_reset)}] \
+            [expr {$amplitude * cos($w * $t_reset)}]]
+        lappend basis $row
+        for {set i 0} {$i < 4} {incr i} {
+            lset right $i [expr {[lindex $right $i] + [lindex $row $i] * $value}]
+            for {set k 0} {$k < 4} {incr k} {
+                lset normal $i $k [expr {[lindex $normal $i $k] + [lindex $row $i] * [lindex $row $k]}]
+            }
+        }
+    }
+    lassign [solve $normal $right] dark_first dark_second w_re w_im
+    set size [expr {$amplitude * hypot($w_re, $w_im)}]
+    if {$size == 0} {
+        error "the ripple left no trace on the pixels"
+    }
     set worst 0.0
-    foreach m $measured p $predicted {
-        set largest [expr {max($largest, abs($p))}]
-        set worst [expr {max($worst, abs($m - $p))}]
+    foreach row $basis value $values {
+        lassign $row a b c d
+        set fitted [expr {$a * $dark_first + $b * $dark_second + $c * $w_re + $d * $w_im}]
+        set worst [expr {max($worst, abs($value - $fitted))}]
     }
-    if {$largest == 0} {
-        error "the prediction is zero"
+    return [list $w_re $w_im $signal_delay $out_delay [expr {100.0 * $worst / $size}]]
+}
+
+# the ripple's share at the reset sample, the signal sample and the read, from three fits whose
+# delays differ: each w is a_reset + a_signal exp(j w signal_delay) + a_out exp(j w out_delay)
+# The result is three complex shares {re im}.
+proc measure::separate_instants {frequency fits} {
+    if {[llength $fits] != 3} {
+        error "separate_instants needs three fits"
     }
-    return [expr {100.0 * $worst / $largest}]
+    set w [expr {2 * acos(-1) * $frequency}]
+    set matrix {}
+    set vector {}
+    foreach fit $fits {
+        lassign $fit w_re w_im signal_delay out_delay
+        set terms [list 1.0 0.0 [expr {cos($w * $signal_delay)}] [expr {sin($w * $signal_delay)}] \
+            [expr {cos($w * $out_delay)}] [expr {sin($w * $out_delay)}]]
+        set real_row {}
+        set imaginary_row {}
+        foreach {x y} $terms {
+            lappend real_row $x [expr {-$y}]
+            lappend imaginary_row $y $x
+        }
+        lappend matrix $real_row $imaginary_row
+        lappend vector $w_re $w_im
+    }
+    set shares {}
+    foreach {re im} [solve $matrix $vector] {
+        lappend shares [list $re $im]
+    }
+    return $shares
 }

@@ -1,9 +1,12 @@
 # weicds supply rejection: ripple on vdda and vddl against a dark pixel, referred to the input
 # The product frame's reset and signal samples lie 199 us apart, so CDS cancels no ripple above a
 # few kHz there and CI's short frames cannot stand for it. The channel is held in each phase
-# by static controls and the .ac transfers from each supply to a sampling hold capacitor and to
-# vout while a pixel is read give the long frame's worst pixel. A transient of short frames at
-# one frequency checks those transfers pixel by pixel against the same prediction.
+# by static controls, and the .ac transfers from each supply to a sampling hold capacitor and to
+# vout while a pixel is read give the long frame's curve. Short frames under a ripple at one
+# frequency, in three timings, separate what the ripple leaves at the reset sample, the signal
+# sample and the read, switch injection included, which .ac cannot see. Their sum is the long
+# frame's worst pixel at that frequency, and what it exceeds the .ac figure by is added across
+# the curve.
 source [file join [file dirname [info script]] measure.tcl]
 source [file join [file dirname [info script]] deck.tcl]
 
@@ -29,13 +32,19 @@ if {[regexp -nocase -line {^\S+\s+xbank_ra\s} $netlist]} {
     set bank xdut.xcore.xbank.
 }
 
-# the long frame's band and the short frames' check
+# the long frame's band, and the short frames: three timings {frame_len read_slot}, whose
+# delays from the reset sample to the signal sample and to the read differ by 82 and 123 deg at
+# 683 kHz, ten reads each, of which the first two still settle from the wake-up
+# 683 kHz lies near the band's worst and moves 0.14 and 0.37 of a cycle from frame to frame at
+# frame_len 10 and 12, clear of the half cycle by which the two banks' dark levels alternate.
 set band_low 10e3
 set band_high 1e6
 set sweep "dec 10 10k 6.4meg"
-set check_frequency 1.13e6
+set check_frequency 683e3
 set check_amplitude 10e-3
 set check_reads 10
+set check_settling 2
+set timings {{10 0} {10 3} {12 0}}
 
 proc start {name body} {
     global folder cells
@@ -124,7 +133,7 @@ let follower_gain = (v(vout)\[0\] - v(vout)\[1\]) / 20m
 print follower_gain
 .endc"]
 
-# short frames, quiet and with the ripple on vdda
+# short frames with the ripple on vdda
 # At ngspice's default reltol of 1e-3 a dark pixel wanders by up to 0.2 mV from frame to frame,
 # as much as the ripple moves it, so these runs take 1e-5, which holds it within 10 uV.
 deck::sequencer $root $folder
@@ -133,11 +142,13 @@ set quiet_supply "vvdda vdda vss {vdd}"
 if {[string first $quiet_supply $frames] < 0} {
     error "benches/channel.inc has no line '$quiet_supply'"
 }
-proc frames {supply} {
-    global frames quiet_supply check_reads folder
-    set record [file join $folder [lindex $supply 0].txt]
-    return ".param frame_len=10 read_slot=0
-[string map [list $quiet_supply [lindex $supply 1]] $frames]
+set rippled_supply "vvdda vdda vss sin({vdd} $check_amplitude $check_frequency 0 0 0)"
+set runs {}
+foreach timing $timings {
+    lassign $timing frame_len read_slot
+    set name frames_${frame_len}_$read_slot
+    lappend runs [start $name ".param frame_len=$frame_len read_slot=$read_slot
+[string map [list $quiet_supply $rippled_supply] $frames]
 vclk clk_src vss pulse(0 {vddl} 0 1n 1n {slot/2 - 1n} {slot})
 vpd pd_src vss pwl(0 {vddl} 100n {vddl} 101n 0)
 .csparam tstop={t_frame0 + $check_reads*frame_len*slot + (read_slot + 4)*slot}
@@ -145,11 +156,9 @@ vpd pd_src vss pwl(0 {vddl} 100n {vddl} 101n 0)
 .control
 save v(vout) v(valid) v(r1) v(r2) v(s1) v(s2)
 tran 1n \$&tstop
-wrdata $record v(vout) v(valid) v(r1) v(r2) v(s1) v(s2)
-.endc"
+wrdata [file join $folder $name.txt] v(vout) v(valid) v(r1) v(r2) v(s1) v(s2)
+.endc"]
 }
-set quiet [start quiet [frames [list quiet $quiet_supply]]]
-set rippled [start rippled [frames [list rippled "vvdda vdda vss sin({vdd} $check_amplitude $check_frequency 0 0 0)"]]]
 
 set sampling_log [deck::finish $sampling]
 set read_log [deck::finish $read]
@@ -159,8 +168,51 @@ set shared [expr {[measure::printed $read_log shared_ff] * 1e-15}]
 set sharing [expr {$hold / $shared}]
 set follower_gain [measure::printed $read_log follower_gain]
 set read_gain [expr {$sharing * $follower_gain}]
+set electrons_per_volt [expr {1e-3 * $cint / 1.602177e-19 / $read_gain}]
+
+# each timing's pixels fitted with the ripple, then the three shares apart
+set fits {}
+set worst_misfit 0.0
+foreach run $runs timing $timings {
+    deck::finish $run
+    lassign $timing frame_len read_slot
+    lassign [measure::columns [measure::read_columns [file join $folder frames_${frame_len}_$read_slot.txt] 6]] \
+        times vout valid r1 r2 s1 s2
+    set out_edges [measure::falling_edges $times $valid 0.9]
+    set reset_edges [lsort -real [concat [measure::falling_edges $times $r1 0.9] [measure::falling_edges $times $r2 0.9]]]
+    set signal_edges [lsort -real [concat [measure::falling_edges $times $s1 0.9] [measure::falling_edges $times $s2 0.9]]]
+    if {[llength $out_edges] != $check_reads} {
+        error "expected $check_reads reads at frame_len $frame_len, read_slot $read_slot, got [llength $out_edges]"
+    }
+    set pixels [lrange [measure::pixel_samples $reset_edges $signal_edges $out_edges] $check_settling end]
+    set values [lmap t [lrange $out_edges $check_settling end] {measure::value_at $times $vout $t}]
+    set banks {}
+    for {set k $check_settling} {$k < $check_reads} {incr k} {
+        lappend banks [expr {$k % 2}]
+    }
+    set fit [measure::fit_ripple $pixels $values $banks $check_frequency $check_amplitude]
+    lappend fits $fit
+    set worst_misfit [expr {max($worst_misfit, [lindex $fit 4])}]
+}
+lassign [measure::separate_instants $check_frequency $fits] reset_share signal_share out_share
+set shares_volts [expr {[measure::magnitude $reset_share] + [measure::magnitude $signal_share] + [measure::magnitude $out_share]}]
+set transient_electrons [expr {$shares_volts * $electrons_per_volt}]
+foreach {name share} [list reset $reset_share signal $signal_share read $out_share] {
+    puts [format "check_%s_e_per_mv = %.4g" $name [expr {[measure::magnitude $share] * $electrons_per_volt}]]
+}
+puts [format "check_misfit_pct = %.1f" $worst_misfit]
+
+# the .ac figure at the check frequency, for the same sum
+set check_hold [lrange [lindex [measure::read_phasors [file join $folder check_hold.txt]] 0] 1 2]
+set check_out [lrange [lindex [measure::read_phasors [file join $folder check_out.txt]] 0] 1 2]
+set ac_electrons [measure::ripple_electrons $check_hold $check_out $read_gain $cint]
+set excess [expr {max(0.0, $transient_electrons - $ac_electrons)}]
+puts [format "check_transient_e_per_mv = %.4g" $transient_electrons]
+puts [format "check_ac_e_per_mv = %.4g" $ac_electrons]
 
 # long frame, each supply
+# vddl reaches the switches only through level shifters whose outputs sit on vdda or vss, so no
+# transient is run for it and its .ac curve stands alone.
 proc transfers {name} {
     global folder
     set hold [measure::read_phasors [file join $folder ${name}_hold.txt]]
@@ -170,73 +222,34 @@ proc transfers {name} {
     }
     return [list $hold $out]
 }
-foreach supply {vdda vddl} {
+foreach supply {vdda vddl} added [list $excess 0.0] {
     lassign [transfers $supply] holds outs
     set freqs {}
     set electrons {}
+    set ac_curve {}
     foreach hold_row $holds out_row $outs {
         lassign $hold_row f hold_re hold_im
         lassign $out_row f_out out_re out_im
         if {abs($f - $f_out) > 1e-6 * $f} {
             error "the $supply sweeps of the two phases differ at $f Hz"
         }
-        set value [measure::ripple_electrons [list $hold_re $hold_im] [list $out_re $out_im] $read_gain $cint]
+        set ac [measure::ripple_electrons [list $hold_re $hold_im] [list $out_re $out_im] $read_gain $cint]
         lappend freqs $f
-        lappend electrons $value
-        puts [format "%s_e_per_mv_%.0fk = %.4g" $supply [expr {$f / 1e3}] $value]
+        lappend ac_curve $ac
+        lappend electrons [expr {$ac + $added}]
+        puts [format "%s_e_per_mv_%.0fk = %.4g" $supply [expr {$f / 1e3}] [expr {$ac + $added}]]
     }
     lassign [measure::band_worst $freqs $electrons $band_low $band_high] worst_f worst
     set index [lsearch -exact $freqs $worst_f]
     lassign [lindex $holds $index] - hold_re hold_im
     lassign [lindex $outs $index] - out_re out_im
-    set ctia_part [measure::ripple_electrons [list $hold_re $hold_im] {0 0} $read_gain $cint]
-    set read_part [measure::ripple_electrons {0 0} [list $out_re $out_im] $read_gain $cint]
     puts [format "%s_e_per_mv = %.4g" $supply $worst]
     puts [format "%s_worst_khz = %.1f" $supply [expr {$worst_f / 1e3}]]
-    puts [format "%s_hold_e_per_mv = %.4g" $supply $ctia_part]
-    puts [format "%s_read_e_per_mv = %.4g" $supply $read_part]
+    puts [format "%s_ac_e_per_mv = %.4g" $supply [lindex [measure::band_worst $freqs $ac_curve $band_low $band_high] 1]]
+    puts [format "%s_hold_e_per_mv = %.4g" $supply [measure::ripple_electrons [list $hold_re $hold_im] {0 0} $read_gain $cint]]
+    puts [format "%s_read_e_per_mv = %.4g" $supply [measure::ripple_electrons {0 0} [list $out_re $out_im] $read_gain $cint]]
     puts [format "%s_to_6meg_e_per_mv = %.4g" $supply [lindex [measure::band_worst $freqs $electrons 0 6.4e6] 1]]
 }
-
-# short frames against the prediction from the same transfers
-set check_hold [lrange [lindex [measure::read_phasors [file join $folder check_hold.txt]] 0] 1 2]
-set check_out [lrange [lindex [measure::read_phasors [file join $folder check_out.txt]] 0] 1 2]
-deck::finish $quiet
-deck::finish $rippled
-proc reads {name} {
-    global folder
-    lassign [measure::columns [measure::read_columns [file join $folder $name.txt] 6]] \
-        times vout valid r1 r2 s1 s2
-    set out_edges [measure::falling_edges $times $valid 0.9]
-    set reset_edges [lsort -real [concat [measure::falling_edges $times $r1 0.9] [measure::falling_edges $times $r2 0.9]]]
-    set signal_edges [lsort -real [concat [measure::falling_edges $times $s1 0.9] [measure::falling_edges $times $s2 0.9]]]
-    set values [lmap t $out_edges {measure::value_at $times $vout $t}]
-    return [list [measure::pixel_samples $reset_edges $signal_edges $out_edges] $values]
-}
-lassign [reads quiet] quiet_pixels quiet_values
-lassign [reads rippled] pixels rippled_values
-if {[llength $pixels] != $check_reads || [llength $quiet_pixels] != $check_reads} {
-    error "expected $check_reads reads in each short-frame run, got [llength $quiet_pixels] and [llength $pixels]"
-}
-set measured {}
-set predicted {}
-foreach pixel $pixels quiet_value $quiet_values rippled_value $rippled_values {
-    lassign $pixel t_reset t_signal t_out
-    lappend measured [expr {$rippled_value - $quiet_value}]
-    lappend predicted [measure::ripple_change $check_frequency $check_amplitude $check_hold $check_out \
-        $read_gain $t_reset $t_signal $t_out]
-}
-set largest [tcl::mathfunc::max {*}[lmap value $measured {expr {abs($value)}}]]
-set largest_predicted [tcl::mathfunc::max {*}[lmap value $predicted {expr {abs($value)}}]]
-set index 0
-foreach m $measured p $predicted {
-    incr index
-    puts [format "check_change_%d_mv = %.4f" $index [expr {$m * 1e3}]]
-    puts [format "check_predicted_%d_mv = %.4f" $index [expr {$p * 1e3}]]
-}
-puts [format "check_worst_mv = %.4f" [expr {$largest * 1e3}]]
-puts [format "check_predicted_worst_mv = %.4f" [expr {$largest_predicted * 1e3}]]
-puts [format "check_error_pct = %.1f" [measure::prediction_error $measured $predicted]]
 
 puts [format "psrr_cint_ff = %.2f" [expr {$cint * 1e15}]]
 puts [format "psrr_sharing = %.4f" $sharing]

@@ -12,21 +12,27 @@ lappend lines "Written by `make psrr-record` from `signoff sim signoff/weicds.to
 each corner below. Do not edit." ""
 lappend lines "# Supply rejection" ""
 lappend lines "Each figure is the worst change of a dark pixel of the 1200-slot frame for 1 mV of sine\
-ripple on the supply, referred to the input in electrons. It comes from .ac runs of the whole channel\
-([dict get [lindex $runs 0] source]) held in its sampling and read phases, with the reset and signal\
-samples and the read taking the ripple at any phase. The short-frame check compares ten pixels\
-under 10 mV at 1.13 MHz on vdda with the prediction for their own sample times." ""
+ripple on the supply, referred to the input in electrons. The curve comes from .ac runs of the whole\
+channel ([dict get [lindex $runs 0] source]) held in its sampling and read phases, with the reset and\
+signal samples and the read taking the ripple at any phase, so that their shares add. Short frames\
+under 10 mV at 683 kHz on vdda, in three timings, separate the shares at the reset sample, the\
+signal sample and the read, switch injection included. What their sum exceeds the .ac figure by at\
+683 kHz is added to the whole vdda curve, as if it were flat. vddl gets no transient." ""
 lappend lines "| Figure | [join $corners { | }] |" "|---[string repeat |--- [llength $corners]]|"
 foreach {label key format} {
     "vdda, worst from 10 kHz to 1 MHz (e-/mV)" vdda_e_per_mv %.3g
     "at (kHz)" vdda_worst_khz %.0f
-    "of which the sampled CTIA output (e-/mV)" vdda_hold_e_per_mv %.3g
-    "of which the read path (e-/mV)" vdda_read_e_per_mv %.3g
+    ".ac alone, worst from 10 kHz to 1 MHz (e-/mV)" vdda_ac_e_per_mv %.3g
+    ".ac, the sampled CTIA output at the worst (e-/mV)" vdda_hold_e_per_mv %.3g
+    ".ac, the read path at the worst (e-/mV)" vdda_read_e_per_mv %.3g
     "vdda, worst to 6.3 MHz (e-/mV)" vdda_to_6meg_e_per_mv %.3g
     "vddl, worst from 10 kHz to 1 MHz (e-/mV)" vddl_e_per_mv %.3g
-    "short frames, largest change (mV)" check_worst_mv %.4f
-    "short frames, largest predicted change (mV)" check_predicted_worst_mv %.4f
-    "short frames against prediction (%)" check_error_pct %.1f
+    "short frames, reset sample share at 683 kHz (e-/mV)" check_reset_e_per_mv %.3g
+    "short frames, signal sample share (e-/mV)" check_signal_e_per_mv %.3g
+    "short frames, read share (e-/mV)" check_read_e_per_mv %.3g
+    "short frames, sum (e-/mV)" check_transient_e_per_mv %.3g
+    ".ac at 683 kHz (e-/mV)" check_ac_e_per_mv %.3g
+    "short frames, worst misfit (%)" check_misfit_pct %.1f
     "Cint (fF)" psrr_cint_ff %.2f
 } {
     lappend lines "| $label | [join [lmap run $runs {format $format [dict get $run $key]}] { | }] |"

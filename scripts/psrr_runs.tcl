@@ -21,11 +21,12 @@ proc psrr::run {out} {
             error "$out: the $supply curve has fewer than two frequencies"
         }
         dict set result curve $supply [lsort -integer -index 0 $points]
-        foreach figure {e_per_mv worst_khz hold_e_per_mv read_e_per_mv to_6meg_e_per_mv} {
+        foreach figure {e_per_mv worst_khz ac_e_per_mv hold_e_per_mv read_e_per_mv to_6meg_e_per_mv} {
             dict set result ${supply}_$figure [measure::printed $log ${supply}_$figure]
         }
     }
-    foreach figure {check_worst_mv check_predicted_worst_mv check_error_pct psrr_cint_ff psrr_read_gain} {
+    foreach figure {check_reset_e_per_mv check_signal_e_per_mv check_read_e_per_mv check_transient_e_per_mv
+            check_ac_e_per_mv check_misfit_pct psrr_cint_ff psrr_read_gain} {
         dict set result $figure [measure::printed $log $figure]
     }
     return $result

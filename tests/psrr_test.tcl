@@ -31,20 +31,92 @@ check psrr_pixel_samples {measure::pixel_samples {1 11 21} {5 15 25} {8 18}} {{1
 check psrr_pixel_samples_unordered {measure::pixel_samples {21 1 11} {15 5 25} {18}} {{11 15 18}}
 check_error psrr_pixel_samples_none {measure::pixel_samples {1} {5} {3}} "*no reset and signal sample*"
 
-# a 1 MHz ripple of 10 mV is +10 mV at 0.25 us and -10 mV at 0.75 us: a hold that takes 1% of it
-# reads +0.1 and -0.1 mV, so the pixel moves by read gain x 0.2 mV; swapped samples flip the sign
-check psrr_change_samples {measure::ripple_change 1e6 0.01 {0.01 0} {0 0} 0.9 0.25e-6 0.75e-6 2e-6} 1.8e-4 1e-12
-check psrr_change_swapped {measure::ripple_change 1e6 0.01 {0.01 0} {0 0} 0.9 0.75e-6 0.25e-6 2e-6} -1.8e-4 1e-12
-check psrr_change_same_phase {measure::ripple_change 1e6 0.01 {0.01 0} {0 0} 0.9 0.25e-6 1.25e-6 2e-6} 0.0 1e-12
-# at vout, 2% in phase at the sine's peak, and 2% leading by 90 degrees at its zero crossing
-check psrr_change_output {measure::ripple_change 1e6 0.01 {0 0} {0.02 0} 0.9 0 0.5e-6 3.25e-6} 2e-4 1e-12
-check psrr_change_output_lead {measure::ripple_change 1e6 0.01 {0 0} {0 0.02} 0.9 0 0.5e-6 3e-6} 2e-4 1e-12
+# linear systems
+check psrr_solve {lmap x [measure::solve {{2 1} {1 3}} {3 5}] {format %.6f $x}} {0.800000 1.400000}
+check psrr_solve_pivot {lmap x [measure::solve {{0 1} {1 0}} {2 3}] {format %.6f $x}} {3.000000 2.000000}
+check_error psrr_solve_singular {measure::solve {{1 2} {2 4}} {1 2}} "*singular*"
 
-# transient against prediction: the worst difference over the largest prediction, either order
-check psrr_error_first {measure::prediction_error {1.0 -2.0 0.5} {1.2 -2.0 0.4}} 10.0 1e-9
-check psrr_error_last {measure::prediction_error {0.5 -2.0 1.0} {0.4 -2.0 1.2}} 10.0 1e-9
-check_error psrr_error_zero {measure::prediction_error {1.0} {0.0}} "*prediction is zero*"
-check_error psrr_error_unequal {measure::prediction_error {1.0 2.0} {1.0}} "*equal lists*"
+# pixels of 1 MHz ripple, 10 mV: reset sample every 1.7 us, signal 0.7 us and read 1.5 us later,
+# banks alternating at dark levels 2.000 and 2.001 V
+proc psrr_pixels {count} {
+    set pixels {}
+    for {set k 0} {$k < $count} {incr k} {
+        set t [expr {1e-6 + 1.7e-6 * $k}]
+        lappend pixels [list $t [expr {$t + 0.7e-6}] [expr {$t + 1.5e-6}]]
+    }
+    return $pixels
+}
+proc psrr_levels {pixels w_re w_im {first 2.000} {second 2.001}} {
+    set values {}
+    set k 0
+    foreach pixel $pixels {
+        set t [lindex $pixel 0]
+        set dark [expr {$k % 2 ? $second : $first}]
+        lappend values [expr {$dark + 0.01 * ($w_re * sin(2 * acos(-1) * 1e6 * $t) + $w_im * cos(2 * acos(-1) * 1e6 * $t))}]
+        incr k
+    }
+    return $values
+}
+proc psrr_banks {count} {
+    set banks {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend banks [expr {$k % 2 ? "B" : "A"}]
+    }
+    return $banks
+}
+check psrr_fit_ripple {
+    set pixels [psrr_pixels 8]
+    set fit [measure::fit_ripple $pixels [psrr_levels $pixels 0.003 -0.002] [psrr_banks 8] 1e6 0.01]
+    concat [lmap x [lrange $fit 0 3] {format %.6g $x}] [expr {[lindex $fit 4] < 1e-6}]
+} {0.003 -0.002 7e-07 1.5e-06 1}
+# the dark levels of the two banks the other way round leave the same ripple
+check psrr_fit_banks_swapped {
+    set pixels [psrr_pixels 8]
+    lmap x [lrange [measure::fit_ripple $pixels [psrr_levels $pixels 0.003 -0.002 2.001 2.000] [psrr_banks 8] 1e6 0.01] 0 1] {format %.6g $x}
+} {0.003 -0.002}
+# one pixel 10 uV off against a fitted size of 10 mV x 0.005 shows as a misfit
+check psrr_fit_misfit {
+    set pixels [psrr_pixels 8]
+    set values [psrr_levels $pixels 0.004 0.003]
+    lset values 3 [expr {[lindex $values 3] + 1e-5}]
+    expr {[lindex [measure::fit_ripple $pixels $values [psrr_banks 8] 1e6 0.01] 4] > 5}
+} 1
+check_error psrr_fit_delays {
+    set pixels [psrr_pixels 8]
+    lset pixels 2 1 [expr {[lindex $pixels 2 1] + 1e-7}]
+    measure::fit_ripple $pixels [psrr_levels $pixels 0.003 0] [psrr_banks 8] 1e6 0.01
+} "*delays differ*"
+check_error psrr_fit_one_bank {
+    set pixels [psrr_pixels 8]
+    measure::fit_ripple $pixels [psrr_levels $pixels 0.003 0] [lrepeat 8 A] 1e6 0.01
+} "*two banks*"
+check_error psrr_fit_no_ripple {
+    set pixels [psrr_pixels 8]
+    measure::fit_ripple $pixels [psrr_levels $pixels 0 0] [psrr_banks 8] 1e6 0.01
+} "*no trace*"
+
+# three fits made from known shares give the shares back, in any order of the fits
+proc psrr_fit_of {shares signal_delay out_delay} {
+    lassign $shares reset signal out
+    set w [expr {2 * acos(-1) * 1e6}]
+    set re [expr {[lindex $reset 0] + [lindex $signal 0] * cos($w * $signal_delay) - [lindex $signal 1] * sin($w * $signal_delay) \
+        + [lindex $out 0] * cos($w * $out_delay) - [lindex $out 1] * sin($w * $out_delay)}]
+    set im [expr {[lindex $reset 1] + [lindex $signal 0] * sin($w * $signal_delay) + [lindex $signal 1] * cos($w * $signal_delay) \
+        + [lindex $out 0] * sin($w * $out_delay) + [lindex $out 1] * cos($w * $out_delay)}]
+    return [list $re $im $signal_delay $out_delay 0]
+}
+set psrr_shares {{0.002 0.001} {-0.0015 0.0005} {0.0004 -0.0008}}
+set psrr_fits [list [psrr_fit_of $psrr_shares 0.67e-6 1.5e-6] [psrr_fit_of $psrr_shares 0.67e-6 2.0e-6] \
+    [psrr_fit_of $psrr_shares 1.0e-6 1.5e-6]]
+proc psrr_rounded {shares} {
+    return [lmap share $shares {lmap x $share {format %.6f $x}}]
+}
+check psrr_separate {psrr_rounded [measure::separate_instants 1e6 $psrr_fits]} [psrr_rounded $psrr_shares]
+check psrr_separate_reversed {psrr_rounded [measure::separate_instants 1e6 [lreverse $psrr_fits]]} [psrr_rounded $psrr_shares]
+check_error psrr_separate_same_delays {
+    measure::separate_instants 1e6 [list [lindex $psrr_fits 0] [lindex $psrr_fits 0] [lindex $psrr_fits 2]]
+} "*singular*"
+check_error psrr_separate_two {measure::separate_instants 1e6 [lrange $psrr_fits 0 1]} "*three fits*"
 
 # a run of the bench as the record and the plot read it, its lines out of frequency order
 source [file join [file dirname $here] scripts psrr_runs.tcl]
