@@ -151,9 +151,11 @@ psrr-record: build $(GDS)
 
 psrr-runs: $(PSRR_CORNERS:%=build/psrr/%.log)
 
+# signoff sim exits non-zero where a row is missed, which the record must still show, so the
+# log keeps the exit status and the record reads the bench's own figures, failing where any is missing
 build/psrr/%.log:
 	@mkdir -p $(@D)
-	signoff sim $(CONFIG) psrr --corner $* --out build/psrr/$* > $@ 2>&1 || { cat $@; exit 1; }
+	signoff sim $(CONFIG) psrr --corner $* --out build/psrr/$* > $@ 2>&1; echo "exit: $$?" >> $@
 
 # the sequencer through the stock OpenROAD flow on sky130hd, with its slack and routed DRC
 seqflow:

@@ -296,3 +296,43 @@ from its layout where the row says so.
        sb). The worst is now 0.73 mV (ff_hot).
      - overload bench at every corner, row overload_recovery (1 mV);
        doc/notes/channel-overload-recovery.md and doc/notes/layout-hold-track-ends.md.
+   * - 34
+     - A 10 mV, 1.13 MHz sine on vdda moved dark pixels by up to 2.6 mV at tt in short frames.
+       In the 1200-slot frame, whose samples lie 199 us apart, the worst dark pixel moved by
+       383 e- per mV of ripple at tt and 419 at ss_cold. The pix-side input device's well on
+       vdda put 40 to 50 fF of vdda onto the summing node, the reset switch's PMOS half added its
+       overlap, the reference's current rose with vdda by 5% per volt (15 to 23% at 1 MHz), and
+       the amplifier's Miller capacitor tied vout to a stage that follows vdda.
+     - major
+     - The input pair's wells sit on the cascoded tail and the reset switch is an NMOS alone.
+       The reference has cascoded mirrors and two small capacitors that cancel the ripple
+       current of its own load. A capacitor on the amplifier's mirror gate supplies the current
+       that the Miller capacitor draws as stage1 follows vdda. The CTIA alone now holds -54.7 /
+       -54.0 / -53.8 dB (tt / ss_cold / ff_hot), and the read path -51.7 dB at tt. The channel
+       reads 10.46 / 12.13 / 10.52 e- per mV against 10, so the row is missed after three
+       attempts: each sample carries about 2.2 e- per mV that opens with its switch.
+     - psrr bench at every corner (rows psrr_vdda, pending, psrr_vddl, psrr_check),
+       ctia_supply_rejection and read_path_supply_rejection rows, the planted fault
+       ctia_input_well_on_vdda; runs/psrr-attempts.md, runs/psrr.md (``make psrr-record``);
+       doc/notes/ctia-supply-paths.md, bias-supply-rejection.md and diffamp-supply-rejection.md.
+   * - 35
+     - Plan: at x4 the CTIA's closed-loop output resistance triples, so the kick of a signal hold
+       capacitor that held a bright pixel would leave about 1 mV after two slots at ss_cold.
+     - major
+     - sX closes in slot frame_len-4 and still opens at the end of frame_len-2, so the CDS
+       interval and every sampling edge stay where they were. At x1 the change took the
+       overload row at ss_cold from 1.74 to 0.76 mV before the layout's shields did the rest
+       (row 33).
+     - seqbench (frame-shape check of sX), overload bench at every corner; the lag rows at x4
+       come with the gain ranges.
+   * - 36
+     - Plan: indirect compensation through a cascode in the amplifier's first stage for its
+       supply rejection. Built, it met -48.8 dB at tt but left a loop-gain shelf just under 0 dB
+       from 90 to 210 MHz, a gain margin of 4 to 5 dB that the phase-margin row does not see, and
+       215 e- of noise against 200.
+     - major
+     - The Miller capacitor stays, and a 4.1 pF capacitor behind 0.7 kOhm on the mirror gate
+       cancels its supply current. No current is added, noise is 176.2 e- at tt, and the gain
+       margin is printed and held to 10 dB.
+     - stability bench, rows diffamp_phase_margin and diffamp_gain_margin; diffamp_psrr,
+       row read_path_supply_rejection; runs/psrr-attempts.md, read path attempts 1 to 3.

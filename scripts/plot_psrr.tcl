@@ -20,6 +20,6 @@ plots::draw psrr.gp $png [dict create \
     curves [file join $data curves.txt] \
     titles [join $titles] \
     runs [llength $runs] \
-    vddl [format %.2g $vddl] \
+    vddl $vddl \
     source [dict get [lindex $runs 0] source]]
 puts "$png: psrr bench at [join [lmap run $runs {dict get $run corner}] {, }], [dict get [lindex $runs 0] source]"

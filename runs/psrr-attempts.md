@@ -1,4 +1,42 @@
-# Read path supply rejection, attempts
+# Supply rejection, attempts
+
+## The channel's row, psrr_vdda
+
+Row: at most 10 e- per mV of vdda ripple from 10 kHz to 1 MHz against a dark pixel of the
+1200-slot frame, referred to the input, at every corner. Each figure below comes from
+`signoff sim signoff/weicds.toml psrr --corner CORNER --out build/try/FOLDER` on the channel with
+the drawn core extracted and the other blocks as schematics. The bench grew while the attempts
+ran. Up to attempt 3's first line it gave the .ac figure alone. From then on it also runs short
+frames under 10 mV of ripple in three timings, which separate what the ripple leaves at the
+reset sample, the signal sample and the read, and it adds what their sum exceeds the .ac figure
+by to the whole curve.
+
+| Design | tt | ss_cold | ff_hot | Run |
+|---|---|---|---|---|
+| Before (pair wells on vdda, Miller amplifier) | 383.2 | 419.1 | not run | psrr_tt, psrr_ss_cold |
+| Attempt 1: CTIA supply paths (pair wells on the tail, NMOS-only reset switch, cascoded tail and bias units, vbp filter) | 26.5 | not run | not run | psrr_tt2 |
+| Attempt 2: reference with cascoded mirrors and ripple cancellation | 17.2 | 27.9 | not run | psrr3_tt, psrr3_ss_cold |
+| Attempt 3: amplifier's mirror-gate cancellation capacitor, .ac alone | 5.93 | 7.70 | 5.98 | psrr4_* |
+| Attempt 3, with the short frames' excess at 683 kHz | 10.46 | 12.13 | 10.52 | psrr6_* |
+
+Attempt 1 is the CTIA's (doc/notes/ctia-supply-paths.md), attempt 2 the reference's
+(doc/notes/bias-supply-rejection.md) and attempt 3 the amplifier's, whose own three attempts are
+below. Each moved the figure by what its block held, and the row is still missed by 5 to 21%.
+
+What holds it now, from the short frames at 683 kHz (e- per mV, tt / ss_cold / ff_hot): the
+reset sample takes 4.05 / 4.45 / 3.95 and the signal sample 4.29 / 4.75 / 4.16, where .ac puts
+about 1.9 / 2.4 / 1.8 on each (its figure at 683 kHz less the read share, halved), and the read takes 1.70 / 1.81 / 2.28, as .ac does. So each
+sample carries about 2.2 e- per mV that .ac cannot see. It samples vdda at the instant the
+switch opens. The sampling switch's channel charge, which follows the gate's high level and so
+vdda, explains about a third of it by hand (2.9 fF of channel, half of it onto 2 pF, 0.7 uV per
+mV). The rest is not found. The next step is to find that term with a transient that moves a
+ripple burst across the rX edge alone, then to take the switch gates' high level off vdda or to
+cancel the charge with a dummy switch in the drawn bank.
+
+The figures at 1.13 MHz were 11.98 / 15.41 / 10.95 for the short frames' sum against 8.02 /
+11.63 / 6.75 from .ac (psrr5_*); 683 kHz lies inside the row's band, near its worst.
+
+## The read path's row, read_path_supply_rejection
 
 Row: vdda to vout of the read path at most -46 dB from 10 kHz to 1 MHz at tt, ss_cold and
 ff_hot (diffamp_psrr.vdda_vout_db_worst), goal -50 dB. Every figure comes from the schematic
@@ -10,7 +48,7 @@ signoff's decks run by hand with ngspice in signoff's compatibility mode, one de
 margin below the loop gain at the first phase crossing of -180 deg or, if higher, wherever the
 phase lies beyond it.
 
-## Attempt 1: indirect compensation through NMOS cascodes
+### Read path attempt 1: indirect compensation through NMOS cascodes
 
 NMOS cascodes (240/0.5) between the input pair and the mirror, with their own 10 uA bias stack
 and 1 pF on casc_gate, and the 4.8 pF Miller capacitor moved from stage1 to the low-impedance
@@ -34,7 +72,7 @@ near the crossover leaves a loop-gain shelf just under 0 dB from 90 to 210 MHz, 
 margin is about 4 dB while the phase margin looks fine. The noise row failed (215 against 200
 e-). Not kept.
 
-## Attempt 2: cancellation capacitor on the mirror gate
+### Read path attempt 2: cancellation capacitor on the mirror gate
 
 A 45/45 MIM capacitor (about 4.1 pF) from the mirror gate to vss, nothing else changed. The
 diode xm3 charges it, so the mirror gate lags vdda and xm4 delivers s Cm vdda into stage1. That
@@ -70,7 +108,7 @@ phase margin by 7 to 10 deg, and noise_e rose by 1.2 e-. Every row that was run 
 supply row met its goal, but the noise rise led to attempt 3. Power, power-down, wake, frame,
 inl and offset were not run for attempt 2.
 
-## Attempt 3: the same capacitor behind 0.7 kOhm
+### Read path attempt 3: the same capacitor behind 0.7 kOhm
 
 xrm, one res_high_po of w=1 l=1.2 (about 0.7 kOhm, the zero resistor's size), in series with the
 capacitor of attempt 2. Above 1 / (2 pi Rm Cm), about 55 MHz, the capacitor's impedance is
