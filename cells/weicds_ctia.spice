@@ -74,7 +74,8 @@ xbpl boost_load shift_l boost_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 nf=
 * four n units, 40 uA
 xbtl boost_tail vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * boost compensation
-* 0.65 pF holds the boost loop's crossover below the fold_r pole, 74 deg at worst (0.45 pF left 54)
+* 0.65 pF holds the boost loop's crossover below the fold_r pole, 74 deg at worst over the
+* three corners and 62.5 deg at ss, -20 C, 3.0 V with low passives (0.45 pF left 54)
 xcbst casc_r vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 * mirror load, p unit size, low gm against the pair
 xbll boost_load boost_load vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58

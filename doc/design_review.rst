@@ -6,7 +6,9 @@ specification followed. Rows 17 to 25 are cases found in the first whole channel
 crossings and its drawn core, and rows 26 to 32 cases found by reading the landed channel as a
 whole (cells, benches, measurements, model, layout script and extraction) and by trying the
 specification's calls on a fresh clone. Row 33 is the channel's recovery from a pixel far beyond
-full scale. Each row below is a failing case that held for the plan, how severe it
+full scale, rows 34 to 36 its supply rejection and the timing change made with it, and rows 37
+to 39 what a reading of the changed CTIA, reference and amplifier found, with runs at the
+crossings. Each row below is a failing case that held for the plan, how severe it
 was, what was changed, and the run that now covers it. Figures are from the schematic, in the
 run named (``signoff run`` or ``signoff sim`` at the corner given), with the core extracted
 from its layout where the row says so.
@@ -336,3 +338,32 @@ from its layout where the row says so.
        margin is printed and held to 10 dB.
      - stability bench, rows diffamp_phase_margin and diffamp_gain_margin; diffamp_psrr,
        row read_path_supply_rejection; runs/psrr-attempts.md, read path attempts 1 to 3.
+   * - 37
+     - Review of the changed CTIA: the new cascode on the boost mirror leaves its load xblr in
+       triode at ss, -20 C, 3.0 V with low passives (0.347 V across it against 0.364 V of vdsat)
+       and 30 mV to spare at ff, 85 C, 3.0 V with low passives. ctia_supply_rejection reads -51.2
+       and -50.8 dB there against -52, with ideal bias lines too.
+     - major
+     - Open. A side run with xbll and xblr at W 10, L 1 read -53.6 and -52.8 dB and raised the
+       boost margin from 62.5 to 68.9 deg at the first crossing. It waits for the noise and
+       stability runs that must go with it. Listed in signoff/pending.
+     - ctia_psrr and stability through benches/crossings.toml at both crossings.
+   * - 38
+     - Review of the changed amplifier: read_path_supply_rejection reads -42.1 dB at ff, 85 C,
+       3.0 V with low passives against -46, flat to 300 kHz, where the amplifier's DC gain is
+       45 dB. Without the new capacitor it reads -41.0 dB, so the share comes through the sink
+       bias, which mirrors from vdda.
+     - major
+     - Open. The sink bias is to be taken off vdda (a cascode, or a path from vbn). Listed in
+       signoff/pending.
+     - diffamp_psrr through benches/crossings.toml at the three crossings.
+   * - 39
+     - Review: runs/crossings.md predates the supply-rejection changes and ``make crossings``
+       runs no supply-rejection block bench, so rows 37 and 38 went unseen. The CTIA's comment
+       gave the boost loop 74 deg at worst and a reference note 0.31 V of headroom at every
+       corner, both true at the three corners only (62.5 deg and 0.175 V at ss, -20 C, 3.0 V
+       with low passives).
+     - minor
+     - The comment and the note name the corners their figures hold at. The crossings' record
+       and its bench list are listed in signoff/pending.
+     - review runs of stability and bias_psrr at that crossing.

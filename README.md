@@ -23,52 +23,57 @@ controls to the analog supply, and a SystemVerilog sequencer runs the timing.
 
 The core (bank, followers and select switches) is drawn in Magic and extracted, and every
 channel bench simulates that extracted netlist. The other blocks are schematics. Each figure
-below comes from `signoff sim signoff/weicds.toml BENCH --corner CORNER` at the three locked
-corners: tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -20 C, high resistance and capacitance) and
-ff_hot (ff, 3.6 V, 85 C, low resistance and capacitance), and the worst corner is given. The
-offset figure is the sigma of 30 fixed-seed mismatch samples at tt. The noise figure is an
-estimate from `.noise` and kT/C terms, because ngspice has no periodic noise analysis and its
-devices are silent in transient. Its read path takes the followers' schematic with the
-extracted wiring of the gate lines and buses added. CI's `signoff run signoff/weicds.toml` on a
-clean clone gave the same figures. signoff words each row "met on the schematic" because the
-blocks other than the core stay schematics.
+below is the worst over the three locked corners, tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -20 C,
+high resistance and capacitance) and ff_hot (ff, 3.6 V, 85 C, low resistance and capacitance),
+from CI's `signoff run signoff/weicds.toml` on a clean clone of commit 9d4a82f (its report.json
+and bench logs). The offset figure is the sigma of 30 fixed-seed mismatch samples at tt. The
+noise figure is an estimate from `.noise` and kT/C terms, because ngspice has no periodic noise
+analysis and its devices are silent in transient. Its read path takes the followers' schematic
+with the extracted wiring of the gate lines and buses added. signoff words each row "met on the
+schematic" because the blocks other than the core stay schematics.
 
 | Row | Limit | Figure | Where | Source | Bench |
 |---|---|---|---|---|---|
 | Conversion gain, typical | 0.95 to 1.05 uV/e- | 0.980 | tt | extracted core | frame |
 | Conversion gain, every corner | 0.8 to 1.2 uV/e- | 0.867 to 1.110 | ss_cold, ff_hot | extracted core | frame |
-| INL, 2% to 95% of full scale | 0.3% | 0.064% | ss_cold | extracted core | inl |
-| Input-referred noise | 200 e- rms | 176.1 | tt | estimate, extracted wiring | noise |
-| Bus settling to 1 mV, reset rise / fall | 75 ns | 47.4 / 26.6 | ss_cold | extracted core | settle |
-| Bus settling to 1 mV, signal rise / fall | 75 ns | 34.7 / 45.8 | ss_cold | extracted core | settle |
-| Bank A to B offset, sigma of 30 samples | 2 mV | 0.072 | tt | extracted core | offset |
-| Active power at 3.3 V | 7.5 mW | 6.64 | tt | extracted core | power |
-| Power-down current, vdda + vref_out + vref_ctia | 2 uA | 0.187 | ff_hot | extracted core | powerdown |
+| INL, 2% to 95% of full scale | 0.3% | 0.080% | ss_cold | extracted core | inl |
+| Input-referred noise | 200 e- rms | 176.2 | tt | estimate, extracted wiring | noise |
+| Bus settling to 1 mV, reset rise / fall | 75 ns | 47.1 / 26.9 | ss_cold | extracted core | settle |
+| Bus settling to 1 mV, signal rise / fall | 75 ns | 34.2 / 44.8 | ss_cold | extracted core | settle |
+| Bank A to B offset, sigma of 30 samples | 2 mV | 0.089 | tt | extracted core | offset |
+| Active power at 3.3 V | 7.5 mW | 6.62 | tt | extracted core | power |
+| Power-down current, vdda + vref_out + vref_ctia | 2 uA | 0.274 | ff_hot | extracted core | powerdown |
 | Wake-up to first pixel within 1 mV | 5 us | 4.42 | ss_cold | extracted core | wake |
-| CTIA phase margin, reset and integrating | 60 deg | 65.1 | ff_hot | schematic | stability |
-| Difference amplifier phase margin, 2 pF | 60 deg | 74.8 | ff_hot | schematic | stability |
+| CTIA phase margin, reset and integrating | 60 deg | 66.2 | ss_cold | schematic | stability |
+| Difference amplifier phase margin, 2 pF | 60 deg | 74.3 | ff_hot | schematic | stability |
 | Reference start-up, supply ramp and pd release | 2 us | 1.64 | ss_cold | schematic | startup |
-| Noise, stretch | 140 e- rms | 176.1 (missed) | tt | estimate, extracted wiring | noise |
-| Dynamic range, stretch | 74 dB | 73.58 (missed) | ff_hot | estimate, extracted wiring | noise |
-| Lag, dark after bright, read slot 5 (own row) | 1 mV | 0.802 | ff_hot | extracted core | frame |
-| Dark spread, read slot frame_len-1 (own row) | 1 mV | 0.392 | ss_cold | extracted core | frame_late |
-| INL under constant light, 40-slot frames (own row) | 0.3% | 0.138% | ss_cold | extracted core | inl_light |
-| CTIA phase margin at ff, 85 C, 3.0 V (own row) | 60 deg | 64.4 | ff_hot at 3.0 V | schematic | stability |
-| CTIA gain-boost loop phase margin (own row) | 60 deg | 71.5 | tt | schematic | stability |
-| Overload recovery, next two dark pixels of each bank after 1.5 to 10 times full scale (own row) | 1 mV | 0.730 | ff_hot | extracted core | overload |
-| Drift before wake-up release, vout / buses / hold nodes (own rows) | 0.1 mV | 0.0004 / 0.0032 / 0.0023 | ff_hot | extracted core | wake |
-| Model against the channel, mid-scale output | 3 mV | 0.76 | ff_hot | model and extracted core | model |
-| Model against the channel at 25% / 90% of full scale (own rows) | 3 mV | 0.77 / 1.33 | ss_cold / ff_hot | model and extracted core | model |
+| Noise, stretch | 140 e- rms | 176.2 (missed) | tt | estimate, extracted wiring | noise |
+| Dynamic range, stretch | 74 dB | 73.59 (missed) | ff_hot | estimate, extracted wiring | noise |
+| Lag, dark after bright, read slot 5 (own row) | 1 mV | 0.636 | ff_hot | extracted core | frame |
+| Dark spread, read slot frame_len-1 (own row) | 1 mV | 0.373 | ss_cold | extracted core | frame_late |
+| INL under constant light, 40-slot frames (own row) | 0.3% | 0.136% | ss_cold | extracted core | inl_light |
+| CTIA phase margin at ff, 85 C, 3.0 V (own row) | 60 deg | 68.3 | ff_hot at 3.0 V | schematic | stability |
+| CTIA gain-boost loop phase margin (own row) | 60 deg | 74.0 | ff_hot | schematic | stability |
+| Difference amplifier gain margin, 2 pF (own row) | 10 dB | 24.96 | ff_hot | schematic | stability |
+| Overload recovery, next two dark pixels of each bank after 1.5 to 10 times full scale (own row) | 1 mV | 0.621 | ff_hot | extracted core | overload |
+| vdda ripple against a dark pixel of the 1200-slot frame, 10 kHz to 1 MHz (own row) | 10 e-/mV | 12.13 (missed, open) | ss_cold | .ac and short frames, extracted core | psrr |
+| vddl ripple against a dark pixel, 10 kHz to 1 MHz (own row) | 10 e-/mV | 1.5e-9 | ss_cold | .ac, extracted core | psrr |
+| Short frames under vdda ripple, worst misfit against the fitted ripple (own row) | 25% | 0.8% | ss_cold | extracted core | psrr |
+| CTIA alone, vdda to the held sample, 10 kHz to 1 MHz (own row) | -52 dB | -53.8 | ff_hot | schematic | ctia_psrr |
+| Read path, vdda to vout, 10 kHz to 1 MHz (own row) | -46 dB | -49.4 | ff_hot | schematic | diffamp_psrr |
+| Drift before wake-up release, vout / buses / hold nodes (own rows) | 0.1 mV | 0.0004 / 0.0032 / 0.0144 | ff_hot | extracted core | wake |
+| Model against the channel, mid-scale output | 3 mV | 0.90 | ss_cold | model and extracted core | model |
+| Model against the channel at 25% / 90% of full scale (own rows) | 3 mV | 0.74 / 1.34 | ss_cold / ff_hot | model and extracted core | model |
 | Sequencer testbench failures | 0 | 0 | none | RTL and model in Icarus | seqbench |
 | Sequencer reset test, unknown outputs | 0 | 0 | none | RTL in Icarus | seqbench |
 | Sequencer setup / hold slack, ss 100 C 1.60 V, 5% derate | 0 ns | 15.12 / 0.905 | slow | routed layout | seqflow |
 | Sequencer setup / hold slack, ff -40 C 1.95 V, 5% derate | 0 ns | 17.94 / 0.204 | fast | routed layout | seqflow |
 | Sequencer routed DRC violations | 0 | 0 | none | routed layout | seqflow |
 
-The noise at tt is made of the CTIA (113.5 uV after CDS from 100 Hz, and a bound of 0.7 uV
+The noise at tt is made of the CTIA (113.6 uV after CDS from 100 Hz, and a bound of 0.7 uV
 below it), the kT/C of the reset and signal samples (45.6 uV each), the precharge kT/C after
 charge sharing (11.3 uV each gate), the followers and buses (23.5 uV), the select switches'
-on-resistance (22.6 uV), the difference amplifier (112.0 uV from 0.1 Hz) and the read path's
+on-resistance (22.5 uV), the difference amplifier (112.1 uV from 0.1 Hz) and the read path's
 1/f noise from 1 mHz to 0.1 Hz (10.9 uV), all referred to the CTIA output, where 1 uV is one
 electron. The bench measures the sampling path (13.1 kOhm, high-po and switch) and a select
 switch (1.25 kOhm) at the dark hold level, and the gate lines come from the extraction, so each
@@ -100,8 +105,8 @@ ramp of the followers), every control going through a kit buffer and a level shi
 channel. Its gains are chords between the 20% and 80% pixels, and it carries the square terms of
 the CTIA and the followers. It then runs the model and the transistor channel on the same pixels
 and judges them at 25%, 50% and 90% of full scale, away from the calibration points. The two agree
-within 0.21, 0.20 and 0.25 mV at tt, 0.66, 0.77 and 0.71 mV at ss_cold and 0.76, 0.65 and 1.33 mV
-at ff_hot (mid-scale, 25% and 90%). The model bench prints every parameter, so `make model-check`
+within 0.28, 0.12 and 0.26 mV at tt, 0.90, 0.74 and 0.76 mV at ss_cold and 0.84, 0.64 and 1.34 mV
+at ff_hot (mid-scale, 25% and 90%), in CI's run. The model bench prints every parameter, so `make model-check`
 shows them at one corner. runs/model-attempts.md records its four attempts.
 
 The sequencer's own testbench, rtl/weicds_seq_tb.sv, runs in Icarus with eight self-checking
@@ -117,8 +122,29 @@ step makes it slow, and takes about 11 s (`signoff sim signoff/weicds.toml seqbe
 time under a 5% derate. The flow reads the RTL with Yosys's own SystemVerilog reader, because
 read_slang refuses the pd flip-flops (doc/notes/seqflow-slang-reader.md).
 
-signoff/pending lists what is still open: the two stretch rows and the CTIA's low-end block
-target. No row of the specification is open.
+A 10 mV sine on vdda used to move dark pixels by up to 2.6 mV at tt (383 e- per mV of ripple
+in the 1200-slot frame, whose samples lie 199 us apart, so CDS cancels nothing there). The CTIA's
+input pair now has its wells on its cascoded tail and its reset switch is an NMOS alone, the
+reference has cascoded mirrors and two small capacitors that cancel its own load's ripple
+current, and a capacitor behind 0.7 kOhm on the difference amplifier's mirror gate supplies the
+current that its Miller capacitor draws as the first stage follows vdda. The psrr bench holds the
+channel in its sampling and read phases for .ac, and runs short frames under a 683 kHz ripple in
+three timings to separate what the ripple leaves at the reset sample, the signal sample and the
+read, since .ac cannot see what a switch samples as it opens. The channel now reads 10.46, 12.13
+and 10.52 e- per mV (tt, ss_cold, ff_hot) against 10, about 4.5 of it in the two samples beyond
+what .ac predicts (runs/psrr.md, doc/psrr.png). vddl does not reach the analog nodes.
+
+After a pixel at 1.5 to 10 times full scale, the next two dark pixels of each bank lie within
+0.62 mV of the quiet dark level (overload bench, ff_hot). sX now closes in slot frame_len-4 and
+still opens at the end of frame_len-2, so the CTIA has three slots to recover from the kick of a
+hold capacitor that held a bright pixel, and the core's m5 shields between the hold tracks run
+down to the hold rails (doc/notes/channel-overload-recovery.md).
+
+signoff/pending lists what is still open: the vdda supply-rejection row (missed after three
+recorded attempts, runs/psrr-attempts.md), two supply-rejection cases at the crossings that a
+review of the changed blocks found (doc/design_review.rst, rows 37 and 38) with the stale
+crossings record, the two stretch rows and the CTIA's low-end block target. No row of the
+specification is open.
 
 ## Using it
 
@@ -158,12 +184,20 @@ takes about 4 minutes. `make plots` runs the inl, noise, settle and wake benches
 and draws doc/transfer.png, doc/noise.png, doc/settling.png and doc/wakeup.png with gnuplot
 (Debian's gnuplot-nox, which CI does not need).
 
+`make psrr-record` runs the supply-rejection bench at each corner and writes runs/psrr.md: the
+whole curve to 6.3 MHz for vdda and vddl, and the short frames' shares at the reset sample, the
+signal sample and the read. It takes about 10 minutes on 8 cores, and the same runs draw
+doc/psrr.png (`tclsh scripts/plot_psrr.tcl doc/psrr.png build/psrr/tt build/psrr/ss_cold
+build/psrr/ff_hot`, or `make plots`).
+
 `make crossings` runs each block's shortest bench at the crossings of process, supply,
 temperature and passives (benches/crossings.toml, kept outside signoff/ so that CI does not run
 it), plus inl_light at ss with low passives, and writes runs/crossings.md. It takes about 6
-minutes on 8 cores. In its last run every row that reads those benches was met at every
-crossing, the thinnest being the CTIA's gain-boost loop at ss, -20 C, 3.0 V with low passives
-(60.1 deg against 60).
+minutes on 8 cores. Its last run, runs/crossings.md, predates the supply-rejection changes,
+and it runs none of the supply-rejection block benches. A review of those changes ran stability,
+ctia_psrr, diffamp_psrr, bias_psrr and startup at the crossings: the gain-boost loop keeps
+62.5 deg at ss, -20 C, 3.0 V with low passives, and ctia_supply_rejection (-51.2 and -50.8 dB)
+and read_path_supply_rejection (-42.1 dB) miss at two crossings, listed in signoff/pending.
 
 Full scale under constant light needs frame_len of at least 40. The CTIA integrates from the end
 of reset to the next reset (frame_len-2 slots) while CDS sees frame_len-6 of them, so in shorter
@@ -176,20 +210,25 @@ repository. It runs the benches at every corner and holds each figure to the spe
 for the drawn core it also runs DRC, LVS and extraction. Only its last line `SIGNOFF PASS` is
 signed off. CI (`.ci/run`) builds the sequencer and the layout, runs `make check`, prints
 signoff/pending and runs `signoff run` whole on signoff/weicds_core.toml and
-signoff/weicds.toml. On a clean clone with an empty HOME both ended in `SIGNOFF PASS`, in a wall
-time of 846 s on 8 cores, with the benches of every corner, the 30 offset samples, the model
-bench, the sequencer's testbench and its flow running side by side. The two stretch rows are
-printed as missed (noise 176.1 e- against 140, dynamic range 73.58 dB at ff_hot against 74) and
-gate nothing. signoff/pending also keeps the CTIA's low-end block target, which no row judges.
+signoff/weicds.toml. On a clean clone of commit 9d4a82f with an empty HOME it exited 0 in a wall
+time of 1181 s on 8 cores: signoff/weicds_core.toml ended in `SIGNOFF PASS`, and
+signoff/weicds.toml in `SIGNOFF OPEN`, because its one failing row, psrr_vdda (12.13 e- per mV at
+ss_cold against 10), stands in signoff/pending. So the channel is not signed off. The benches of
+every corner, the 30 offset samples, the model bench, the sequencer's testbench and its flow run
+side by side. The two stretch rows are printed as missed (noise 176.2 e- against 140, dynamic
+range 73.59 dB at ff_hot against 74) and gate nothing. signoff/pending also keeps the CTIA's
+low-end block target, which no row judges.
 
-Four planted faults are patches in tests/faults that signoff applies to a copy. In the layout
+Five planted faults are patches in tests/faults that signoff applies to a copy. In the layout
 script one hold unit of C_RA is wired to C_SA (the array's last row reads DCBB), which LVS must
 refuse. In the CTIA the output compensation capacitor is typed 3.67 um wide in place of 36.7 um,
-which ctia_phase_margin must catch at every corner. In the channel the core's sel_a input takes
-the sequencer's 1.8 V line in place of the level shifter's output, so bank A's select switches
-leave a dead band at ss_cold that model_match must catch (the model's block runs drive sel_a
-through their own level shifter and cannot absorb it). In the sequencer sel falls together with
-valid, which the testbench's sel_through_valid case must catch.
+which ctia_phase_margin must catch at every corner, and the pix-side input device's well is tied
+to vdda in place of the tail, which ctia_supply_rejection must catch (-5.4 dB at tt against -52).
+That fault is aimed at the CTIA's own row because psrr_vdda is open. In the channel the core's
+sel_a input takes the sequencer's 1.8 V line in place of the level shifter's output, so bank A's
+select switches leave a dead band at ss_cold that model_match must catch (the model's block runs
+drive sel_a through their own level shifter and cannot absorb it). In the sequencer sel falls
+together with valid, which the testbench's sel_through_valid case must catch.
 
 ## Layout of the repository
 

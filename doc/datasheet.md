@@ -107,8 +107,9 @@ frame 0 and raises ready.
 
 ## Performance
 
-Each figure is the worst over the three corners, from `signoff sim signoff/weicds.toml BENCH
---corner CORNER` at each corner (the bench named) unless the run column says otherwise. "Extracted core" means that the channel ran
+Each figure is the worst over the three corners, from CI's `signoff run signoff/weicds.toml` (and
+signoff/weicds_core.toml for the drawn core's rows) on a clean clone of commit 9d4a82f, bench
+named, unless the run column says otherwise. "Extracted core" means that the channel ran
 with the drawn core's extracted netlist and the other blocks as schematics, "schematic" that the
 block's schematic alone was simulated, "estimate" that the figure comes from `.noise` and kT/C
 terms, and "model" that it comes from the real-number model. The sequencer's figures come from
@@ -118,18 +119,18 @@ Icarus and from its routed layout.
 |---|---|---|---|---|---|
 | Conversion gain, typical | 0.95 to 1.05 uV/e- | 0.980 | tt | extracted core | frame |
 | Conversion gain, every corner | 0.8 to 1.2 uV/e- | 0.867 and 1.110 | ss_cold, ff_hot | extracted core | frame |
-| INL, 2% to 95% of full scale | 0.3% | 0.064% | ss_cold | extracted core | inl |
-| Input-referred noise | 200 e- rms | 176.1 | tt | estimate, extracted wiring | noise |
-| Bus settling to 1 mV after 1.0 V, reset rise / fall | 75 ns | 47.4 / 26.6 | ss_cold | extracted core | settle |
-| Bus settling to 1 mV after 1.0 V, signal rise / fall | 75 ns | 34.7 / 45.8 | ss_cold | extracted core | settle |
-| Bank A to B offset, sigma of 30 mismatch samples | 2 mV | 0.072 | tt | extracted core | offset |
-| Active power from 3.3 V | 7.5 mW | 6.64 | tt | extracted core | power |
-| Power-down current, vdda, vref_out and vref_ctia | 2 uA | 0.187 | ff_hot | extracted core | powerdown |
+| INL, 2% to 95% of full scale | 0.3% | 0.080% | ss_cold | extracted core | inl |
+| Input-referred noise | 200 e- rms | 176.2 | tt | estimate, extracted wiring | noise |
+| Bus settling to 1 mV after 1.0 V, reset rise / fall | 75 ns | 47.1 / 26.9 | ss_cold | extracted core | settle |
+| Bus settling to 1 mV after 1.0 V, signal rise / fall | 75 ns | 34.2 / 44.8 | ss_cold | extracted core | settle |
+| Bank A to B offset, sigma of 30 mismatch samples | 2 mV | 0.089 | tt | extracted core | offset |
+| Active power from 3.3 V | 7.5 mW | 6.62 | tt | extracted core | power |
+| Power-down current, vdda, vref_out and vref_ctia | 2 uA | 0.274 | ff_hot | extracted core | powerdown |
 | Wake-up to first pixel within 1 mV (frame_len 10) | 5 us | 4.42 | ss_cold | extracted core | wake |
-| CTIA phase margin, reset and integrating | 60 deg | 65.1 | ff_hot | schematic | stability |
-| Difference amplifier phase margin, 2 pF | 60 deg | 74.8 | ff_hot | schematic | stability |
+| CTIA phase margin, reset and integrating | 60 deg | 66.2 | ss_cold | schematic | stability |
+| Difference amplifier phase margin, 2 pF | 60 deg | 74.3 | ff_hot | schematic | stability |
 | Reference start-up, supply ramp and pd release | 2 us | 1.64 | ss_cold | schematic | startup |
-| Model against the channel, mid-scale output | 3 mV | 0.76 | ff_hot | model and extracted core | model |
+| Model against the channel, mid-scale output | 3 mV | 0.90 | ss_cold | model and extracted core | model |
 | Sequencer testbench failures | 0 | 0 | none | RTL and model in Icarus | seqbench |
 | Sequencer reset test, unknown outputs | 0 | 0 | none | RTL in Icarus | seqbench |
 | Sequencer setup slack, ss 100 C 1.60 V, 5% derate | 0 ns | 15.12 | slow | routed layout | seqflow |
@@ -137,20 +138,26 @@ Icarus and from its routed layout.
 | Sequencer setup slack, ff -40 C 1.95 V, 5% derate | 0 ns | 17.94 | fast | routed layout | seqflow |
 | Sequencer hold slack, ff -40 C 1.95 V, 5% derate | 0 ns | 0.204 | fast | routed layout | seqflow |
 | Sequencer routed DRC violations | 0 | 0 | none | routed layout | seqflow |
-| Noise, stretch | 140 e- rms | 176.1 (missed) | tt | estimate, extracted wiring | noise |
-| Dynamic range, stretch | 74 dB | 73.58 (missed) | ff_hot | estimate, extracted wiring | noise |
-| Lag, dark pixel after a bright one, read slot 5 | 1 mV | 0.802 | ff_hot | extracted core | frame |
-| Dark spread, read slot frame_len-1 | 1 mV | 0.392 | ss_cold | extracted core | frame_late |
-| INL under constant light, 40-slot frames | 0.3% | 0.138% | ss_cold | extracted core | inl_light |
-| CTIA phase margin at ff, 85 C, 3.0 V | 60 deg | 64.4 | ff_hot at 3.0 V | schematic | stability |
-| CTIA gain-boost loop phase margin, reset and integrating | 60 deg | 71.5 | tt | schematic | stability |
-| Next two dark pixels of each bank after 1.5 to 10 times full scale | 1 mV | 0.730 | ff_hot | extracted core | overload |
+| Noise, stretch | 140 e- rms | 176.2 (missed) | tt | estimate, extracted wiring | noise |
+| Dynamic range, stretch | 74 dB | 73.59 (missed) | ff_hot | estimate, extracted wiring | noise |
+| Lag, dark pixel after a bright one, read slot 5 | 1 mV | 0.636 | ff_hot | extracted core | frame |
+| Dark spread, read slot frame_len-1 | 1 mV | 0.373 | ss_cold | extracted core | frame_late |
+| INL under constant light, 40-slot frames | 0.3% | 0.136% | ss_cold | extracted core | inl_light |
+| CTIA phase margin at ff, 85 C, 3.0 V | 60 deg | 68.3 | ff_hot at 3.0 V | schematic | stability |
+| CTIA gain-boost loop phase margin, reset and integrating | 60 deg | 74.0 | ff_hot | schematic | stability |
+| Next two dark pixels of each bank after 1.5 to 10 times full scale | 1 mV | 0.621 | ff_hot | extracted core | overload |
 | Drift of vout over the last us before wake-up release | 0.1 mV | 0.0004 | ff_hot | extracted core | wake |
 | Drift of either bus over the last us before release | 0.1 mV | 0.0032 | ff_hot | extracted core | wake |
-| Drift of any hold node over the last us before release | 0.1 mV | 0.0023 | ff_hot | extracted core | wake |
-| Model against the channel at 25% of full scale | 3 mV | 0.77 | ss_cold | model and extracted core | model |
-| Model against the channel at 90% of full scale | 3 mV | 1.33 | ff_hot | model and extracted core | model |
-| Drawn core, bus settling to 1 mV, own loads | 75 ns | 38.5 | ss_cold | extracted core | core_step (signoff/weicds_core.toml) |
+| Drift of any hold node over the last us before release | 0.1 mV | 0.0144 | ff_hot | extracted core | wake |
+| Model against the channel at 25% of full scale | 3 mV | 0.74 | ss_cold | model and extracted core | model |
+| Model against the channel at 90% of full scale | 3 mV | 1.34 | ff_hot | model and extracted core | model |
+| Difference amplifier gain margin, 2 pF | 10 dB | 24.96 | ff_hot | schematic | stability |
+| vdda ripple against a dark pixel of the 1200-slot frame, 10 kHz to 1 MHz | 10 e-/mV | 12.13 (missed, open) | ss_cold | .ac and short frames, extracted core | psrr |
+| vddl ripple against a dark pixel, 10 kHz to 1 MHz | 10 e-/mV | 1.5e-9 | ss_cold | .ac, extracted core | psrr |
+| Short frames under vdda ripple, worst misfit against the fitted ripple | 25% | 0.8% | ss_cold | extracted core | psrr |
+| CTIA alone, vdda to the held sample, 10 kHz to 1 MHz | -52 dB | -53.8 | ff_hot | schematic | ctia_psrr |
+| Read path, vdda to vout, 10 kHz to 1 MHz | -46 dB | -49.4 | ff_hot | schematic | diffamp_psrr |
+| Drawn core, bus settling to 1 mV, own loads | 75 ns | 38.3 | ss_cold | extracted core | core_step (signoff/weicds_core.toml) |
 | Drawn core, pre / pd_a_b / load_bias coupling to gate_rst less gate_sig | 0.1 fF | 0.001 / 0.002 / 0.012 | none | extracted core | couplings (signoff/weicds_core.toml) |
 
 The sequencer's Liberty corners are the kit's nearest to the logic supply's range (sky130_fd_sc_hd
@@ -189,6 +196,38 @@ voltage coefficient tracks between the input and feedback legs.
 
 The offset row is the sigma of 30 fixed-seed mismatch samples at tt. The other rows are single
 runs at each corner.
+
+## Supply rejection
+
+A long sensor puts thousands of channels on one vdda, so we give the worst change of a dark
+pixel for 1 mV of sine ripple on a supply, referred to the input. In the 1200-slot frame the
+reset sample, the signal sample and the read lie hundreds of microseconds apart and take the
+ripple at unrelated phases, so CDS cancels nothing above a few kHz and the three shares add.
+
+The curve below comes from .ac runs of the whole channel held in its sampling and read phases.
+.ac cannot see what a switch samples as it opens, so short frames under 10 mV at 683 kHz, run in
+three timings, separate the shares at the reset sample, the signal sample and the read. Their sum
+exceeds the .ac figure by about 4.5 e- per mV at every corner, almost all of it in the two
+samples, and that excess is added to the whole curve as if it were flat. Figures from `make
+psrr-record` (runs/psrr.md), extracted core:
+
+| Figure (e- per mV of ripple) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| vdda, worst from 10 kHz to 1 MHz (limit 10, missed) | 10.46 | 12.13 | 10.52 |
+| vdda, .ac alone | 5.93 | 7.70 | 5.98 |
+| short frames at 683 kHz: reset sample / signal sample / read | 4.05 / 4.29 / 1.70 | 4.45 / 4.75 / 1.81 | 3.95 / 4.16 / 2.27 |
+| vddl, worst from 10 kHz to 1 MHz | 1.1e-9 | 1.5e-9 | 9.2e-10 |
+
+The vdda row is missed by 5 to 21% after three design steps (the CTIA's supply paths, the
+reference's mirrors and the amplifier's Miller path, runs/psrr-attempts.md) and stays open. Above
+1 MHz the figure rises with the read path and the CTIA, to 62 to 131 e- per mV at 6.3 MHz. vddl
+reaches the analog nodes only through level shifters whose outputs sit on vdda or vss.
+
+![supply rejection](psrr.png)
+
+Worst dark-pixel change per mV of vdda ripple against frequency at tt, ss_cold and ff_hot,
+extracted core, .ac with the short frames' excess at 683 kHz added. Run: `signoff sim
+signoff/weicds.toml psrr --corner C --out build/psrr/C` (`make psrr-record`).
 
 ## Real-number model
 

@@ -9,5 +9,5 @@ between xmn9's drain voltage and vdsat (bias_psrr, ss_cold, schematic, run on th
 The wide diode now has its well on its own source. With a wide bottom diode (W 40, L 1) in the
 stack, the other corner failed instead. At ff_hot the low thresholds left xmp1 and xmp3 only
 0.084 V above vdsat, and the 10 kHz figure was 0.23% per volt (bias_psrr, ff_hot). The bottom
-diode is now half a p unit (W 5, L 2), which leaves at least 0.31 V at every corner (xmn9 at
+diode is now half a p unit (W 5, L 2), which leaves at least 0.31 V at the three corners (xmn9 at
 ss_cold is the least).
