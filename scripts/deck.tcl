@@ -130,3 +130,17 @@ proc deck::sequencer {root folder} {
     }
     return $built
 }
+
+# the netlist of a channel bench: every block of the channel, and the hold nodes' prefix under
+# the channel's instance, flat in the extracted core
+proc deck::channel_netlist {path} {
+    set netlist [measure::read_text $path]
+    set cells [deck::netlist_cells $netlist]
+    foreach cell {weicds_bias weicds_ctia weicds_core weicds_diffamp weicds_ls} {
+        if {$cell ni $cells} {
+            error "the netlist holds no $cell"
+        }
+    }
+    set bank [expr {[regexp -nocase -line {^\S+\s+xbank_ra\s} $netlist] ? "xcore.xbank_" : "xcore.xbank."}]
+    return [list $netlist $cells $bank]
+}

@@ -13,20 +13,8 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD PDK_ROOT} {
 set root [file normalize [file join [file dirname [info script]] ..]]
 set folder $env(SIGNOFF_DIR)
 set vdd $env(SIGNOFF_VDD)
-set netlist [measure::read_text $env(SIGNOFF_NETLIST)]
-set cells [deck::netlist_cells $netlist]
-foreach cell {weicds_bias weicds_ctia weicds_core weicds_diffamp weicds_ls} {
-    if {$cell ni $cells} {
-        error "the netlist holds no $cell"
-    }
-}
-
-# the hold nodes are flat in the extracted core
-if {[regexp -nocase -line {^\S+\s+xbank_ra\s} $netlist]} {
-    set hold_sa xcore.xbank_sa
-} else {
-    set hold_sa xcore.xbank.sa
-}
+lassign [deck::channel_netlist $env(SIGNOFF_NETLIST)] netlist cells bank
+set hold_sa ${bank}sa
 
 # calibration levels and judged levels, in electrons (full scale is a million)
 # The calibration levels must stay clear of the judged ones, so that no row agrees by construction.

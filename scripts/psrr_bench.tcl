@@ -17,20 +17,8 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST PDK_ROOT} {
 }
 set root [file normalize [file join [file dirname [info script]] ..]]
 set folder $env(SIGNOFF_DIR)
-set netlist [measure::read_text $env(SIGNOFF_NETLIST)]
-set cells [deck::netlist_cells $netlist]
-foreach cell {weicds_bias weicds_ctia weicds_core weicds_diffamp weicds_ls} {
-    if {$cell ni $cells} {
-        error "the netlist holds no $cell"
-    }
-}
-
-# the hold nodes are flat in the extracted core
-if {[regexp -nocase -line {^\S+\s+xbank_ra\s} $netlist]} {
-    set bank xdut.xcore.xbank_
-} else {
-    set bank xdut.xcore.xbank.
-}
+lassign [deck::channel_netlist $env(SIGNOFF_NETLIST)] netlist cells bank
+set bank xdut.$bank
 
 # the long frame's band, and the short frames: three timings {frame_len read_slot}, whose
 # delays from the reset sample to the signal sample and to the read differ by 82 and 123 deg at
