@@ -78,7 +78,7 @@ on-resistance (22.5 uV), the difference amplifier (112.1 uV from 0.1 Hz) and the
 electron. The bench measures the sampling path (13.1 kOhm, high-po and switch) and a select
 switch (1.25 kOhm) at the dark hold level, and the gate lines come from the extraction, so each
 follower gate carries 140.9 fF and the charge sharing is 0.934 at tt. The first pixel after
-wake-up lies within 0.30 mV of its settled value at every corner, after a 10 us sleep in which
+wake-up lies within 0.18 mV of its settled value at every corner (CI's run), after a 10 us sleep in which
 vout is held at vss, the signal bus follows it and the reset bus rests at vref_out.
 
 The drawn core alone is judged by its own configuration, `signoff run signoff/weicds_core.toml`:
@@ -169,8 +169,8 @@ capacitance for ss, as ss_cold, low for ff, as ff_hot, nominal otherwise), and R
 (nom, high or low) name others. Its first lines say which netlists and passives it ran.
 `make sim-record` runs it at tt, at the specification's call `make sim CORNER=ss TEMP=-20
 VDD=3.0` and at ff, 85 C, 3.6 V, and writes the output of each into runs/make-sim.md. There the
-5e5 e- pixel of the product frame reads 497005 e- at tt, 497887 e- at ss, -20 C, 3.0 V and
-498972 e- at ff, 85 C, 3.6 V, each at its own frame bench's gain.
+5e5 e- pixel of the product frame reads 500218 e- at tt, 500235 e- at ss, -20 C, 3.0 V and
+502868 e- at ff, 85 C, 3.6 V, each at its own frame bench's gain.
 `make noise` and `make wake` run those benches, and `make signoff` the whole sign-off.
 `make layout` draws the core from layout/weicds_core.tcl into
 build/layout/weicds_core.gds in a few seconds, `make drc`, `make lvs` and `make pex` check and

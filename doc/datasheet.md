@@ -256,22 +256,22 @@ line by 10 mV (1% of full scale), and the followers' headroom where the bus leav
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Cint (fF) | 160.1 | 182.4 | 139.5 |
-| CTIA square term (1/V) | -6.8e-4 | -7.5e-4 | -5.5e-4 |
-| CTIA level in reset (V) | 0.3995 | 0.3994 | 0.3995 |
-| CTIA level after reset (V) | 0.4255 | 0.4185 | 0.4333 |
-| CTIA linear swing, low / high (V) | 0.13 / 3.09 | 0.10 / 2.86 | 0.20 / 3.23 |
-| Sampling time constant (ns) | 29.9 | 36.1 | 24.5 |
-| Charge sharing, reset side | 0.9363 | 0.9432 | 0.9291 |
-| Charge sharing, signal side, bank A / B | 0.9377 / 0.9380 | 0.9444 / 0.9447 | 0.9308 / 0.9311 |
-| Follower gain, reset / signal | 0.9452 / 0.9531 | 0.9515 / 0.9560 | 0.9373 / 0.9471 |
-| Follower square term, reset / signal (1/V) | -3.5e-3 / -1.3e-4 | -8.8e-3 / -2.0e-3 | -2.1e-5 / 1.4e-3 |
-| Follower shift, reset / signal (V) | 1.1294 / 1.1145 | 1.2153 / 1.2018 | 1.0483 / 1.0320 |
-| Followers' headroom, bus (V) | 3.147 | 2.893 | 3.390 |
-| Bus time constant, reset / signal (ns) | 5.04 / 3.87 | 6.31 / 5.15 | 3.85 / 2.96 |
-| Difference amplifier gain | 1.0960 | 1.0952 | 1.0953 |
-| Output offset, bank A / B (mV) | -12.07 / -11.94 | -8.79 / -8.99 | -17.10 / -16.90 |
-| Output time constant (ns) | 36.5 | 45.7 | 28.8 |
+| Cint (fF) | 160.1 | 182.3 | 139.5 |
+| CTIA square term (1/V) | -7.1e-04 | -1.0e-03 | -5.7e-04 |
+| CTIA level in reset (V) | 0.4003 | 0.4008 | 0.4001 |
+| CTIA level after reset (V) | 0.4284 | 0.4210 | 0.4375 |
+| CTIA linear swing, low / high (V) | 0.35 / 3.12 | 0.38 / 2.86 | 0.19 / 3.27 |
+| Sampling time constant (ns) | 30.0 | 36.2 | 24.5 |
+| Charge sharing, reset side | 0.9364 | 0.9433 | 0.9293 |
+| Charge sharing, signal side, bank A / B | 0.9378 / 0.9384 | 0.9445 / 0.9448 | 0.9308 / 0.9312 |
+| Follower gain, reset / signal | 0.9453 / 0.9531 | 0.9515 / 0.9561 | 0.9374 / 0.9472 |
+| Follower square term, reset / signal (1/V) | -3.6e-03 / -1.5e-04 | -8.7e-03 / -2.0e-03 | -3.5e-05 / 1.4e-03 |
+| Follower shift, reset / signal (V) | 1.1296 / 1.1147 | 1.2155 / 1.2021 | 1.0489 / 1.0328 |
+| Followers' headroom, bus (V) | 3.147 | 2.893 | 3.388 |
+| Bus time constant, reset / signal (ns) | 5.04 / 3.87 | 6.31 / 5.00 | 3.84 / 2.96 |
+| Difference amplifier gain | 1.0961 | 1.0953 | 1.0954 |
+| Output offset, bank A / B (mV) | -12.05 / -11.69 | -8.78 / -8.98 | -17.09 / -16.88 |
+| Output time constant (ns) | 36.3 | 45.6 | 28.8 |
 
 Records too long for CI use the model with these parameters: runs/model-transfer.md holds the
 transfer curve and INL at 1% steps from 0 to 120% of full scale at each corner, and
@@ -303,7 +303,7 @@ settle --corner ss_cold --out build/plots/settle_ss_cold`.
 ![wake-up](wakeup.png)
 
 vout and valid after power-down release at tt, extracted core. The first valid pixel comes
-4.42 us after release, 0.30 mV from the sixth. Run: `signoff sim signoff/weicds.toml wake --corner
+4.42 us after release, 0.04 mV from the sixth. Run: `signoff sim signoff/weicds.toml wake --corner
 tt --out build/plots/wake_tt`.
 
 ![drawn core](layout.png)
