@@ -156,7 +156,6 @@ set shared [expr {[measure::printed $read_log shared_ff] * 1e-15}]
 set sharing [expr {$hold / $shared}]
 set follower_gain [measure::printed $read_log follower_gain]
 set read_gain [expr {$sharing * $follower_gain}]
-set electrons_per_volt [expr {1e-3 * $cint / 1.602177e-19 / $read_gain}]
 
 # each timing's pixels fitted with the ripple, then the three shares apart
 set fits {}
@@ -183,10 +182,12 @@ foreach run $runs timing $timings {
     set worst_misfit [expr {max($worst_misfit, [lindex $fit 4])}]
 }
 lassign [measure::separate_instants $check_frequency $fits] reset_share signal_share out_share
-set shares_volts [expr {[measure::magnitude $reset_share] + [measure::magnitude $signal_share] + [measure::magnitude $out_share]}]
-set transient_electrons [expr {$shares_volts * $electrons_per_volt}]
+# each share is at vout, so it goes back to the input as a read term does
+set transient_electrons 0.0
 foreach {name share} [list reset $reset_share signal $signal_share read $out_share] {
-    puts [format "check_%s_e_per_mv = %.4g" $name [expr {[measure::magnitude $share] * $electrons_per_volt}]]
+    set electrons [measure::ripple_electrons {0 0} $share $read_gain $cint]
+    set transient_electrons [expr {$transient_electrons + $electrons}]
+    puts [format "check_%s_e_per_mv = %.4g" $name $electrons]
 }
 puts [format "check_misfit_pct = %.1f" $worst_misfit]
 
