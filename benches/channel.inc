@@ -28,5 +28,6 @@ xpd pd_src vss vss vddl vddl pd sky130_fd_sc_hd__buf_2
 cpd pix vss 0.2p
 
 * channel and its output load
-xdut vdda vddl vss pix vref_ctia vref_out vout rst r1 s1 r2 s2 pre sel_a sel_b pd_a weicds
+xdut vdda vddl vss pix vref_ctia vref_out vout rst r1 s1 r2 s2 pre sel_a sel_b pd_a unit_b units_cd
++ weicds
 cload vout vss 2p

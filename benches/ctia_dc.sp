@@ -22,7 +22,7 @@ vrst rst 0 pulse({vdd} 0 0.3u 2n 2n 10u 20u)
 * CTIA under test, reset level 0.4 V
 vref ref 0 0.4
 rref ref inp 1k
-xmain vdda_main 0 vbn vbp pix inp rst out weicds_ctia
+xmain vdda_main 0 vbn vbp pix inp rst vdda_main vdda_main out weicds_ctia
 cpd pix 0 0.2p
 iph pix 0 {iph}
 cpar out 0 0.3p
@@ -32,7 +32,7 @@ chold samp 0 2p
 * second copy reset to 0.2 V, so its ramp shows the low end of the output range below 0.4 V
 vref_low ref_low 0 0.2
 rref_low ref_low inp_low 1k
-xlow vdda 0 vbn vbp pix_low inp_low rst out_low weicds_ctia
+xlow vdda 0 vbn vbp pix_low inp_low rst vdda vdda out_low weicds_ctia
 cpd_low pix_low 0 0.2p
 iph_low pix_low 0 {iph}
 cpar_low out_low 0 0.3p

@@ -38,7 +38,7 @@ cbn vbn 0 50f
 cbp vbp 0 50f
 vref ref 0 0.4
 rref ref inp 1k
-xctia vdda 0 vbn vbp pix inp rst out weicds_ctia
+xctia vdda 0 vbn vbp pix inp rst vdda vdda out weicds_ctia
 cpd pix 0 0.2p
 iph pix 0 pulse(0 {iph} {t_int} 2n 2n 156n 20u)
 

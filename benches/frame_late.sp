@@ -1,5 +1,5 @@
 * weicds late read: read slot frame_len-1, so each read crosses into the next frame
-.param frame_len=10 read_slot=9
+.param frame_len=10 read_slot=9 gain=0
 .include channel.inc
 
 vclk clk_src vss pulse(0 {vddl} 0 1n 1n {slot/2 - 1n} {slot})

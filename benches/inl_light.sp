@@ -1,5 +1,5 @@
 * weicds INL under constant light in 40-slot frames, the shortest that keep full scale in range
-.param frame_len=40 read_slot=0
+.param frame_len=40 read_slot=0 gain=0
 .include channel.inc
 
 vclk clk_src vss pulse(0 {vddl} 0 1n 1n {slot/2 - 1n} {slot})

@@ -1,5 +1,5 @@
 * weicds overload recovery: dark pixels after pixels at 1.5, 3 and 10 times full scale
-.param frame_len=10 read_slot=0
+.param frame_len=10 read_slot=0 gain=0
 .include channel.inc
 
 vclk clk_src vss pulse(0 {vddl} 0 1n 1n {slot/2 - 1n} {slot})

@@ -1,5 +1,5 @@
 * weicds active power: the whole channel reading mid-scale pixels
-.param frame_len=10 read_slot=0
+.param frame_len=10 read_slot=0 gain=0
 .include channel.inc
 
 vclk clk_src vss pulse(0 {vddl} 0 1n 1n {slot/2 - 1n} {slot})

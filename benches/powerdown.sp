@@ -1,5 +1,5 @@
 * weicds power-down: entered while pre is high, with the clock stopped on the same edge
-.param frame_len=10 read_slot=0
+.param frame_len=10 read_slot=0 gain=0
 .include channel.inc
 
 * the clock is gated off by a kit AND gate as pd rises

@@ -1,5 +1,5 @@
 * weicds one product frame: 1200 slots with a half-scale charge, then its read in slot 0
-.param frame_len=1200 read_slot=0
+.param frame_len=1200 read_slot=0 gain=0
 .include channel.inc
 
 vclk clk_src vss pulse(0 {vddl} 0 1n 1n {slot/2 - 1n} {slot})

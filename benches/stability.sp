@@ -12,18 +12,24 @@ vvdda vdda vss {vdd}
 xbr vdda vss vss vdda vbn_r vbp_r weicds_bias
 xbi vdda vss vss vdda vbn_i vbp_i weicds_bias
 xba vdda vss vss vdda vbn_a vbp_a weicds_bias
-.nodeset v(xbr.ncore)=1.0 v(xbi.ncore)=1.0 v(xba.ncore)=1.0
+xb2 vdda vss vss vdda vbn_2 vbp_2 weicds_bias
+xb4 vdda vss vss vdda vbn_4 vbp_4 weicds_bias
+.nodeset v(xbr.ncore)=1.0 v(xbi.ncore)=1.0 v(xba.ncore)=1.0 v(xb2.ncore)=1.0 v(xb4.ncore)=1.0
 cbn_r vbn_r vss 1.9p
 cbp_r vbp_r vdda 3.6p
 cbn_i vbn_i vss 1.9p
 cbp_i vbp_i vdda 3.6p
 cbn_a vbn_a vss 1.9p
 cbp_a vbp_a vdda 3.6p
+cbn_2 vbn_2 vss 1.9p
+cbp_2 vbp_2 vdda 3.6p
+cbn_4 vbn_4 vss 1.9p
+cbp_4 vbp_4 vdda 3.6p
 
 * CTIA in reset: unity feedback through the switch, light load
 vref_r ref_r vss 0.4
 rref_r ref_r inp_r 1k
-xreset vdda vss vbn_r vbp_r pix_r inp_r vdda out_r weicds_ctia
+xreset vdda vss vbn_r vbp_r pix_r inp_r vdda vdda vdda out_r weicds_ctia
 cpd_r pix_r vss 0.2p
 cload_r out_r vss 0.3p
 
@@ -31,12 +37,30 @@ cload_r out_r vss 0.3p
 * on out; the inductor only sets the DC level and is open above a few hundred hertz
 vref_i ref_i vss 0.4
 rref_i ref_i inp_i 1k
-xint vdda vss vbn_i vbp_i pix_i inp_i vss out_i weicds_ctia
+xint vdda vss vbn_i vbp_i pix_i inp_i vss vdda vdda out_i weicds_ctia
 cpd_i pix_i vss 0.2p
 cload_i out_i vss 0.3p
 rsamp_i out_i samp_i 15k
 chold_i samp_i vss 2p
 lfb_i out_i pix_i 1e9
+
+* the same at x2 and at x4
+vref_2 ref_2 vss 0.4
+rref_2 ref_2 inp_2 1k
+xint2 vdda vss vbn_2 vbp_2 pix_2 inp_2 vss vdda vss out_2 weicds_ctia
+cpd_2 pix_2 vss 0.2p
+cload_2 out_2 vss 0.3p
+rsamp_2 out_2 samp_2 15k
+chold_2 samp_2 vss 2p
+lfb_2 out_2 pix_2 1e9
+vref_4 ref_4 vss 0.4
+rref_4 ref_4 inp_4 1k
+xint4 vdda vss vbn_4 vbp_4 pix_4 inp_4 vss vss vss out_4 weicds_ctia
+cpd_4 pix_4 vss 0.2p
+cload_4 out_4 vss 0.3p
+rsamp_4 out_4 samp_4 15k
+chold_4 samp_4 vss 2p
+lfb_4 out_4 pix_4 1e9
 
 * The CTIA loop closes inside the cell through Cint and the switch, so it can't be cut here.
 * Two AC runs inject a test current at out and then at pix, which gives the 2x2 impedance
@@ -47,6 +71,10 @@ iout_r vss out_r dc 0 ac 0
 ipix_r vss pix_r dc 0 ac 0
 iout_i vss out_i dc 0 ac 0
 ipix_i vss pix_i dc 0 ac 0
+iout_2 vss out_2 dc 0 ac 0
+ipix_2 vss pix_2 dc 0 ac 0
+iout_4 vss out_4 dc 0 ac 0
+ipix_4 vss pix_4 dc 0 ac 0
 
 * The gain-boost loop (fold_r, follower to shift_r, pair to casc_r, cascode back to fold_r) has
 * no passive section, so two nodes can't separate its forward path from its return. Three runs
@@ -81,18 +109,24 @@ cwire_vout vout vss 30f
 cload vout vss 2p
 
 .control
-save v(out_r) v(pix_r) v(out_i) v(pix_i) v(vout) v(ota_out) i(vprobe)
+save v(out_r) v(pix_r) v(out_i) v(pix_i) v(out_2) v(pix_2) v(out_4) v(pix_4) v(vout) v(ota_out) i(vprobe)
 save v(xreset.fold_r) v(xreset.shift_r) v(xreset.casc_r) v(xint.fold_r) v(xint.shift_r) v(xint.casc_r)
 
 * CTIA, injection at out, then at pix
 alter @iout_r[acmag] = 1
 alter @iout_i[acmag] = 1
+alter @iout_2[acmag] = 1
+alter @iout_4[acmag] = 1
 ac dec 40 1 10g
 set ctia_out_plot = $curplot
 alter @iout_r[acmag] = 0
 alter @iout_i[acmag] = 0
+alter @iout_2[acmag] = 0
+alter @iout_4[acmag] = 0
 alter @ipix_r[acmag] = 1
 alter @ipix_i[acmag] = 1
+alter @ipix_2[acmag] = 1
+alter @ipix_4[acmag] = 1
 ac dec 40 1 10g
 let zpo_r = {$ctia_out_plot}.v(pix_r)
 let zoo_r = {$ctia_out_plot}.v(out_r)
@@ -113,8 +147,30 @@ let ctia_pm_int_deg = 180 + ctia_phase_int
 let ctia_pm_deg = min(ctia_pm_reset_deg, ctia_pm_int_deg)
 let ctia_dc_gain_db = g_r[0]
 print ctia_pm_reset_deg ctia_pm_int_deg ctia_pm_deg ctia_dc_gain_db
+
+* integrating at x2 and x4
+let zpo_2 = {$ctia_out_plot}.v(pix_2)
+let zoo_2 = {$ctia_out_plot}.v(out_2)
+let zpo_4 = {$ctia_out_plot}.v(pix_4)
+let zoo_4 = {$ctia_out_plot}.v(out_4)
+let t_2 = zpo_2 * (zpo_2 - v(out_2)) / (zoo_2 * v(pix_2) - zpo_2 ^ 2)
+let t_4 = zpo_4 * (zpo_4 - v(out_4)) / (zoo_4 * v(pix_4) - zpo_4 ^ 2)
+let g_2 = db(t_2)
+let g_4 = db(t_4)
+let ph_2 = cph(t_2) * 180 / pi
+let ph_4 = cph(t_4) * 180 / pi
+meas ac ctia_ugf_x2_hz when g_2=0 fall=last
+meas ac ctia_ugf_x4_hz when g_4=0 fall=last
+meas ac ctia_phase_x2 find ph_2 at=ctia_ugf_x2_hz
+meas ac ctia_phase_x4 find ph_4 at=ctia_ugf_x4_hz
+let ctia_pm_x2_deg = 180 + ctia_phase_x2
+let ctia_pm_x4_deg = 180 + ctia_phase_x4
+let ctia_pm_ranges_deg = min(ctia_pm_x2_deg, ctia_pm_x4_deg)
+print ctia_pm_x2_deg ctia_pm_x4_deg ctia_pm_ranges_deg
 alter @ipix_r[acmag] = 0
 alter @ipix_i[acmag] = 0
+alter @ipix_2[acmag] = 0
+alter @ipix_4[acmag] = 0
 
 * gain boost, injection at fold_r, shift_r, then casc_r
 alter @ifold_r[acmag] = 1

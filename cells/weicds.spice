@@ -6,6 +6,7 @@
 .include weicds_ls.spice
 
 .subckt weicds vdda vddl vss pix vref_ctia vref_out vout rst r1 s1 r2 s2 pre sel_a sel_b pd_a
++ unit_b units_cd
 
 * control lines, sequencer buffers at vddl, then shifted to vdda
 xlrst rst rst_h rst_hb vdda vddl vss weicds_line
@@ -17,10 +18,12 @@ xlpre pre pre_h pre_hb vdda vddl vss weicds_line
 xlsa sel_a sel_a_h sel_a_hb vdda vddl vss weicds_line
 xlsb sel_b sel_b_h sel_b_hb vdda vddl vss weicds_line
 xlpd pd_a pd_h pd_hb vdda vddl vss weicds_line
+xlub unit_b unit_b_h unit_b_hb vdda vddl vss weicds_line
+xlucd units_cd units_cd_h units_cd_hb vdda vddl vss weicds_line
 
 * blocks
 xbias vdda vss pd_h pd_hb vbn vbp weicds_bias
-xctia vdda vss vbn vbp pix vref_ctia rst_h ctia_out weicds_ctia
+xctia vdda vss vbn vbp pix vref_ctia rst_h unit_b_h units_cd_h ctia_out weicds_ctia
 xcore vdda vss vbn ctia_out r1_h r1_hb s1_h s1_hb r2_h r2_hb s2_h s2_hb
 + sel_a_h sel_a_hb sel_b_h sel_b_hb pre_h pd_hb bus_rst bus_sig weicds_core
 xamp vdda vss vbn vbp bus_rst bus_sig vref_out vout weicds_diffamp

@@ -1,5 +1,5 @@
 * weicds charge amplifier (CTIA), folded cascode with PMOS inputs
-.subckt weicds_ctia vdda vss vbn vbp pix vref_ctia rst out
+.subckt weicds_ctia vdda vss vbn vbp pix vref_ctia rst unit_b units_cd out
 
 * vbp filter
 * The reference's vbp follows vdda by only 97.5% at 1 MHz, and every p unit here turns that error
@@ -93,9 +93,44 @@ xpmr top_r mirror vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 nf=4 ad=2.9 as
 xpcl mirror casc_p top_l vdda sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 xpcr out casc_p top_r vdda sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 
-* integration capacitor
-* 8.8 um square, 160 fF, top plate on the summing node
-xcint pix out sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8
+* integration capacitor, four 40 fF units
+* 4.32 um squares, 40 fF each at tt. Unit a is always in use, b joins it for x2, and c and d
+* for x1.
+xcia pix out sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
+xcib top_b out sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
+xcic top_c out sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
+xcid top_d out sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
+
+* range switches
+* A unit out of use leaves pix and has its top plate held at vss, so that it neither raises the
+* noise gain nor floats. W/L 4 keeps each series switch near 4 kOhm, which puts its pole with a
+* unit above 1 GHz, far beyond the loop's crossover.
+xsub top_b use_b pix vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsuc top_c use_cd pix vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsud top_d use_cd pix vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspb top_b park_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xspc top_c park_cd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xspd top_d park_cd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* range gate rail
+* The switches' gates swing between vss and a rail of two NMOS diodes, so that an on switch,
+* whose channel is part of the summing node, carries no vdda ripple onto pix. A p unit feeds it,
+* so it is off in power-down. 1 pF holds it while a gate line switches.
+xpgr gate_top vbp_f vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpgrc gate_rail casc_p gate_top vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xngr1 gate_rail gate_rail gate_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xngr2 gate_mid gate_mid vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcgr gate_rail vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* range gate drivers on the rail, the range lines at vdda in
+xipbp park_b unit_b gate_rail gate_rail sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xipbn park_b unit_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xiubp use_b park_b gate_rail gate_rail sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xiubn use_b park_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xipcp park_cd units_cd gate_rail gate_rail sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xipcn park_cd units_cd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xiucp use_cd park_cd gate_rail gate_rail sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xiucn use_cd park_cd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * reset switch
 * W 2 is the smallest that keeps 60 deg in reset, where its resistance and the pix load add a

@@ -91,7 +91,7 @@ rref ref vref_ctia 1k
 [model::control rst [list [list 0 [ctia_time 0 2]] [list [ctia_time 1 0] [ctia_time 1 2]] \
     [list [ctia_time 2 0] [ctia_time 2 2]] [list [ctia_time 3 0] [ctia_time 3 2]] \
     [list [expr {$up_end + 0.1e-6}] [expr {$up_end + 0.4e-6}]]]]
-xctia vdda vss vbn vbp pix vref_ctia rst out weicds_ctia
+xctia vdda vss vbn vbp pix vref_ctia rst vdda vdda out weicds_ctia
 cpd pix vss 0.2p
 * the bank's sampling path and one hold capacitor, as the CTIA sees it while a sample is taken
 cwo out vss 20f

@@ -101,7 +101,7 @@ set sample_ohm [measure::printed $switch_text sample_ohm]
 set ctia_text [simulate ctia "$bias
 vref ref vss 0.4
 rref ref vref_ctia 1k
-xctia vdda vss vbn vbp pix vref_ctia vss out weicds_ctia
+xctia vdda vss vbn vbp pix vref_ctia vss vdda vdda out weicds_ctia
 cpd pix vss 0.2p
 iin vss pix dc 0 ac 1
 lfb out pix 1e9

@@ -55,7 +55,8 @@ vrefo refo_src vss 2.0
 rrefo refo_src vref_out 100
 cpd pix vss 0.2p
 ipix vss pix dc 0 ac 0
-xdut vdda vddl vss pix vref_ctia vref_out vout rst r1 s1 r2 s2 pre sel_a sel_b pd_a weicds
+xdut vdda vddl vss pix vref_ctia vref_out vout rst r1 s1 r2 s2 pre sel_a sel_b pd_a unit_b units_cd
++ weicds
 cload vout vss 2p
 lfb xdut.ctia_out pix 1e9
 .nodeset v(xdut.xbias.ncore)=1.0}]
