@@ -103,11 +103,11 @@ xcid top_d out sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
 
 * range switches
 * A unit out of use leaves pix and has its top plate held at vss, so that it neither raises the
-* noise gain nor floats. W/L 4 keeps each series switch near 4 kOhm, which puts its pole with a
-* unit above 1 GHz, far beyond the loop's crossover.
-xsub top_b use_b pix vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsuc top_c use_cd pix vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsud top_d use_cd pix vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* noise gain nor floats. An on switch's channel couples its gate line into pix, so the series
+* switches are W 1, whose 8 kOhm with a unit still puts the pole near 500 MHz.
+xsub top_b use_b pix vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsuc top_c use_cd pix vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsud top_d use_cd pix vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xspb top_b park_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xspc top_c park_cd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xspd top_d park_cd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -116,10 +116,12 @@ xspd top_d park_cd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 a
 * The switches' gates swing between vss and a rail of two NMOS diodes, so that an on switch,
 * whose channel is part of the summing node, carries no vdda ripple onto pix. A p unit feeds it,
 * so it is off in power-down. 1 pF holds it while a gate line switches.
+* The rail's noise reaches pix through the on switches (20 uV at the hold at tt with W/L 20 at
+* L 1), so the diodes are 320 um2 each against their 1/f noise, at the same W/L.
 xpgr gate_top vbp_f vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xpgrc gate_rail casc_p gate_top vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xngr1 gate_rail gate_rail gate_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xngr2 gate_mid gate_mid vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xngr1 gate_rail gate_rail gate_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=4 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74
+xngr2 gate_mid gate_mid vss vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=4 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74
 xcgr gate_rail vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * range gate drivers on the rail, the range lines at vdda in
@@ -131,6 +133,10 @@ xipcp park_cd units_cd gate_rail gate_rail sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.
 xipcn park_cd units_cd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xiucp use_cd park_cd gate_rail gate_rail sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xiucn use_cd park_cd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* 0.5 pF on each in-use line, against the kT/C that a driver's on-resistance leaves on the bare
+* gates, still charges within 20 ns while rst is high
+xcgb use_b vss sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+xcgc use_cd vss sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 
 * reset switch
 * W 2 is the smallest that keeps 60 deg in reset, where its resistance and the pix load add a
