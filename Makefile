@@ -6,6 +6,8 @@ VDD ?= 3.3
 VDDL ?= 1.8
 RES ?=
 CAP ?=
+GAIN ?= 0
+CHARGE ?=
 CONFIG := signoff/weicds.toml
 VVP := build/rtl/weicds_seq.vvp
 GDS := build/layout/weicds_core.gds
@@ -24,9 +26,10 @@ $(VVP): rtl/weicds_seq.sv rtl/weicds_seq_cosim.sv
 	iverilog -g2012 -Wall -s weicds_seq_cosim -o $@ rtl/weicds_seq_cosim.sv rtl/weicds_seq.sv
 
 # one 1200-slot frame and its read, at any process, temperature and supply, with the drawn core
-# once make layout has run; RES and CAP (nom, high, low) override the corner's passives
+# once make layout has run; RES and CAP (nom, high, low) override the corner's passives, GAIN (0, 1,
+# 2) sets the range and CHARGE the pixel's electrons (half of the range's full scale if empty)
 sim: build
-	tclsh scripts/sim.tcl $(CORNER) $(TEMP) $(VDD) $(VDDL) "$(RES)" "$(CAP)"
+	tclsh scripts/sim.tcl $(CORNER) $(TEMP) $(VDD) $(VDDL) "$(RES)" "$(CAP)" "$(GAIN)" "$(CHARGE)"
 
 # make sim's record at the typical corner, the specification's slow call and fast and hot
 SIM_RECORDS := tt_27_3.3 ss_-20_3.0 ff_85_3.6

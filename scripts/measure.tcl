@@ -722,3 +722,98 @@ proc measure::separate_instants {frequency fits} {
     }
     return $shares
 }
+
+# Gain ranges from one run of reads, one a frame. frames holds {code fraction} rows (gain code,
+# charge as a fraction of that range's full scale) and reads the output of each frame's pixel.
+# Bank A takes the even frames, and a pixel's reference is always a dark pixel of its own bank.
+# Each charged pixel gives its range's gain against the last pixel of its bank, which must be dark
+# at the same code. A pixel whose bank's last pixel had another code, or held a charge at the
+# same code, is judged against its steady twin: the nearest dark pixel of the same bank and code
+# whose own last pixel was dark at that code.
+proc measure::range_figures {frames reads} {
+    set count [llength $frames]
+    if {$count < 3 || [llength $reads] != $count} {
+        error "range figures need one read a frame, $count frames and [llength $reads] reads"
+    }
+    foreach row $frames value $reads {
+        if {[llength $row] != 2 || [lindex $row 0] ni {0 1 2}
+                || ![string is double -strict [lindex $row 1]] || ![string is double -strict $value]} {
+            error "range figures: garbled frame \"$row\" or read \"$value\""
+        }
+    }
+    set steady {}
+    for {set k 2} {$k < $count} {incr k} {
+        lassign [lindex $frames $k] code fraction
+        lassign [lindex $frames [expr {$k - 2}]] last_code last_fraction
+        if {$fraction == 0 && $last_fraction == 0 && $code == $last_code} {
+            lappend steady $k
+        }
+    }
+
+    set gains {}
+    set change 0.0
+    set bright 0.0
+    set changes 0
+    set brights 0
+    for {set k 0} {$k < $count} {incr k} {
+        lassign [lindex $frames $k] code fraction
+        if {$k < 2} {
+            if {$fraction > 0} {
+                error "range figures: the charge of frame $k has no dark pixel before it"
+            }
+            continue
+        }
+        lassign [lindex $frames [expr {$k - 2}]] last_code last_fraction
+        if {$fraction > 0} {
+            if {$last_code != $code || $last_fraction > 0} {
+                error "range figures: the charge of frame $k has no dark pixel at its code before it"
+            }
+            set electrons [expr {$fraction * 1e6 / (1 << $code)}]
+            set gain [expr {([lindex $reads [expr {$k - 2}]] - [lindex $reads $k]) / $electrons * 1e6}]
+            if {[dict exists $gains $code]} {
+                error "range figures: two charges at code $code"
+            }
+            dict set gains $code $gain
+            continue
+        }
+        if {$last_code == $code && $last_fraction == 0} {
+            continue
+        }
+        set twin {}
+        foreach j $steady {
+            if {($j - $k) % 2 == 0 && [lindex $frames $j 0] == $code
+                    && ($twin eq {} || abs($j - $k) < abs($twin - $k))} {
+                set twin $j
+            }
+        }
+        if {$twin eq {}} {
+            error "range figures: frame $k has no steady pixel of its bank at code $code"
+        }
+        set lag [expr {([lindex $reads $k] - [lindex $reads $twin]) * 1e3}]
+        if {$last_code != $code} {
+            incr changes
+            if {abs($lag) > abs($change)} {
+                set change $lag
+            }
+        } else {
+            incr brights
+            if {abs($lag) > abs($bright)} {
+                set bright $lag
+            }
+        }
+    }
+    foreach code {0 1 2} {
+        if {![dict exists $gains $code]} {
+            error "range figures: no charge at code $code"
+        }
+    }
+    if {$changes == 0 || $brights == 0} {
+        error "range figures: the frames hold no range change or no dark pixel after a bright one"
+    }
+    set x1 [dict get $gains 0]
+    return [dict create gain_x1_uv_per_e $x1 gain_x2_uv_per_e [dict get $gains 1] \
+        gain_x4_uv_per_e [dict get $gains 2] \
+        ratio_x2_error_pct [expr {([dict get $gains 1] / $x1 / 2.0 - 1) * 100}] \
+        ratio_x4_error_pct [expr {([dict get $gains 2] / $x1 / 4.0 - 1) * 100}] \
+        change_mv $change changes $changes lag_bright_mv $bright]
+}

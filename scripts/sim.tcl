@@ -1,13 +1,14 @@
 # make sim: the channel over one 1200-slot frame at any process, temperature and supply, and the
 # frame bench beside it for the dark level and conversion gain at the same conditions
-# usage: tclsh scripts/sim.tcl CORNER TEMP VDD VDDL RES CAP (RES and CAP empty for the corner's own)
+# usage: tclsh scripts/sim.tcl CORNER TEMP VDD VDDL RES CAP GAIN CHARGE (RES and CAP empty for the
+# corner's own, CHARGE empty for half of the range's full scale)
 source [file join [file dirname [info script]] measure.tcl]
 source [file join [file dirname [info script]] deck.tcl]
 
-if {$argc != 6} {
-    error "usage: sim.tcl CORNER TEMP VDD VDDL RES CAP"
+if {$argc != 8} {
+    error "usage: sim.tcl CORNER TEMP VDD VDDL RES CAP GAIN CHARGE"
 }
-lassign $argv corner temp vdd vddl res cap
+lassign $argv corner temp vdd vddl res cap gain_code charge
 if {$corner ni {tt ss ff sf fs}} {
     error "CORNER is one of tt ss ff sf fs, not $corner"
 }
@@ -15,6 +16,15 @@ foreach value [list $temp $vdd $vddl] {
     if {![string is double -strict $value]} {
         error "TEMP, VDD and VDDL take numbers, not $value"
     }
+}
+if {$gain_code ni {0 1 2}} {
+    error "GAIN is 0 (x1), 1 (x2) or 2 (x4), not $gain_code"
+}
+set full_scale [expr {1e6 / (1 << $gain_code)}]
+if {$charge eq ""} {
+    set charge [expr {$full_scale / 2}]
+} elseif {![string is double -strict $charge] || $charge < 0} {
+    error "CHARGE takes electrons, not $charge"
 }
 if {![info exists env(PDK_ROOT)] || ![file isdirectory [file join $env(PDK_ROOT) sky130A]]} {
     error "PDK_ROOT must hold sky130A"
@@ -39,7 +49,7 @@ foreach name {res cap} {
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set kit [file join $env(PDK_ROOT) sky130A]
-set folder [file join $root build sim ${corner}_${temp}_${vdd}_${res}_${cap}]
+set folder [file join $root build sim ${corner}_${temp}_${vdd}_${res}_${cap}_x[expr {1 << $gain_code}]_$charge]
 file mkdir $folder
 
 set handle [open [file join $folder .spiceinit] w]
@@ -93,10 +103,17 @@ proc kit_models {} {
     return [join $lines \n]
 }
 
-# one bench as a plain deck at these conditions, started in the background
-proc start {name} {
+# one bench as a plain deck at these conditions and this range, started in the background
+# Its own parameter lines are replaced, and a deck that no longer has them fails here.
+proc start {name settings} {
     global root folder kit corner temp vdd vddl core_include skip
     set body [deck::local_sequencer [deck::inline [file join $root benches $name.sp] $root $skip] $root]
+    dict for {line replacement} $settings {
+        if {[string first $line $body] < 0} {
+            error "benches/$name.sp has no line \"$line\""
+        }
+        set body [string map [list $line $replacement] $body]
+    }
     set body [regsub {^[^\n]*\n} $body ""]
     set body [regsub {\n\.end\s*$} $body ""]
     set deck [file join $folder $name.sp]
@@ -113,8 +130,11 @@ proc start {name} {
     return [deck::start $name $deck]
 }
 
-set product [start sim]
-set frame [start frame]
+set product [start sim [dict create \
+    ".param frame_len=1200 read_slot=0 gain=0" ".param frame_len=1200 read_slot=0 gain=$gain_code" \
+    ".param nq=5e5 " ".param nq=$charge "]]
+set frame [start frame [dict create \
+    ".param frame_len=10 read_slot=5 gain=0" ".param frame_len=10 read_slot=5 gain=$gain_code"]]
 set frame_text [deck::finish $frame]
 set text [deck::finish $product]
 
@@ -127,10 +147,10 @@ set dark [measure::printed $frame_text v_dark_a]
 set gain [measure::printed $frame_text gain_uv_per_e]
 set signal [expr {$dark - $figure(pixel_v)}]
 
-puts "conditions: $corner, $temp C, vdda $vdd V, vddl $vddl V"
+puts "conditions: $corner, $temp C, vdda $vdd V, vddl $vddl V, gain code $gain_code (x[expr {1 << $gain_code}])"
 puts "passives: res $res ($res_source), cap $cap ($cap_source)"
 puts "netlists: $core_source, the other blocks from their schematics"
-puts [format "pixel_v = %.5f V (output at the end of valid, 5e5 electrons in a 1200-slot frame)" $figure(pixel_v)]
+puts [format "pixel_v = %.5f V (output at the end of valid, %.0f electrons in a 1200-slot frame)" $figure(pixel_v) $charge]
 puts [format "dark_v = %.5f V (dark pixel of bank A, frame bench)" $dark]
 puts [format "signal_mv = %.2f mV" [expr {$signal * 1e3}]]
 puts [format "gain_uv_per_e = %.4f uV/e- (frame bench)" $gain]
