@@ -1,5 +1,5 @@
 * weicds frame bench: whole channel with the sequencer, dark, a charge and a bright frame
-.param frame_len=10 read_slot=5
+.param frame_len=10 read_slot=5 gain=0
 .include channel.inc
 
 vclk clk_src vss pulse(0 {vddl} 0 1n 1n {slot/2 - 1n} {slot})

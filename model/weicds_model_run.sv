@@ -31,6 +31,7 @@ module weicds_model_run;
       .pd       (pd),
       .frame_len(12'(frame_len)),
       .read_slot(12'(read_slot)),
+      .gain     (2'd0),
       .rst      (rst),
       .r1       (r1),
       .s1       (s1),

@@ -3,7 +3,9 @@
 // by frame, so one bank integrates while the other is read. Each read latches its bank and whether
 // that bank holds a pixel at its own read slot, so a read that crosses a frame boundary keeps both.
 // Power-down is taken at once, with no clock, and released through two flip-flops and a wake count,
-// early in which pre pulls the follower gates down from vdda.
+// early in which pre pulls the follower gates down from vdda. The gain range is latched once a
+// frame in the middle of slot 0, while rst holds the CTIA, and each bank keeps the range of its
+// pixel for the read.
 
 `timescale 1ns / 1ps
 
@@ -15,6 +17,7 @@ module weicds_seq #(
     input  logic        pd,
     input  logic [11:0] frame_len,
     input  logic [11:0] read_slot,
+    input  logic [1:0]  gain,
     output logic        rst,
     output logic        r1,
     output logic        s1,
@@ -24,8 +27,11 @@ module weicds_seq #(
     output logic        sel_a,
     output logic        sel_b,
     output logic        pd_a,
+    output logic        unit_b,
+    output logic        units_cd,
     output logic        ready,
-    output logic        valid
+    output logic        valid,
+    output logic [1:0]  range
 );
 
   localparam int MIN_FRAME = 10;
@@ -79,37 +85,63 @@ module weicds_seq #(
     end
   end
 
-  // banks holding a finished pixel
-  logic last_bank, holds_pixel;
-  wire  sample_ends = running && slot == length - 12'd2;
-  wire  done_bank   = sample_ends ? bank : last_bank;
-  wire  done_pixel  = sample_ends | holds_pixel;
+  // range lines, latched on the falling edge in slot 0
+  // Each line has its own flip-flop, so that no decode of gain can glitch a switch on pix. Both
+  // go to x1 at once with pd or rst_n and stay there through the wake count.
+  logic unit_b_q, units_cd_q;
+  always_ff @(negedge clk or posedge pd or negedge rst_n) begin
+    if (pd) {unit_b_q, units_cd_q} <= 2'b11;
+    else if (!rst_n) {unit_b_q, units_cd_q} <= 2'b11;
+    else if (asleep || !running) {unit_b_q, units_cd_q} <= 2'b11;
+    else if (slot == 12'd0) begin
+      unit_b_q   <= !gain[1];
+      units_cd_q <= gain == 2'd0;
+    end
+  end
+
+  // range of the frame: 0 = x1, 1 = x2, 2 = x4
+  wire [1:0] frame_range = {!unit_b_q, unit_b_q && !units_cd_q};
+
+  // banks holding a finished pixel, and its range
+  logic       last_bank, holds_pixel;
+  logic [1:0] last_range;
+  wire        sample_ends = running && slot == length - 12'd2;
+  wire        done_bank   = sample_ends ? bank : last_bank;
+  wire        done_pixel  = sample_ends | holds_pixel;
+  wire  [1:0] done_range  = sample_ends ? frame_range : last_range;
 
   // read: phase 1 is the read slot, sel in phases 2 to 4, valid in phase 3
   logic [2:0] phase;
   logic       read_bank, read_ok;
+  logic [1:0] read_range;
   wire        read_starts = next_run && next_slot == read_at;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       last_bank   <= 1'b0;
       holds_pixel <= 1'b0;
+      last_range  <= '0;
       phase       <= '0;
       read_bank   <= 1'b0;
       read_ok     <= 1'b0;
+      read_range  <= '0;
     end else if (asleep) begin
       last_bank   <= 1'b0;
       holds_pixel <= 1'b0;
+      last_range  <= '0;
       phase       <= '0;
       read_bank   <= 1'b0;
       read_ok     <= 1'b0;
+      read_range  <= '0;
     end else begin
       last_bank   <= done_bank;
       holds_pixel <= done_pixel;
+      last_range  <= done_range;
       if (read_starts) begin
-        phase     <= 3'd1;
-        read_bank <= done_bank;
-        read_ok   <= done_pixel;
+        phase      <= 3'd1;
+        read_bank  <= done_bank;
+        read_ok    <= done_pixel;
+        read_range <= done_range;
       end else if (phase == 3'd4) phase <= '0;
       else if (phase != 3'd0) phase <= phase + 3'd1;
     end
@@ -171,5 +203,8 @@ module weicds_seq #(
   assign sel_b = sel_q & ~sel_cut & read_bank & ~asleep;
   assign valid = valid_q & ~asleep;
   assign ready = ready_q & ~asleep;
+  assign unit_b   = unit_b_q;
+  assign units_cd = units_cd_q;
+  assign range    = asleep ? 2'd0 : read_range;
 
 endmodule

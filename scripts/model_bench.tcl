@@ -45,7 +45,7 @@ for {set frame 0} {$frame < [llength $charges]} {incr frame} {
     set start "{t_frame0 + $frame*frame_len*slot + 5*slot + 20n}"
     lappend pulses "xq$frame pix_q vss model_charge start=$start current=$current"
 }
-set channel [start channel ".param frame_len=$frame_len read_slot=$read_slot
+set channel [start channel ".param frame_len=$frame_len read_slot=$read_slot gain=0
 $channel_text
 vclk clk_src vss pulse(0 {vddl} 0 1n 1n {slot/2 - 1n} {slot})
 vpd pd_src vss pwl(0 {vddl} 100n {vddl} 101n 0)

@@ -135,7 +135,7 @@ set runs {}
 foreach timing $timings {
     lassign $timing frame_len read_slot
     set name frames_${frame_len}_$read_slot
-    lappend runs [start $name ".param frame_len=$frame_len read_slot=$read_slot
+    lappend runs [start $name ".param frame_len=$frame_len read_slot=$read_slot gain=0
 [string map [list $quiet_supply $rippled_supply] $frames]
 vclk clk_src vss pulse(0 {vddl} 0 1n 1n {slot/2 - 1n} {slot})
 vpd pd_src vss pwl(0 {vddl} 100n {vddl} 101n 0)
