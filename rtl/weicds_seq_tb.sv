@@ -23,6 +23,10 @@ module weicds_seq_tb;
     LATE_READS,
     CLOCK_STOPPED_PD,
     CLAMPS,
+    RANGE_EDGES,
+    RANGE_EVERY_FRAME,
+    GAIN_CLAMP,
+    RANGE_WITH_PD,
     RANDOM,
     PIXEL_ORDER,
     CASE_COUNT
@@ -35,6 +39,10 @@ module weicds_seq_tb;
       "late_reads",
       "clock_stopped_pd",
       "clamps",
+      "range_edges",
+      "range_every_frame",
+      "gain_clamp",
+      "range_with_pd",
       "random",
       "pixel_order"
   };
@@ -43,8 +51,8 @@ module weicds_seq_tb;
   bit ran[CASE_COUNT];
   case_t phase = FIRST_READ;
 
-  // Scenario checks count against the phase that is running, and the sel, pre and first-read
-  // assertions against their own case wherever they fire.
+  // Scenario checks count against the phase that is running, and the sel, pre, first-read and
+  // range-edge assertions against their own case wherever they fire.
   function automatic void fail(input case_t id, input string message);
     failures[id]++;
     if (failures[id] <= 8) $display("%12.3f ns  %s (in %s): %s", $realtime, names[id], names[phase], message);
@@ -57,9 +65,11 @@ module weicds_seq_tb;
   logic pd = 1'b0;
   logic [11:0] frame_len = 12'd12;
   logic [11:0] read_slot = 12'd0;
+  logic [1:0] gain = 2'd0;
   real i_pd = 0.0;
   real vout, ctia_out, bus_rst, bus_sig;
-  logic rst, r1, s1, r2, s2, pre, sel_a, sel_b, pd_a, ready, valid;
+  logic rst, r1, s1, r2, s2, pre, sel_a, sel_b, pd_a, unit_b, units_cd, ready, valid;
+  logic [1:0] range;
 
   always #(HALF_NS) if (clock_on) clk = ~clk;
 
@@ -69,6 +79,7 @@ module weicds_seq_tb;
       .pd       (pd),
       .frame_len(frame_len),
       .read_slot(read_slot),
+      .gain     (gain),
       .rst      (rst),
       .r1       (r1),
       .s1       (s1),
@@ -78,8 +89,11 @@ module weicds_seq_tb;
       .sel_a    (sel_a),
       .sel_b    (sel_b),
       .pd_a     (pd_a),
+      .unit_b   (unit_b),
+      .units_cd (units_cd),
       .ready    (ready),
-      .valid    (valid)
+      .valid    (valid),
+      .range    (range)
   );
 
 `ifdef WEICDS_MODEL
@@ -101,9 +115,10 @@ module weicds_seq_tb;
   );
 `endif
 
-  wire [10:0] outputs = {rst, r1, s1, r2, s2, pre, sel_a, sel_b, pd_a, ready, valid};
+  wire [14:0] outputs = {rst, r1, s1, r2, s2, pre, sel_a, sel_b, pd_a, unit_b, units_cd, ready, valid, range};
   wire [5:0] switches = {r1, s1, r2, s2, sel_a, sel_b};
   wire [1:0] sel = {sel_b, sel_a};
+  wire [1:0] range_lines = {unit_b, units_cd};
 
   function automatic bit known(input logic value);
     return value === 1'b0 || value === 1'b1;
@@ -121,6 +136,19 @@ module weicds_seq_tb;
     return value < 0.0 ? -value : value;
   endfunction
 
+  // range of a gain code, and the unit_b and units_cd lines that give it
+  function automatic int range_of(input logic [1:0] code);
+    case (code)
+      2'd0: return 0;
+      2'd1: return 1;
+      default: return 2;
+    endcase
+  endfunction
+
+  function automatic logic [1:0] lines_of(input int range_code);
+    return range_code == 0 ? 2'b11 : range_code == 1 ? 2'b10 : 2'b00;
+  endfunction
+
   // settings as the sequencer must take them
   int length, read_at;
   always_comb begin
@@ -131,6 +159,7 @@ module weicds_seq_tb;
   // Slot count from the start of frame 0. One block keeps every count that moves on the rising
   // edge, because parallel blocks on one edge would read each other in no fixed order.
   int slot_count = -1;
+  int frame_range = 0;
   int frames_run[CASE_COUNT];
   int edges_since_release = 0;
 
@@ -145,6 +174,7 @@ module weicds_seq_tb;
   always @(ready) begin
     slot_count = ready === 1'b1 ? 0 : -1;
     if (ready === 1'b1) frame_started();
+    else frame_range = 0;
   end
 
   function automatic int frame_now();
@@ -180,6 +210,7 @@ module weicds_seq_tb;
   realtime reset_end[2];
   bit bank_sampled[2];
   bit sample_bank[$];
+  int sample_range[$];
   real sample_charge[$];
   real sample_window[$];
   int last_delivered = -1;
@@ -206,6 +237,7 @@ module weicds_seq_tb;
     reset_taken      = '{1'b0, 1'b0};
     bank_sampled     = '{1'b0, 1'b0};
     sample_bank.delete();
+    sample_range.delete();
     sample_charge.delete();
     sample_window.delete();
     last_delivered   = -1;
@@ -229,6 +261,7 @@ module weicds_seq_tb;
   task automatic signal_sampled(input bit bank);
     if (!reset_taken[bank]) return;
     sample_bank.push_back(bank);
+    sample_range.push_back(frame_range);
     sample_charge.push_back(charge_now() - reset_charge[bank]);
     sample_window.push_back($realtime - reset_end[bank]);
     bank_sampled[bank] = 1'b1;
@@ -348,6 +381,7 @@ module weicds_seq_tb;
       read_valids++;
       if (read_valids > 1) fail(phase, "valid rose twice in one read");
       else check_edge("valid rose", $realtime - read_time, 1.5);
+      check_range("rose");
       if (frame_now() == last_valid_frame) fail(phase, $sformatf("second valid pulse in frame %0d", frame_now()));
       last_valid_frame = frame_now();
     end
@@ -357,6 +391,7 @@ module weicds_seq_tb;
     real expected;
     if (!read_open || read_sample < 0) return;
     check_edge("valid fell", $realtime - read_time, 2.5);
+    check_range("fell");
     checks[phase]++;
     if (read_sample != last_delivered + 1)
       fail(phase, $sformatf("sample %0d delivered after sample %0d", read_sample, last_delivered));
@@ -375,6 +410,16 @@ module weicds_seq_tb;
     end
 `endif
   endtask
+
+  // range with valid names the range at which the read pixel was integrated
+  task automatic check_range(input string edge_name);
+    checks[phase]++;
+    if (range !== 2'(sample_range[read_sample]))
+      fail(phase, $sformatf("range %b as valid %s, sample %0d of bank %s was integrated at range %0d", range,
+                            edge_name, read_sample, bank_name(sample_bank[read_sample]), sample_range[read_sample]));
+  endtask
+
+  always @(range) if (valid_high && !aborted_now()) fail(phase, $sformatf("range moved to %b while valid was high", range));
 
   // The output is sampled as valid falls, and sel must hold the gate on its hold capacitor past
   // it, so it must have been high since before valid rose and still be high GAP_NS later.
@@ -437,19 +482,54 @@ module weicds_seq_tb;
     if (pd === 1'b1 || rst_n === 1'b0) begin
       checks[phase]++;
       if ({rst, r1, s1, r2, s2, pre, sel_a, sel_b, ready, valid} !== 10'b10000_00000 ||
-          (pd === 1'b1 && pd_a !== 1'b1))
+          {unit_b, units_cd, range} !== 4'b11_00 || (pd === 1'b1 && pd_a !== 1'b1))
         fail(phase, $sformatf("outputs %b with pd %b and rst_n %b", outputs, pd, rst_n));
     end
   endtask
+
+  // Range lines: each frame holds the range latched on the falling edge in its slot 0, and x1
+  // outside frames. The lines are read before that edge's own update lands.
+  realtime clock_fall = -1.0e9;
+  realtime rst_rise = -1.0e9;
+
+  always @(posedge rst) rst_rise = $realtime;
+
+  always @(negedge clk) begin
+    clock_fall = $realtime;
+    if (started) begin
+      checks[phase]++;
+      if (range_lines !== lines_of(frame_range))
+        fail(phase, $sformatf("slot %0d of frame %0d: unit_b units_cd = %b, expected %b for range %0d", slot_count % length,
+                              frame_now(), range_lines, lines_of(frame_range), frame_range));
+      if (ready === 1'b1 && slot_count % length == 0) frame_range = range_of(gain);
+    end
+  end
+
+  // a range line moves only at that latch, while rst holds the CTIA, unless pd or rst_n forces x1
+  logic [1:0] lines_was = 2'bxx;
+  always @(range_lines) begin
+    if ((toggled(unit_b, lines_was[1]) || toggled(units_cd, lines_was[0])) && !aborted_now()) begin
+      checks[RANGE_EDGES]++;
+      if (rst !== 1'b1 || ready !== 1'b1 || $realtime != clock_fall || slot_count % length != 0)
+        fail(RANGE_EDGES, $sformatf("unit_b units_cd moved to %b in slot %0d, %.3f ns after a falling clock edge, rst %b",
+                                    range_lines, slot_count % length, $realtime - clock_fall, rst));
+      else if ($realtime - rst_rise < HALF_NS - EDGE_NS)
+        fail(RANGE_EDGES, $sformatf("unit_b units_cd moved %.3f ns after rst rose", $realtime - rst_rise));
+      else if (range_lines !== lines_of(frame_range))
+        fail(RANGE_EDGES, $sformatf("unit_b units_cd moved to %b, gain asked for range %0d", range_lines, frame_range));
+    end
+    lines_was = range_lines;
+  end
 
   // reset test: every output sampled on both clock edges, after every input change and every 20 ns
   bit watching = 1'b0;
   int unknown_outputs = 0;
   int output_samples = 0;
-  string output_names[11] = '{"valid", "ready", "pd_a", "sel_b", "sel_a", "pre", "s2", "r2", "s1", "r1", "rst"};
+  string output_names[15] = '{"range0", "range1", "valid", "ready", "units_cd", "unit_b", "pd_a", "sel_b", "sel_a",
+                              "pre", "s2", "r2", "s1", "r1", "rst"};
 
   task automatic sample_outputs();
-    for (int k = 0; k < 11; k++) begin
+    for (int k = 0; k < 15; k++) begin
       output_samples++;
       if (!known(outputs[k])) begin
         unknown_outputs++;
@@ -462,7 +542,7 @@ module weicds_seq_tb;
     #0.001;
     sample_outputs();
   end
-  always @(pd or rst_n or frame_len or read_slot) if (watching) begin
+  always @(pd or rst_n or frame_len or read_slot or gain) if (watching) begin
     #0.001;
     sample_outputs();
   end
@@ -524,11 +604,12 @@ module weicds_seq_tb;
   endtask
 
   // a power-down pulse, the new settings, and frames after the wake-up
-  task automatic wake_and_run(input int new_length, input int new_read, input int frames);
+  task automatic wake_and_run(input int new_length, input int new_read, input int frames, input int new_gain = 0);
     settle_after_edge();
     power_down();
     frame_len = 12'(new_length);
     read_slot = 12'(new_read);
+    gain      = 2'(new_gain);
     slots(2);
     #(11.0);
     power_up(WAKE_CYCLES + SYNC_CYCLES, WAKE_CYCLES + SYNC_CYCLES);
@@ -537,11 +618,12 @@ module weicds_seq_tb;
   endtask
 
   // the same, released from rst_n
-  task automatic reset_and_run(input int new_length, input int new_read, input int frames);
+  task automatic reset_and_run(input int new_length, input int new_read, input int frames, input int new_gain = 0);
     settle_after_edge();
     reset_assert();
     frame_len = 12'(new_length);
     read_slot = 12'(new_read);
+    gain      = 2'(new_gain);
     slots(2);
     #(11.0);
     reset_release(WAKE_CYCLES, WAKE_CYCLES);
@@ -562,11 +644,13 @@ module weicds_seq_tb;
     #(23.0);
     frame_len = 12'd40;
     read_slot = 12'd39;
+    gain      = 2'd3;
     slots(2);
     #(31.0);
     power_down();
     frame_len = 12'd0;
     read_slot = 12'd4095;
+    gain      = 2'd1;
     slots(3);
     #(17.0);
     pd = 1'b0;
@@ -574,11 +658,15 @@ module weicds_seq_tb;
     #(41.0);
     frame_len = 12'd12;
     read_slot = 12'd5;
+    gain      = 2'd2;
     slots(2);
     #(29.0);
     reset_release(WAKE_CYCLES, WAKE_CYCLES);
     wait_ready();
-    slots(4 * length);
+    slots(2 * length);
+    #(50.0);
+    gain = 2'd0;
+    slots(3 * length);
   endtask
 
   // releases from rst_n and from pd at several read slots
@@ -647,6 +735,105 @@ module weicds_seq_tb;
     foreach (settings[k]) wake_and_run(settings[k][0], settings[k][1], 3);
   endtask
 
+  // a given slot of the running frame, offset ns after its rising edge
+  task automatic at_slot(input int slot, input real offset);
+    do begin
+      @(posedge clk);
+      #(1.0);
+    end while (ready !== 1'b1 || slot_count % length != slot);
+    #(offset - 1.0);
+  endtask
+
+  // Every ordered pair of gain codes in turn, one change between two latches, at another point of
+  // the frame each time: in slots 0 and 1 while rst is high, after rst, mid frame, in sX, in the
+  // read slot, and early in the next slot 0 just before its latch. Every third change first passes
+  // through another code, which the latch must never see.
+  task automatic run_range_every_frame();
+    int settings[5][2] = '{'{12, 0}, '{12, 5}, '{12, 11}, '{16, 13}, '{40, 38}};
+    int codes[17] = '{0, 0, 1, 0, 2, 0, 3, 1, 1, 2, 1, 3, 2, 2, 3, 3, 0};
+    real delays[7];
+    phase = RANGE_EVERY_FRAME;
+    foreach (settings[k]) begin
+      wake_and_run(settings[k][0], settings[k][1], 1, codes[0]);
+      delays = '{40.0, SLOT_NS, 2.0 * SLOT_NS, (length / 2) * SLOT_NS, (length - 3) * SLOT_NS,
+                 read_at * SLOT_NS + 20.0, length * SLOT_NS - 80.0};
+      at_slot(0, 100.0);
+      for (int step = 1; step < 17; step++) begin
+        if (step % 3 == 0) gain = 2'(codes[step] + 2);
+        #(delays[step % 7]);
+        gain = 2'(codes[step]);
+        at_slot(0, 100.0);
+      end
+      slots(3 * length);
+    end
+  endtask
+
+  // codes 3 and 2 give the same range, so a change between them moves nothing
+  task automatic run_gain_clamp();
+    int codes[8] = '{3, 2, 3, 0, 3, 1, 3, 3};
+    phase = GAIN_CLAMP;
+    wake_and_run(12, 0, 3, 3);
+    foreach (codes[k]) begin
+      at_slot(6, 60);
+      gain = 2'(codes[k]);
+      slots(2 * length);
+    end
+    wake_and_run(0, 4095, 4, 3);
+    wake_and_run(9, 9, 4, 3);
+    reset_and_run(13, 12, 4, 3);
+    reset_and_run(40, 20, 3, 3);
+  endtask
+
+  // pd pulses that meet a range change, at points of the frame and of the wake count, from x4 and
+  // x2 into other ranges, then rst_n pulses with a change
+  task automatic run_range_with_pd();
+    int places[8][2] = '{'{0, 20}, '{0, 110}, '{1, 60}, '{2, 30}, '{6, 100}, '{7, 40}, '{10, 150}, '{11, 70}};
+    real widths[4] = '{15.0, 1.2 * SLOT_NS, 4.7 * SLOT_NS, 21.3 * SLOT_NS};
+    int from_code, to_code;
+    phase = RANGE_WITH_PD;
+    foreach (places[k]) begin
+      from_code = k % 2 == 0 ? 2 : 1;
+      to_code   = k % 4 < 2 ? 0 : 3 - from_code;
+      wake_and_run(12, 5, 2, from_code);
+      at_slot(places[k][0], places[k][1]);
+      power_down();
+      gain = 2'(to_code);
+      #(widths[k % 4]);
+      power_up(WAKE_CYCLES + SYNC_CYCLES, WAKE_CYCLES + SYNC_CYCLES);
+      wait_ready();
+      slots(3 * length);
+    end
+
+    // a second pulse in the wake count, and a change in the wake count with no pulse
+    wake_and_run(12, 5, 2, 2);
+    at_slot(4, 50);
+    power_down();
+    #(60.0);
+    power_up(WAKE_CYCLES + SYNC_CYCLES, WAKE_CYCLES + SYNC_CYCLES);
+    slots(5);
+    #(30.0);
+    power_down();
+    gain = 2'd1;
+    #(2.5 * SLOT_NS);
+    power_up(WAKE_CYCLES + SYNC_CYCLES, WAKE_CYCLES + SYNC_CYCLES);
+    slots(7);
+    #(120.0);
+    gain = 2'd2;
+    wait_ready();
+    slots(3 * length);
+
+    foreach (places[k]) begin
+      reset_and_run(12, 5, 2, k % 2 == 0 ? 2 : 1);
+      at_slot(places[k][0], places[k][1]);
+      reset_assert();
+      gain = 2'(k % 3);
+      #(widths[k % 4]);
+      reset_release(WAKE_CYCLES, WAKE_CYCLES);
+      wait_ready();
+      slots(3 * length);
+    end
+  endtask
+
   // The clock stops after each half slot from a release to the end of frame 1, then pd rises with
   // no edge after it, and pd falls again before the clock restarts.
   task automatic run_clock_stopped_pd();
@@ -658,6 +845,7 @@ module weicds_seq_tb;
         power_down();
         frame_len = 12'd12;
         read_slot = 12'(reads[k]);
+        gain      = 2'(k + 1);
         slots(2);
         #(11.0);
         power_up(WAKE_CYCLES + SYNC_CYCLES, WAKE_CYCLES + SYNC_CYCLES);
@@ -667,16 +855,16 @@ module weicds_seq_tb;
         power_down();
         #(0.002);
         checks[CLOCK_STOPPED_PD]++;
-        if ({pd_a, rst, pre, r1, s1, r2, s2, sel_a, sel_b, valid, ready} !== 11'b11_000000000)
-          fail(CLOCK_STOPPED_PD, $sformatf("2 ps after pd: pd_a rst pre r1 s1 r2 s2 sel_a sel_b valid ready = %b",
-                                           {pd_a, rst, pre, r1, s1, r2, s2, sel_a, sel_b, valid, ready}));
+        if ({pd_a, rst, unit_b, units_cd, pre, r1, s1, r2, s2, sel_a, sel_b, valid, ready, range} !== 15'b1111_000000000_00)
+          fail(CLOCK_STOPPED_PD, $sformatf("2 ps after pd: pd_a rst unit_b units_cd pre r1 s1 r2 s2 sel_a sel_b valid ready range = %b",
+                                           {pd_a, rst, unit_b, units_cd, pre, r1, s1, r2, s2, sel_a, sel_b, valid, ready, range}));
         frozen = 1'b1;
         #(1000.0);
         pd = 1'b0;
         edges_since_release = 0;
         #(400.0);
         checks[CLOCK_STOPPED_PD]++;
-        if ({pd_a, rst, pre, r1, s1, r2, s2, sel_a, sel_b, valid, ready} !== 11'b11_000000000)
+        if ({pd_a, rst, unit_b, units_cd, pre, r1, s1, r2, s2, sel_a, sel_b, valid, ready, range} !== 15'b1111_000000000_00)
           fail(CLOCK_STOPPED_PD, $sformatf("pd released, clock stopped: outputs %b", outputs));
         frozen   = 1'b0;
         clock_on = 1'b1;
@@ -710,6 +898,7 @@ module weicds_seq_tb;
       else power_down();
       frame_len = 12'(new_length);
       read_slot = 12'(new_read);
+      gain      = 2'(pick(0, 3));
 
       // short pulses inside one slot, or some slots long
       choice = pick(0, 9);
@@ -727,7 +916,22 @@ module weicds_seq_tb;
       end else power_up(WAKE_CYCLES + SYNC_CYCLES, WAKE_CYCLES + SYNC_CYCLES);
 
       run = pick(0, 9) < 2 ? pick(0, WAKE_CYCLES + SYNC_CYCLES) : pick(WAKE_CYCLES + SYNC_CYCLES, 4 * length + 40);
-      slots(run);
+      run_changing_gain(run);
+    end
+  endtask
+
+  // slots with the gain code changed at random moments, never on a clock edge
+  task automatic run_changing_gain(input int count);
+    int step;
+    while (count > 0) begin
+      step = pick(1, 2 * length);
+      if (step > count) step = count;
+      slots(step);
+      count -= step;
+      if (pick(0, 1) == 0) begin
+        #(pick(0, 1) ? pick(2000, 81000) / 1000.0 : pick(85000, 164000) / 1000.0);
+        gain = 2'(pick(0, 3));
+      end
     end
   endtask
 
@@ -799,6 +1003,10 @@ module weicds_seq_tb;
     ran[LATE_READS] = 1'b1;
     ran[CLOCK_STOPPED_PD] = 1'b1;
     ran[CLAMPS] = 1'b1;
+    ran[RANGE_EDGES] = 1'b1;
+    ran[RANGE_EVERY_FRAME] = 1'b1;
+    ran[GAIN_CLAMP] = 1'b1;
+    ran[RANGE_WITH_PD] = 1'b1;
     ran[RANDOM] = 1'b1;
     reset_test();
     run_first_read();
@@ -807,6 +1015,9 @@ module weicds_seq_tb;
     run_late_reads();
     run_clamps();
     run_clock_stopped_pd();
+    run_range_every_frame();
+    run_gain_clamp();
+    run_range_with_pd();
     run_random();
 `endif
     settle_after_edge();
@@ -835,6 +1046,9 @@ module weicds_seq_tb;
 `endif
     $display("total: %0d failures", total);
     $display("reset test: %0d unknown outputs in %0d samples", unknown_outputs, output_samples);
+    $write("reset test outputs:");
+    for (int k = 14; k >= 0; k--) $write(" %s", output_names[k]);
+    $write("\n");
     $display("seqbench done");
   endtask
 

@@ -2,17 +2,22 @@
 source [file join [file dirname [info script]] measure.tcl]
 
 namespace eval seqbench {
-    variable cases {sel_through_valid pre_edges first_read late_reads clock_stopped_pd clamps random pixel_order}
+    variable cases {sel_through_valid pre_edges first_read late_reads clock_stopped_pd clamps range_edges
+        range_every_frame gain_clamp range_with_pd random pixel_order}
+    variable outputs {rst r1 s1 r2 s2 pre sel_a sel_b pd_a unit_b units_cd ready valid range1 range0}
 }
 
 # counts of one testbench log
-# Every case prints exactly one line, the total must be their sum, and the log must reach the
-# bench's closing line, so a run that stopped part way fails here instead of reading as clean.
+# Every case prints exactly one line, the total must be their sum, the reset test must have
+# sampled every output of the sequencer, and the log must reach the bench's closing line, so a
+# run that stopped part way fails here instead of reading as clean.
 proc seqbench::read_log {text} {
     variable cases
+    variable outputs
     set counts [dict create]
     set total ""
     set unknown ""
+    set sampled ""
     set done 0
     foreach line [split $text \n] {
         set line [string trim $line]
@@ -30,6 +35,10 @@ proc seqbench::read_log {text} {
         } elseif {[string match "total*" $line]} {
             if {![regexp {^total: (\d+) failures$} $line -> total]} {
                 error "unreadable total: $line"
+            }
+        } elseif {[string match "reset test outputs*" $line]} {
+            if {![regexp {^reset test outputs:((?: \w+)+)$} $line -> sampled]} {
+                error "unreadable reset test outputs: $line"
             }
         } elseif {[string match "reset test*" $line]} {
             if {![regexp {^reset test: (\d+) unknown outputs in (\d+) samples$} $line -> unknown samples]} {
@@ -52,6 +61,14 @@ proc seqbench::read_log {text} {
     }
     if {$unknown eq ""} {
         error "no reset test line in the log"
+    }
+    if {$sampled eq ""} {
+        error "no list of the reset test's outputs in the log"
+    }
+    foreach name $outputs {
+        if {$name ni $sampled} {
+            error "the reset test did not sample $name"
+        }
     }
     if {!$done} {
         error "the testbench did not finish"

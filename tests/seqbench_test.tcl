@@ -10,7 +10,8 @@ proc seqbench_log {failures {unknown 0} {replace {}} {with {}}} {
         lappend lines "case $name: $count failures"
         incr total $count
     }
-    lappend lines "total: $total failures" "reset test: $unknown unknown outputs in 5000 samples" "seqbench done"
+    lappend lines "total: $total failures" "reset test: $unknown unknown outputs in 5000 samples" \
+        "reset test outputs: [join $seqbench::outputs]" "seqbench done"
     set text [join $lines \n]
     if {$replace ne ""} {
         set start [string first $replace $text]
@@ -31,6 +32,8 @@ check seqbench_clean {seqbench_figure [seqbench_log {}] failures} 0
 check seqbench_sum {seqbench_figure [seqbench_log {first_read 3 random 5}] failures} 8
 check seqbench_case_count {seqbench_figure [seqbench_log {first_read 3 random 5}] case_random_failures} 5
 check seqbench_case_other {seqbench_figure [seqbench_log {first_read 3 random 5}] case_first_read_failures} 3
+check seqbench_range_case {seqbench_figure [seqbench_log {range_edges 4 range_with_pd 1}] failures} 5
+check seqbench_range_case_apart {seqbench_figure [seqbench_log {range_edges 4 range_with_pd 1}] case_range_edges_failures} 4
 check seqbench_unknown {seqbench_figure [seqbench_log {pixel_order 2} 7] unknown_outputs} 7
 check seqbench_unknown_apart {seqbench_figure [seqbench_log {pixel_order 2} 7] failures} 2
 
@@ -42,7 +45,7 @@ check seqbench_two_runs {
 } {8 4 6}
 check seqbench_figure_lines {
     llength [split [seqbench::figures [seqbench::combine [list [seqbench::read_log [seqbench_log {}]]]]] \n]
-} 10
+} 14
 
 # logs that must not read as clean
 check_error seqbench_garbled_count {
@@ -72,6 +75,18 @@ check_error seqbench_no_reset_test {
 check_error seqbench_reset_test_empty {
     seqbench::read_log [seqbench_log {} 0 "in 5000 samples" "in 0 samples"]
 } "*sampled no output"
+check_error seqbench_no_output_list {
+    seqbench::read_log [seqbench_log {} 0 "reset test outputs: [join $seqbench::outputs]\n" ""]
+} "no list of the reset test's outputs*"
+check_error seqbench_output_left_out {
+    seqbench::read_log [seqbench_log {} 0 " range1 range0\n" " range1\n"]
+} "the reset test did not sample range0"
+check_error seqbench_range_lines_left_out {
+    seqbench::read_log [seqbench_log {} 0 " unit_b units_cd " " "]
+} "the reset test did not sample unit_b"
+check_error seqbench_output_list_garbled {
+    seqbench::read_log [seqbench_log {} 0 "reset test outputs: rst" "reset test outputs rst"]
+} "unreadable reset test outputs*"
 check_error seqbench_unfinished {
     seqbench::read_log [seqbench_log {} 0 "\nseqbench done" ""]
 } "*did not finish"

@@ -109,14 +109,17 @@ within 0.28, 0.12 and 0.26 mV at tt, 0.90, 0.74 and 0.76 mV at ss_cold and 0.84,
 at ff_hot (mid-scale, 25% and 90%), in CI's run. The model bench prints every parameter, so `make model-check`
 shows them at one corner. runs/model-attempts.md records its four attempts.
 
-The sequencer's own testbench, rtl/weicds_seq_tb.sv, runs in Icarus with eight self-checking
+The sequencer's own testbench, rtl/weicds_seq_tb.sv, runs in Icarus with twelve self-checking
 cases: sel of the read bank high through valid, pre clear of every sampling and select edge, no
 read of a bank that has sampled nothing since reset or wake-up, read slots frame_len-3 to
-frame_len-1, the clock stopped as pd rises, the clamps of frame_len and read_slot, 300 frames of
-random pd pulses and settings from a fixed seed, and random pixels through the model, each read
-checked against the frame it belongs to. A reset test samples every output for x or z from the
+frame_len-1, the clock stopped as pd rises, the clamps of frame_len and read_slot, range lines
+that move only at the latch in the middle of slot 0 while rst is high, a range change every
+frame, gain code 3 acting as 2, range changes together with pd and rst_n pulses, 300 frames of
+random pd pulses, settings and gain codes from a fixed seed, and random pixels through the model,
+each read checked against the frame it belongs to. Every read also checks that range[1:0] names
+the range its pixel was integrated at. A reset test samples every output for x or z from the
 first assertion of rst_n on. It is built twice, once with the model, because the model's 1 ns
-step makes it slow, and takes about 11 s (`signoff sim signoff/weicds.toml seqbench`).
+step makes it slow, and takes about 17 s (`signoff sim signoff/weicds.toml seqbench`).
 `make seqflow` takes the sequencer through the stock OpenROAD flow on sky130hd, routed, in about
 2.5 minutes on two cores, and reads its setup and hold slack with one Liberty corner loaded at a
 time under a 5% derate. The flow reads the RTL with Yosys's own SystemVerilog reader, because
