@@ -7,6 +7,14 @@ namespace eval seqflow {
     variable corners [list \
         slow sky130_fd_sc_hd__ss_100C_1v60.lib \
         fast sky130_fd_sc_hd__ff_n40C_1v95.lib]
+
+    # the macro's ports: name, width, direction
+    variable ports {
+        clk 1 INPUT rst_n 1 INPUT pd 1 INPUT frame_len 12 INPUT read_slot 12 INPUT gain 2 INPUT
+        rst 1 OUTPUT r1 1 OUTPUT s1 1 OUTPUT r2 1 OUTPUT s2 1 OUTPUT pre 1 OUTPUT sel_a 1 OUTPUT
+        sel_b 1 OUTPUT pd_a 1 OUTPUT unit_b 1 OUTPUT units_cd 1 OUTPUT ready 1 OUTPUT valid 1 OUTPUT
+        range 2 OUTPUT
+    }
 }
 
 # lines of one "== name" section of a report log, up to the next marker
@@ -63,6 +71,48 @@ proc seqflow::slack_figures {text} {
         dict set figures $key [lindex $values 0]
     }
     return $figures
+}
+
+# The routed block must have exactly the macro's ports, each in its direction, so that a port
+# that synthesis dropped or that the RTL gained shows here.
+proc seqflow::check_ports {text} {
+    variable ports
+    set found [dict create]
+    foreach line [section $text ports] {
+        set line [string trim $line]
+        if {$line eq ""} continue
+        if {![regexp {^(INPUT|OUTPUT|INOUT) (\S+)$} $line -> direction name]} {
+            error "port line not understood: $line"
+        }
+        if {[dict exists $found $name]} {
+            error "port $name listed twice"
+        }
+        dict set found $name $direction
+    }
+    set expected [dict create]
+    foreach {name width direction} $ports {
+        if {$width == 1} {
+            dict set expected $name $direction
+        } else {
+            for {set bit 0} {$bit < $width} {incr bit} {
+                dict set expected "$name\[$bit\]" $direction
+            }
+        }
+    }
+    dict for {name direction} $expected {
+        if {![dict exists $found $name]} {
+            error "no port $name in the routed block"
+        }
+        if {[dict get $found $name] ne $direction} {
+            error "port $name is [dict get $found $name], expected $direction"
+        }
+    }
+    dict for {name direction} $found {
+        if {![dict exists $expected $name]} {
+            error "port $name is not one of the macro's"
+        }
+    }
+    return [dict size $found]
 }
 
 # violations in a detailed router's DRC report, where an empty report is a clean route
@@ -131,6 +181,7 @@ proc seqflow::run {work} {
             SEQFLOW_SDC [file join $design constraint.sdc] \
             SEQFLOW_LIBERTY [file join $liberty_dir $file] \
             SEQFLOW_CORNER $corner]]
+        check_ports $text
         set slack [slack_figures $text]
         dict set figures setup_${corner}_ns [dict get $slack setup]
         dict set figures hold_${corner}_ns [dict get $slack hold]

@@ -11,7 +11,7 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # ports
-set controls [get_ports {rst r1 s1 r2 s2 pre sel_a sel_b pd_a ready valid}]
+set controls [get_ports {rst r1 s1 r2 s2 pre sel_a sel_b pd_a unit_b units_cd ready valid range[*]}]
 set static_words [get_ports {frame_len[*] read_slot[*]}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 # kit buffer and the level shifter's two 4 um thick-oxide gates, with their wiring
@@ -26,6 +26,12 @@ set_input_delay -min 0 -clock clk [get_ports rst_n]
 set_input_delay -max [expr {0.25 * $period}] -clock clk $static_words
 set_input_delay -min 0 -clock clk $static_words
 set_false_path -hold -from $static_words
+
+# The gain code may change while frames run, and only the falling edge in slot 0 takes it. It
+# gets the same quarter slot after a rising edge, which leaves it a quarter slot of setup there.
+set gain_code [get_ports {gain[*]}]
+set_input_delay -max [expr {0.25 * $period}] -clock clk $gain_code
+set_input_delay -min 0 -clock clk $gain_code
 
 # Every control must settle within 20 ns of the edge that launched it, rising or falling,
 # so that pre keeps its distance from the rX, sX and sel edges after the level shifters.

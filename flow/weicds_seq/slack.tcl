@@ -19,6 +19,13 @@ set_propagated_clock [all_clocks]
 read_spef $results/6_final.spef
 
 puts "corner $::env(SEQFLOW_CORNER)"
+# signal ports only, because the supply pins are the flow's own
+puts "== ports"
+foreach term [[ord::get_db_block] getBTerms] {
+    if {[$term getSigType] eq "SIGNAL"} {
+        puts "[$term getIoType] [$term getName]"
+    }
+}
 puts "== annotation"
 report_parasitic_annotation -report_unannotated
 puts "== check_setup"

@@ -66,8 +66,8 @@ schematic" because the blocks other than the core stay schematics.
 | Model against the channel at 25% / 90% of full scale (own rows) | 3 mV | 0.74 / 1.34 | ss_cold / ff_hot | model and extracted core | model |
 | Sequencer testbench failures | 0 | 0 | none | RTL and model in Icarus | seqbench |
 | Sequencer reset test, unknown outputs | 0 | 0 | none | RTL in Icarus | seqbench |
-| Sequencer setup / hold slack, ss 100 C 1.60 V, 5% derate | 0 ns | 15.12 / 0.905 | slow | routed layout | seqflow |
-| Sequencer setup / hold slack, ff -40 C 1.95 V, 5% derate | 0 ns | 17.94 / 0.204 | fast | routed layout | seqflow |
+| Sequencer setup / hold slack, ss 100 C 1.60 V, 5% derate | 0 ns | 15.14 / 0.919 | slow | routed layout | seqflow |
+| Sequencer setup / hold slack, ff -40 C 1.95 V, 5% derate | 0 ns | 17.92 / 0.208 | fast | routed layout | seqflow |
 | Sequencer routed DRC violations | 0 | 0 | none | routed layout | seqflow |
 
 The noise at tt is made of the CTIA (113.6 uV after CDS from 100 Hz, and a bound of 0.7 uV

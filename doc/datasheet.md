@@ -133,10 +133,10 @@ Icarus and from its routed layout.
 | Model against the channel, mid-scale output | 3 mV | 0.90 | ss_cold | model and extracted core | model |
 | Sequencer testbench failures | 0 | 0 | none | RTL and model in Icarus | seqbench |
 | Sequencer reset test, unknown outputs | 0 | 0 | none | RTL in Icarus | seqbench |
-| Sequencer setup slack, ss 100 C 1.60 V, 5% derate | 0 ns | 15.12 | slow | routed layout | seqflow |
-| Sequencer hold slack, ss 100 C 1.60 V, 5% derate | 0 ns | 0.905 | slow | routed layout | seqflow |
-| Sequencer setup slack, ff -40 C 1.95 V, 5% derate | 0 ns | 17.94 | fast | routed layout | seqflow |
-| Sequencer hold slack, ff -40 C 1.95 V, 5% derate | 0 ns | 0.204 | fast | routed layout | seqflow |
+| Sequencer setup slack, ss 100 C 1.60 V, 5% derate | 0 ns | 15.14 | slow | routed layout | seqflow |
+| Sequencer hold slack, ss 100 C 1.60 V, 5% derate | 0 ns | 0.919 | slow | routed layout | seqflow |
+| Sequencer setup slack, ff -40 C 1.95 V, 5% derate | 0 ns | 17.92 | fast | routed layout | seqflow |
+| Sequencer hold slack, ff -40 C 1.95 V, 5% derate | 0 ns | 0.208 | fast | routed layout | seqflow |
 | Sequencer routed DRC violations | 0 | 0 | none | routed layout | seqflow |
 | Noise, stretch | 140 e- rms | 176.2 (missed) | tt | estimate, extracted wiring | noise |
 | Dynamic range, stretch | 74 dB | 73.59 (missed) | ff_hot | estimate, extracted wiring | noise |
