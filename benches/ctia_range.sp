@@ -40,9 +40,9 @@ meas tran after_x4 avg v(out_x4) from=1.2u to=1.3u
 let cint_x1_ff = 4 * 20 / (after_x1 - before_x1)
 let cint_x2_ff = 2 * 20 / (after_x2 - before_x2)
 let cint_x4_ff = 20 / (after_x4 - before_x4)
-let ratio_x2 = cint_x1_ff / cint_x2_ff
-let ratio_x4 = cint_x1_ff / cint_x4_ff
+let ratio_x2_error_pct = (cint_x1_ff / cint_x2_ff / 2 - 1) * 100
+let ratio_x4_error_pct = (cint_x1_ff / cint_x4_ff / 4 - 1) * 100
 meas tran gate_rail_v avg v(xx1.xctia.gate_rail) from=0.7u to=0.78u
-print cint_x1_ff cint_x2_ff cint_x4_ff ratio_x2 ratio_x4 gate_rail_v
+print cint_x1_ff cint_x2_ff cint_x4_ff ratio_x2_error_pct ratio_x4_error_pct gate_rail_v
 .endc
 .end
