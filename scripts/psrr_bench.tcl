@@ -15,6 +15,11 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST PDK_ROOT} {
         error "$name is not set: run this through signoff"
     }
 }
+if {$argc > 1 || ($argc == 1 && [lindex $argv 0] ni {0 1 2})} {
+    error "usage: psrr_bench.tcl ?GAIN?, with GAIN 0 (x1, the default), 1 (x2) or 2 (x4)"
+}
+set gain_code [expr {$argc == 1 ? [lindex $argv 0] : 0}]
+set range_lines [dict get {0 {unit_b units_cd} 1 {unit_b} 2 {}} $gain_code]
 set root [file normalize [file join [file dirname [info script]] ..]]
 set folder $env(SIGNOFF_DIR)
 lassign [deck::channel_netlist $env(SIGNOFF_NETLIST)] netlist cells bank
@@ -44,7 +49,8 @@ proc start {name body} {
 # are open from a few hundred hertz up. A control held high sits on vddl, as a logic output would.
 set channel [deck::inline [file join $root cells weicds.spice] $root $cells]
 proc phase {high ties} {
-    global channel
+    global channel range_lines
+    set high [concat $high $range_lines]
     set lines [list $channel {
 vvss vss 0 0
 vvdda vdda vss dc {vdd} ac 1
@@ -60,7 +66,7 @@ xdut vdda vddl vss pix vref_ctia vref_out vout rst r1 s1 r2 s2 pre sel_a sel_b p
 cload vout vss 2p
 lfb xdut.ctia_out pix 1e9
 .nodeset v(xdut.xbias.ncore)=1.0}]
-    foreach control {rst r1 s1 r2 s2 pre sel_a sel_b pd_a} {
+    foreach control {rst r1 s1 r2 s2 pre sel_a sel_b pd_a unit_b units_cd} {
         lappend lines "vc_$control $control [expr {$control in $high ? "vddl" : "vss"}] 0"
     }
     set index 0
@@ -136,7 +142,7 @@ set runs {}
 foreach timing $timings {
     lassign $timing frame_len read_slot
     set name frames_${frame_len}_$read_slot
-    lappend runs [start $name ".param frame_len=$frame_len read_slot=$read_slot gain=0
+    lappend runs [start $name ".param frame_len=$frame_len read_slot=$read_slot gain=$gain_code
 [string map [list $quiet_supply $rippled_supply] $frames]
 vclk clk_src vss pulse(0 {vddl} 0 1n 1n {slot/2 - 1n} {slot})
 vpd pd_src vss pwl(0 {vddl} 100n {vddl} 101n 0)
