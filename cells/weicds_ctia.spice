@@ -97,20 +97,41 @@ xpcr out casc_p top_r vdda sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 nf=4 ad=5.8 as=
 * 4.32 um squares, 40 fF each at tt. Unit a is always in use, b joins it for x2, and c and d
 * for x1.
 xcia pix out sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
-xcib top_b out sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
-xcic top_c out sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
-xcid top_d out sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
+xcib top_b bottom_b sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
+xcic top_c bottom_c sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
+xcid top_d bottom_d sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
 
-* range switches
-* A unit out of use leaves pix and has its top plate held at vss, so that it neither raises the
-* noise gain nor floats. An on switch's channel couples its gate line into pix, so the series
-* switches are W 1, whose 8 kOhm with a unit still puts the pole near 500 MHz.
+* range switches, top plates
+* A unit out of use leaves pix and has its top plate on vref_ctia, so that it neither raises the
+* noise gain nor floats, and so that every off switch on pix sees pix's own level across it.
+* Parked on vss, the 0.4 V across each off switch leaked 57 pA at ff_hot, a dark charge of 70,000
+* e- a switch in the 1200-slot frame. An on switch's channel couples its gate line into pix, so
+* the series switches are W 1, whose 8 kOhm with a unit still puts the pole near 500 MHz.
 xsub top_b use_b pix vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsuc top_c use_cd pix vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsud top_d use_cd pix vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xspb top_b park_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xspc top_c park_cd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xspd top_d park_cd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xspb top_b park_b vref_ctia vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xspc top_c park_cd vref_ctia vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xspd top_d park_cd vref_ctia vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* range switches, bottom plates
+* A parked unit also leaves out and has its bottom plate on vss, so that the output's swing
+* never kicks vref_ctia, which every column shares. Transmission gates at vdda, because out
+* runs to the CTIA's rail in overload; out is driven, so their gates' ripple does not matter.
+xbnb out unit_b bottom_b vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbpb out unit_b_n bottom_b vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbnc out units_cd bottom_c vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbpc out units_cd_n bottom_c vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbnd out units_cd bottom_d vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbpd out units_cd_n bottom_d vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbqb bottom_b unit_b_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbqc bottom_c units_cd_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbqd bottom_d units_cd_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* complements at vdda for the gates above
+xinbp unit_b_n unit_b vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinbn unit_b_n unit_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xincp units_cd_n units_cd vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xincn units_cd_n units_cd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * range gate rail
 * The switches' gates swing between vss and a rail of two NMOS diodes, so that an on switch,
