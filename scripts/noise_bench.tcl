@@ -5,6 +5,7 @@
 # kT/C that each switch leaves when it opens is added as its own term.
 source [file join [file dirname [info script]] measure.tcl]
 source [file join [file dirname [info script]] deck.tcl]
+source [file join [file dirname [info script]] ranges.tcl]
 
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_TEMP} {
     if {![info exists env($name)]} {
@@ -14,6 +15,10 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_TEMP} {
 set folder $env(SIGNOFF_DIR)
 set kelvin [expr {$env(SIGNOFF_TEMP) + 273.15}]
 
+# CTIA range from the gain code, x1 without one
+set code [ranges::gain_code $argv]
+lassign [ranges::ctia_range $code] units unit_b units_cd
+
 # product timing: 1200-slot frames at 6 MHz, read in slot 0
 set slot [expr {1.0 / 6e6}]
 set frame_len 1200
@@ -21,12 +26,14 @@ set read_slot 0
 set cds_interval [expr {($frame_len - 6) * $slot}]
 
 # sweep starts and the lowest frequency counted
-# The CTIA deck sets its DC level with a 1 GH inductor, which resonates with Cint near 13 Hz and
-# closes the loop below it, so its density is the circuit's only from about a decade above that.
+# The CTIA deck sets its DC level with a 1 GH inductor at x1, which resonates with Cint near
+# 13 Hz and closes the loop below it, so its density is the circuit's only from about a decade
+# above that. The inductor grows as Cint shrinks, so the resonance stays there at every range.
 # Below the start the CTIA's share is bounded with the CDS weight. The read path has no such
 # element and is swept from 0.1 Hz. Its 1/f noise is extrapolated down to 1 mHz, about a
 # quarter hour of reading, because nothing in the channel removes the amplifier's slow drift.
 set ctia_start 100.0
+set feedback_henry [expr {4e9 / (1 + [llength $units])}]
 set read_start 0.1
 set lowest 1e-3
 
@@ -79,6 +86,14 @@ if {![regexp -line {^xrs\s+ctia_out\s+sample\s+vss\s+(sky130_fd_pr__res_high_po\
     error "cells/weicds_bank.spice has no sampling resistor xrs from ctia_out to sample"
 }
 set hold_level 0.42
+
+# The CTIA's series range switches are on-resistances too. One of them is measured with pix's
+# level on both sides and its gate on the range gate rail of a CTIA in reset, and a second copy
+# gives the capacitance from its gate to its channel.
+set ctia_lines [ranges::subckt_lines $netlist weicds_ctia]
+set range_size [lindex [dict get [ranges::series_switches $ctia_lines] b] 2]
+set pix_level 0.4
+set gate_hertz 1e6
 set switch_text [simulate switches "$bias
 $switches
 vsa sa vss [expr {$hold_level + 1e-3}]
@@ -88,23 +103,51 @@ vpa pa vss [expr {$hold_level + 1e-3}]
 vpb pb vss $hold_level
 xrs pa pm vss $sample_resistor
 xsample pm vdda vss pb vdda vss weicds_tgate
+vref ref vss 0.4
+rref ref vref_ctia 1k
+xrail vdda vss vbn vbp pix vref_ctia vdda $unit_b $units_cd out weicds_ctia
+erail rail vss xrail.gate_rail vss 1
+vra ra vss [expr {$pix_level + 1e-3}]
+vrb rb vss $pix_level
+xrange ra rail rb vss sky130_fd_pr__nfet_g5v0d10v5 $range_size
+vgate gate rail dc 0 ac 1
+vga ga vss $pix_level
+vgb gb vss $pix_level
+xgate ga gate gb vss sky130_fd_pr__nfet_g5v0d10v5 $range_size
 .control
 op
 let select_ohm = 1e-3 / abs(i(vsb))
 let sample_ohm = 1e-3 / abs(i(vpb))
-print select_ohm sample_ohm
+let range_current = i(vrb)
+let gate_rail_v = v(rail)
+print select_ohm sample_ohm range_current gate_rail_v
+ac lin 1 $gate_hertz $gate_hertz
+let gate_current = imag(i(vgate))
+print gate_current
 .endc"]
 set select_ohm [measure::printed $switch_text select_ohm]
 set sample_ohm [measure::printed $switch_text sample_ohm]
+set range_ohm [ranges::switch_ohm 1e-3 [measure::printed $switch_text range_current]]
+set range_farads [ranges::gate_farads [measure::printed $switch_text gate_current] $gate_hertz]
+set gate_rail [measure::printed $switch_text gate_rail_v]
 
 # CTIA integrating into a hold capacitor
-set ctia_text [simulate ctia "$bias
+# A copy of the CTIA takes each on series switch as its resistor, with the thermal noise that
+# the real channel makes, and half its gate capacitance to each side, which carries the gate
+# rail's noise onto pix. A second run holds those gate lines quiet, and the difference is the
+# rail's share. The park switches stay transistors, because their plates are off the summing node.
+proc ctia_run {name quiet} {
+    global bias ctia_lines units unit_b units_cd range_ohm range_farads feedback_henry sample_ohm
+    global folder ctia_start
+    set copy [ranges::resistive_copy $ctia_lines weicds_ctia_noise $units $range_ohm $range_farads $quiet]
+    return [simulate $name "$bias
+$copy
 vref ref vss 0.4
 rref ref vref_ctia 1k
-xctia vdda vss vbn vbp pix vref_ctia vss vdda vdda out weicds_ctia
+xctia vdda vss vbn vbp pix vref_ctia vss $unit_b $units_cd out weicds_ctia_noise
 cpd pix vss 0.2p
 iin vss pix dc 0 ac 1
-lfb out pix 1e9
+lfb out pix $feedback_henry
 ron out hold $sample_ohm noisy=0
 [deck::hold_capacitor hold]
 .control
@@ -113,9 +156,14 @@ let cint_ff = 1e15 / (2 * pi * 100k * mag(v(out)))
 print cint_ff
 noise v(hold) iin dec 20 $ctia_start 10g
 setplot noise1
-wrdata [file join $folder ctia_noise.txt] onoise_spectrum
+wrdata [file join $folder ${name}_noise.txt] onoise_spectrum
 .endc"]
+}
+set ctia_text [ctia_run ctia 0]
 set cint [expr {[measure::printed $ctia_text cint_ff] * 1e-15}]
+if {[llength $units] > 0} {
+    ctia_run ctia_quiet 1
+}
 
 # buses, reference and the difference amplifier with its load
 set amplifier "[deck::amplifier_load]\n"
@@ -191,14 +239,23 @@ set sharing [expr {$hold / ($hold + $gate)}]
 set read_gain [expr {[measure::printed $read_text read_gain] * $sharing}]
 
 # CTIA, CDS-weighted, from its noise density at the hold capacitor
-lassign [measure::columns [measure::read_columns [file join $folder ctia_noise.txt] 1]] freqs spectrum
-set density {}
-foreach value $spectrum {
-    lappend density [expr {$value ** 2}]
+proc ctia_variance {record} {
+    global folder cds_interval ctia_start
+    lassign [measure::columns [measure::read_columns [file join $folder $record] 1]] freqs spectrum
+    measure::check_start [lindex $freqs 0] $ctia_start
+    set density {}
+    foreach value $spectrum {
+        lappend density [expr {$value ** 2}]
+    }
+    set below [measure::cds_below [lindex $freqs 0] [lindex $density 0] $cds_interval]
+    return [list [measure::cds_variance $freqs $density $cds_interval] $below]
 }
-set ctia_var [measure::cds_variance $freqs $density $cds_interval]
-measure::check_start [lindex $freqs 0] $ctia_start
-set ctia_below [measure::cds_below [lindex $freqs 0] [lindex $density 0] $cds_interval]
+lassign [ctia_variance ctia_noise.txt] ctia_var ctia_below
+set rail_var 0.0
+if {[llength $units] > 0} {
+    set rail_var [ranges::share $ctia_var [lindex [ctia_variance ctia_quiet_noise.txt] 0]]
+    set ctia_var [expr {$ctia_var - $rail_var}]
+}
 
 # kT/C of each switch that opens before the output sample
 lassign [measure::read_phases $frame_len $read_slot $cint $hold $gate $sharing] phases sample
@@ -226,8 +283,9 @@ set amp_below [below_start amplifier_noise.txt]
 proc line {name variance} {
     puts [format "%s = %.2f" $name [expr {1e6 * sqrt($variance)}]]
 }
-set total [expr {$ctia_var + $ctia_below}]
+set total [expr {$ctia_var + $rail_var + $ctia_below}]
 line noise_ctia_uv $ctia_var
+line noise_ctia_rail_uv $rail_var
 line noise_ctia_below_uv $ctia_below
 foreach {name variance} $terms {
     line noise_ktc_${name}_uv $variance
@@ -253,5 +311,11 @@ puts [format "noise_gate_ff = %.1f" [expr {$gate * 1e15}]]
 puts "noise_wiring_extracted = $wiring_source"
 puts [format "noise_sample_ohm = %.0f" $sample_ohm]
 puts [format "noise_select_ohm = %.0f" $select_ohm]
+puts "noise_gain_code = $code"
+puts [format "noise_gate_rail_v = %.3f" $gate_rail]
+puts [format "noise_range_ohm = %.0f" $range_ohm]
+puts [format "noise_range_gate_ff = %.3f" [expr {$range_farads * 1e15}]]
 puts [format "noise_e = %.1f" [expr {sqrt($total) * $cint / 1.602177e-19}]]
+
+# full scale is 1.0 V at the CTIA output at every range (250,000 e- at x4)
 puts [format "dynamic_range_db = %.2f" [expr {20 * log10(1.0 / sqrt($total))}]]

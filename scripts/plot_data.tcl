@@ -116,6 +116,7 @@ proc plots::noise_terms {text} {
     set printed [printed_matching $text noise_*_uv]
     set labels {
         noise_ctia_uv           "CTIA, from 100 Hz"
+        noise_ctia_rail_uv      "CTIA, range gate rail"
         noise_ctia_below_uv     "CTIA, below 100 Hz (bound)"
         noise_ktc_r_sample_uv   "kT/C, reset sample"
         noise_ktc_s_sample_uv   "kT/C, signal sample"
