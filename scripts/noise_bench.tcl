@@ -92,6 +92,8 @@ set hold_level 0.42
 # gives the capacitance from its gate to its channel.
 set ctia_lines [ranges::subckt_lines $netlist weicds_ctia]
 set range_size [lindex [dict get [ranges::series_switches $ctia_lines] b] 2]
+set bottom_sizes [dict get [ranges::bottom_gates $ctia_lines] b]
+set out_level 0.45
 set pix_level 0.4
 set gate_hertz 1e6
 set switch_text [simulate switches "$bias
@@ -114,13 +116,18 @@ vgate gate rail dc 0 ac 1
 vga ga vss $pix_level
 vgb gb vss $pix_level
 xgate ga gate gb vss sky130_fd_pr__nfet_g5v0d10v5 $range_size
+vta ta vss [expr {$out_level + 1e-3}]
+vtb tb vss $out_level
+xbottom_n ta vdda tb vss sky130_fd_pr__nfet_g5v0d10v5 [dict get $bottom_sizes n]
+xbottom_p ta vss tb vdda sky130_fd_pr__pfet_g5v0d10v5 [dict get $bottom_sizes p]
 .control
 op
+let bottom_current = i(vtb)
 let select_ohm = 1e-3 / abs(i(vsb))
 let sample_ohm = 1e-3 / abs(i(vpb))
 let range_current = i(vrb)
 let gate_rail_v = v(rail)
-print select_ohm sample_ohm range_current gate_rail_v
+print select_ohm sample_ohm range_current gate_rail_v bottom_current
 ac lin 1 $gate_hertz $gate_hertz
 let gate_current = imag(i(vgate))
 print gate_current
@@ -130,16 +137,20 @@ set sample_ohm [measure::printed $switch_text sample_ohm]
 set range_ohm [ranges::switch_ohm 1e-3 [measure::printed $switch_text range_current]]
 set range_farads [ranges::gate_farads [measure::printed $switch_text gate_current] $gate_hertz]
 set gate_rail [measure::printed $switch_text gate_rail_v]
+set bottom_ohm [ranges::switch_ohm 1e-3 [measure::printed $switch_text bottom_current]]
 
 # CTIA integrating into a hold capacitor
 # A copy of the CTIA takes each on series switch as its resistor, with the thermal noise that
 # the real channel makes, and half its gate capacitance to each side, which carries the gate
 # rail's noise onto pix. A second run holds those gate lines quiet, and the difference is the
-# rail's share. The park switches stay transistors, because their plates are off the summing node.
+# rail's share. Each on bottom-plate gate is its resistor too, with no gate capacitance, since out
+# drives its channel. The park switches stay transistors, because their plates are off the
+# summing node.
 proc ctia_run {name quiet} {
     global bias ctia_lines units unit_b units_cd range_ohm range_farads feedback_henry sample_ohm
-    global folder ctia_start
+    global folder ctia_start bottom_ohm
     set copy [ranges::resistive_copy $ctia_lines weicds_ctia_noise $units $range_ohm $range_farads $quiet]
+    set copy [ranges::bottom_copy $copy $units $bottom_ohm]
     return [simulate $name "$bias
 $copy
 vref ref vss 0.4
@@ -315,6 +326,7 @@ puts "noise_gain_code = $code"
 puts [format "noise_gate_rail_v = %.3f" $gate_rail]
 puts [format "noise_range_ohm = %.0f" $range_ohm]
 puts [format "noise_range_gate_ff = %.3f" [expr {$range_farads * 1e15}]]
+puts [format "noise_bottom_ohm = %.0f" $bottom_ohm]
 puts [format "noise_e = %.1f" [expr {sqrt($total) * $cint / 1.602177e-19}]]
 
 # full scale is 1.0 V at the CTIA output at every range (250,000 e- at x4)

@@ -167,3 +167,60 @@ proc ranges::share {with without} {
     }
     return [expr {max(0.0, $with - $without)}]
 }
+
+# bottom-plate transmission gates as unit -> {nmos pmos} parameters
+proc ranges::bottom_gates {lines} {
+    set gates [dict create]
+    foreach line $lines {
+        if {![regexp -nocase {^xb([np])([bcd])\s} $line -> kind unit]} {
+            continue
+        }
+        set kind [string tolower $kind]
+        set unit [string tolower $unit]
+        set model [dict get {n sky130_fd_pr__nfet_g5v0d10v5 p sky130_fd_pr__pfet_g5v0d10v5} $kind]
+        if {![regexp -nocase "^xb$kind$unit\\s+out\\s+\\S+\\s+bottom_$unit\\s+\\S+\\s+$model\\s+(\\S.*\\S)\\s*\$" \
+                $line -> parameters]} {
+            error "xb$kind$unit is not an [dict get {n NMOS p PMOS} $kind] from out to bottom_$unit: $line"
+        }
+        if {[dict exists $gates $unit $kind]} {
+            error "two ${kind}-channel bottom switches for unit $unit"
+        }
+        dict set gates $unit $kind [join [regexp -all -inline {\S+} $parameters]]
+    }
+    foreach unit {b c d} {
+        foreach kind {n p} {
+            if {![dict exists $gates $unit $kind]} {
+                error "no ${kind}-channel bottom switch xb$kind$unit in the CTIA"
+            }
+        }
+    }
+    if {[dict size $gates] != 3} {
+        error "the CTIA has bottom switches for units [dict keys $gates], not b, c and d"
+    }
+    set sizes [lsort -unique [lmap {unit gate} $gates {list [dict get $gate n] [dict get $gate p]}]]
+    if {[llength $sizes] != 1} {
+        error "the bottom switches differ in size"
+    }
+    return $gates
+}
+
+# a CTIA copy's on bottom gates as one resistor each, the NMOS line taking its place and the
+# PMOS line dropped
+proc ranges::bottom_copy {text units ohm} {
+    if {![string is double -strict $ohm] || !($ohm > 0)} {
+        error "a bottom switch's resistance must be above 0, not '$ohm'"
+    }
+    set gates [bottom_gates [split $text \n]]
+    set copy {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^xb([np])([bcd])\s} $line -> kind unit] && [string tolower $unit] in $units} {
+            set unit [string tolower $unit]
+            if {[string tolower $kind] eq "n"} {
+                lappend copy "rbt$unit out bottom_$unit $ohm"
+            }
+            continue
+        }
+        lappend copy $line
+    }
+    return [join $copy \n]
+}

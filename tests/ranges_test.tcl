@@ -134,3 +134,31 @@ check share_known {ranges::share 100e-12 64e-12} 36e-12 1e-18
 check share_equal {ranges::share 64e-12 64e-12} 0.0
 check_error share_swapped {ranges::share 64e-12 100e-12} "*more noise than the run with it"
 check_error share_garbled {ranges::share 100e-12 -1} "a variance is*"
+
+# bottom-plate gates: found in pairs, each on unit as one resistor from out, the PMOS dropped
+proc bottom_text {} {
+    return [measure::read_text [file join $::cases ranges_bottom.txt]]
+}
+check bottom_gates_found {dict keys [ranges::bottom_gates [split [bottom_text] \n]]} {b c d}
+check bottom_copy_x1 {
+    regexp -all -line {^rbt[bcd] out bottom_[bcd] 1500.0$} [ranges::bottom_copy [bottom_text] {b c d} 1500.0]
+} 3
+check bottom_copy_x1_no_gate_left {regexp -all -line {^xb[np][bcd] } [ranges::bottom_copy [bottom_text] {b c d} 1500.0]} 0
+check bottom_copy_x2 {
+    set copy [ranges::bottom_copy [bottom_text] {b} 1500.0]
+    list [regexp -all -line {^rbt} $copy] [regexp -all -line {^xb[np][cd]} $copy]
+} {1 4}
+check bottom_copy_x4_unchanged {ranges::bottom_copy [bottom_text] {} 1500.0} [bottom_text]
+check bottom_copy_keeps_others {regexp -all -line {^(xcib|xsub|xbpr) } [ranges::bottom_copy [bottom_text] {b c d} 1500.0]} 3
+check_error bottom_copy_no_resistance {ranges::bottom_copy [bottom_text] {b} 0} "*above 0*"
+check_error bottom_copy_garbled {ranges::bottom_copy [bottom_text] {b} x} "*above 0*"
+check_error bottom_gates_pmos_missing {
+    ranges::bottom_gates [split [string map {"xbpc out" "xqpc out"} [bottom_text]] \n]
+} "*no p-channel bottom switch xbpc*"
+check_error bottom_gates_wrong_node {
+    ranges::bottom_gates [split [string map {"out unit_b bottom_b vss" "pix unit_b bottom_b vss"} [bottom_text]] \n]
+} "*not an NMOS from out*"
+check_error bottom_gates_unalike {
+    ranges::bottom_gates [split [string map {"out units_cd bottom_d vss sky130_fd_pr__nfet_g5v0d10v5 w=2" \
+        "out units_cd bottom_d vss sky130_fd_pr__nfet_g5v0d10v5 w=4"} [bottom_text]] \n]
+} "*differ in size*"
