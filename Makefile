@@ -17,7 +17,7 @@ GDS := build/layout/weicds_core.gds
 unexport TEMP
 
 .PHONY: build sim sim-record noise wake check signoff crossings crossing-runs layout layout-png drc lvs pex \
-	model-check model-records model-runs psrr-record psrr-runs seqflow plots plot-runs gnuplot-present clean
+	model-check model-records model-runs psrr-record psrr-runs range-record seqflow plots plot-runs gnuplot-present clean
 
 build: $(VVP)
 
@@ -50,6 +50,26 @@ build/sim-record/%.txt:
 	@set -- $(subst _, ,$*); command="make sim CORNER=$$1 TEMP=$$2 VDD=$$3"; echo "$$command"; \
 	{ echo "$$command"; $(MAKE) --no-print-directory -s sim CORNER=$$1 TEMP=$$2 VDD=$$3; } > $@.part \
 		&& mv $@.part $@ || { cat $@.part; exit 1; }
+
+# the dark product frame at ff, 85 C, 3.6 V at each range against the short frames' dark pixel,
+# with the summing node's leakage paths at the same corner, into runs/ranges-product-frame.md
+RANGE_CODES := 0 1 2
+
+range-record: build $(GDS)
+	rm -rf build/range-record
+	test ! -f build/layout/weicds_core.gds || signoff extract $(CORE_CONFIG) weicds_core
+	$(MAKE) --no-print-directory -j4 $(RANGE_CODES:%=build/range-record/gain%.txt) build/range-record/leakage.log
+	tclsh scripts/range_record.tcl runs/ranges-product-frame.md build/range-record "$(RANGE_CODES)"
+
+build/range-record/gain%.txt:
+	@mkdir -p $(@D)
+	@command="make sim CORNER=ff TEMP=85 VDD=3.6 VDDL=1.98 GAIN=$* CHARGE=0"; echo "$$command"; \
+	{ echo "$$command"; $(MAKE) --no-print-directory -s sim CORNER=ff TEMP=85 VDD=3.6 VDDL=1.98 GAIN=$* CHARGE=0; } > $@.part \
+		&& mv $@.part $@ || { cat $@.part; exit 1; }
+
+build/range-record/leakage.log:
+	@mkdir -p $(@D)
+	signoff sim $(CONFIG) ctia_leakage --corner ff_hot --out build/range-record/leakage > $@ 2>&1 || { cat $@; exit 1; }
 
 noise: build $(GDS)
 	signoff sim $(CONFIG) noise --corner tt
