@@ -185,26 +185,27 @@ seqflow:
 	tclsh scripts/seqflow.tcl
 
 # datasheet plots: the runs go into build/plots, the PNGs into doc (gnuplot, Debian's gnuplot-nox)
-PLOT_RUNS := inl_tt inl_ss_cold inl_ff_hot noise_tt settle_ss_cold wake_tt psrr_tt psrr_ss_cold psrr_ff_hot
+PLOT_RUNS := inl.tt inl.ss_cold inl.ff_hot inl_x2.tt inl_x4.tt noise.tt settle.ss_cold wake.tt psrr.tt psrr.ss_cold psrr.ff_hot
 
 plots: gnuplot-present build layout
 	rm -f $(PLOT_RUNS:%=build/plots/%.log)
 	$(MAKE) --no-print-directory -j2 plot-runs
-	tclsh scripts/plot_transfer.tcl doc/transfer.png build/plots/inl_tt build/plots/inl_ss_cold build/plots/inl_ff_hot
-	tclsh scripts/plot_noise.tcl doc/noise.png build/plots/noise_tt
-	tclsh scripts/plot_settling.tcl doc/settling.png build/plots/settle_ss_cold
-	tclsh scripts/plot_wakeup.tcl doc/wakeup.png build/plots/wake_tt
-	tclsh scripts/plot_psrr.tcl doc/psrr.png build/plots/psrr_tt build/plots/psrr_ss_cold build/plots/psrr_ff_hot
+	tclsh scripts/plot_transfer.tcl doc/transfer.png build/plots/inl.tt build/plots/inl.ss_cold build/plots/inl.ff_hot
+	tclsh scripts/plot_transfer.tcl doc/ranges.png build/plots/inl.tt build/plots/inl_x2.tt build/plots/inl_x4.tt
+	tclsh scripts/plot_noise.tcl doc/noise.png build/plots/noise.tt
+	tclsh scripts/plot_settling.tcl doc/settling.png build/plots/settle.ss_cold
+	tclsh scripts/plot_wakeup.tcl doc/wakeup.png build/plots/wake.tt
+	tclsh scripts/plot_psrr.tcl doc/psrr.png build/plots/psrr.tt build/plots/psrr.ss_cold build/plots/psrr.ff_hot
 
 gnuplot-present:
 	@command -v gnuplot > /dev/null || { echo "make plots: gnuplot is missing (apt-get install -y gnuplot-nox)"; exit 1; }
 
 plot-runs: $(PLOT_RUNS:%=build/plots/%.log)
 
-# each run is named bench_corner
+# each run is named bench.corner
 build/plots/%.log:
 	@mkdir -p $(@D)
-	@bench=$(firstword $(subst _, ,$*)); corner=$(patsubst $(firstword $(subst _, ,$*))_%,%,$*); \
+	@bench=$(basename $*); corner=$(patsubst .%,%,$(suffix $*)); \
 	command="signoff sim $(CONFIG) $$bench --corner $$corner --out build/plots/$*"; \
 	echo "$$command"; rm -rf build/plots/$*; \
 	$$command > $@ 2>&1 || { cat $@; rm -f $@; exit 1; }

@@ -1,4 +1,4 @@
-# transfer curve and INL of the inl bench at three corners, tables from scripts/plot_transfer.tcl
+# transfer curve and INL of the inl bench at corners or ranges, tables from scripts/plot_transfer.tcl
 set terminal pngcairo size 640,460 font "DejaVu Sans,9" linewidth 1.2
 set output output
 

@@ -1,4 +1,4 @@
-# from signoff sim signoff/weicds.toml noise --corner tt --out build/plots/noise_tt
+# from signoff sim signoff/weicds.toml noise --corner tt --out build/plots/noise.tt
 source [file join [file dirname [info script]] plot_data.tcl]
 
 if {$argc != 2} {

@@ -1,4 +1,4 @@
-# from signoff sim signoff/weicds.toml settle --corner ss_cold --out build/plots/settle_ss_cold
+# from signoff sim signoff/weicds.toml settle --corner ss_cold --out build/plots/settle.ss_cold
 source [file join [file dirname [info script]] plot_data.tcl]
 
 if {$argc != 2} {

@@ -1,4 +1,5 @@
-# from signoff sim signoff/weicds.toml inl --corner C --out build/plots/inl_C, for C in tt, ss_cold and ff_hot
+# from signoff sim signoff/weicds.toml BENCH --corner C --out build/plots/BENCH.C, for the inl bench
+# at x1, x2 or x4 (inl, inl_x2, inl_x4)
 source [file join [file dirname [info script]] plot_data.tcl]
 
 if {$argc < 2} {
@@ -13,13 +14,22 @@ set deviations {}
 set titles {}
 set sources {}
 foreach out $runs {
-    lassign [plots::run_folder $out inl] folder corner
+    set benches [lmap bench {inl inl_x2 inl_x4} {
+        if {![file isdirectory [file join $out spec $bench]]} continue
+        set bench
+    }]
+    if {[llength $benches] != 1} {
+        error "expected one inl bench in $out, found [llength $benches]"
+    }
+    set bench [lindex $benches 0]
+    lassign [plots::run_folder $out $bench] folder corner
+    set range [dict get {inl x1 inl_x2 x2 inl_x4 x4} $bench]
     lappend sources [plots::core_source [file join $folder cells.spice]]
     set points [plots::inl_points [measure::read_columns [file join $folder inl_record.txt] 5] $reads]
     lappend transfer $points
     lappend deviations [plots::inl_deviations $points 1.0 0.02 0.95]
     set inl [measure::printed [measure::read_text [file join $folder post.log]] inl_pct]
-    lappend titles [format {"%s, INL %.3f%%"} $corner $inl]
+    lappend titles [format {"%s %s, INL %.3f%%"} $range $corner $inl]
 }
 if {[llength [lsort -unique $sources]] != 1} {
     error "the runs simulated different cores: $sources"

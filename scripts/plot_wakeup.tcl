@@ -1,4 +1,4 @@
-# from signoff sim signoff/weicds.toml wake --corner tt --out build/plots/wake_tt
+# from signoff sim signoff/weicds.toml wake --corner tt --out build/plots/wake.tt
 source [file join [file dirname [info script]] plot_data.tcl]
 
 if {$argc != 2} {

@@ -3,7 +3,8 @@
 weicds is one readout channel of a long linear visible-light sensor on SKY130 (sky130A, g5v0d10v5
 devices), delivered as a hard macro. It turns the photodiode's charge into a correlated-double-
 sampled voltage at a 6 MHz pixel rate. A CTIA integrates the charge on a 160 fF MIM capacitor, so
-1.0 V at its output is one million electrons. Two banks of 2 pF hold capacitors, A and B,
+1.0 V at its output is one million electrons. Each channel takes its own static gain code, which
+leaves part of that capacitor out of use for a conversion gain of 2 or 4 uV/e-. Two banks of 2 pF hold capacitors, A and B,
 alternate frame by frame. Each takes a reset sample right after the CTIA's reset and a signal
 sample at the end of integration, and is read out while the other bank samples the next frame.
 Two PMOS source followers copy the read bank's samples onto 3 pF buses, and a resistive
@@ -14,10 +15,10 @@ about 2.01 V dark by about 1 mV per thousand electrons.
 
 ```
  pix ─┬─[CTIA]──ctia_out──12k──┬─r1─[C_RA]─sel_a─┐            ┌─ rst bus 3 pF ─┐
-      │  Cint 160 fF           ├─s1─[C_SA]─sel_a─┼─┐ pre→vss  │                │
+      │  Cint 4 x 40 fF        ├─s1─[C_SA]─sel_a─┼─┐ pre→vss  │                │
  0.2 pF + I_pd  reset switch   ├─r2─[C_RB]─sel_b─┘ ├─[SF rst]─┘   [diff amp x1.1]── vout (2 pF)
                                └─s2─[C_SB]─sel_b───┴─[SF sig]── sig bus 3 pF ─┘     vref_out
- clk, rst_n, pd, frame_len, read_slot ─[sequencer, 1.8 V]─[kit buffers]─[9 level shifters]
+ clk, rst_n, pd, frame_len, read_slot, gain ─[sequencer, 1.8 V]─[kit buffers]─[11 level shifters]
  [beta-multiplier reference, start-up, power-down] ─ vbn, vbp to every block
 ```
 
@@ -41,12 +42,16 @@ The reference, CTIA, difference amplifier and level shifters are schematics, and
 | pd | vddl | power-down request, high is off, asynchronous |
 | frame_len[11:0] | vddl, static | frame length in slots, 10 to 4095 (smaller values act as 10) |
 | read_slot[11:0] | vddl, static | this channel's read slot (values at or past frame_len act as frame_len-1) |
+| gain[1:0] | vddl, static in a frame | gain code: 0 is x1 (160 fF), 1 is x2 (80 fF), 2 and 3 are x4 (40 fF) |
+| range[1:0] | vddl | range at which the pixel now read was integrated (0, 1 or 2), valid with valid |
 | ready | vddl | high once the wake-up count has ended and frames run |
 | valid | vddl | high for one slot, vout is sampled at its falling edge |
 
 rst_n has no synchroniser in the sequencer. Its release is timed against clk in the flow, so the
 sensor's controller must release it on the clock (within a quarter slot of a rising edge).
-frame_len and read_slot must only change in reset or power-down.
+frame_len and read_slot must only change in reset or power-down. gain may change from frame to
+frame. The sequencer latches it in the middle of slot 0, so the controller must settle it within a
+quarter slot of a rising edge, as for rst_n, and keep it there until the next frame's latch.
 
 ## Operating conditions
 
@@ -57,7 +62,7 @@ frame_len and read_slot must only change in reset or power-down.
 | Temperature | -20 to 85 C |
 | Pixel clock | 6 MHz |
 | Product frame | 1200 slots (200 us), read_slot 0 |
-| Full scale | one million electrons, 1.0 V at the CTIA's output |
+| Full scale | 1.0 V at the CTIA's output: 1,000,000 e- at x1, 500,000 at x2, 250,000 at x4 |
 
 Every figure below holds at three corners: tt (3.3 V, 27 C, vddl 1.8 V), ss_cold (slow
 transistors, 3.0 V, -20 C, high resistance and capacitance, vddl 1.62 V) and ff_hot (fast
@@ -79,6 +84,7 @@ sX        ________________________________/‾‾‾‾‾‾‾‾‾‾‾\___
 pre       ______________/‾‾‾\_________________________________
 sel of Y  ____________________/‾‾‾‾‾‾‾‾‾\_____________________
 valid     ________________________/‾‾‾\_______________________
+unit lines══X═══════════════════════════════════════════════X═
 ```
 
 | Event | Slots |
@@ -90,6 +96,7 @@ valid     ________________________/‾‾‾\_______________________
 | pre | middle of read_slot-1 to middle of read_slot |
 | sel of the read bank | start of read_slot+1 to middle of read_slot+3 |
 | valid | read_slot+2, output sampled at its end |
+| gain latched onto the unit lines (range switches) | middle of slot 0, while rst is high |
 
 sX closes a slot earlier than the sample needs. When a bank samples again, its signal hold
 capacitor still holds the pixel of two frames before, and after an overload that is up to 3.2 V
@@ -292,19 +299,19 @@ corner's charges are fractions of its own Cint. Run: `signoff sim signoff/weicds
 
 Noise terms at the CTIA's output at tt (1 uV is one electron) and their root sum, an estimate
 from `.noise` and kT/C with the extracted gate and bus wiring. Run: `signoff sim
-signoff/weicds.toml noise --corner tt --out build/plots/noise_tt`.
+signoff/weicds.toml noise --corner tt --out build/plots/noise.tt`.
 
 ![bus settling](settling.png)
 
 Reset and signal bus through 1 V steps at ss_cold, extracted core, with each step's error to its
 final value against the 1 mV line and the 75 ns mark. Run: `signoff sim signoff/weicds.toml
-settle --corner ss_cold --out build/plots/settle_ss_cold`.
+settle --corner ss_cold --out build/plots/settle.ss_cold`.
 
 ![wake-up](wakeup.png)
 
 vout and valid after power-down release at tt, extracted core. The first valid pixel comes
 4.42 us after release, 0.04 mV from the sixth. Run: `signoff sim signoff/weicds.toml wake --corner
-tt --out build/plots/wake_tt`.
+tt --out build/plots/wake.tt`.
 
 ![drawn core](layout.png)
 
