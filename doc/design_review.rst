@@ -6,9 +6,9 @@ specification followed. Rows 17 to 25 are cases found in the first whole channel
 crossings and its drawn core, and rows 26 to 32 cases found by reading the landed channel as a
 whole (cells, benches, measurements, model, layout script and extraction) and by trying the
 specification's calls on a fresh clone. Row 33 is the channel's recovery from a pixel far beyond
-full scale, rows 34 to 36 its supply rejection and the timing change made with it, and rows 37
+full scale, rows 34 to 36 its supply rejection and the timing change made with it, rows 37
 to 39 what a reading of the changed CTIA, reference and amplifier found, with runs at the
-crossings. Each row below is a failing case that held for the plan, how severe it
+crossings, and rows 40 to 44 the plan's gain ranges and what their first cut showed. Each row below is a failing case that held for the plan, how severe it
 was, what was changed, and the run that now covers it. Figures are from the schematic, in the
 run named (``signoff run`` or ``signoff sim`` at the corner given), with the core extracted
 from its layout where the row says so.
@@ -367,3 +367,53 @@ from its layout where the row says so.
      - The comment and the note name the corners their figures hold at. The crossings' record
        and its bench list are listed in signoff/pending.
      - review runs of stability and bias_psrr at that crossing.
+   * - 40
+     - Plan: with 40 fF units (0.65% sigma in the plan's estimate) the x4/x1 ratio spreads by
+       0.57% sigma, so a 1% limit judged on a mismatch run fails one column in thirteen.
+     - major
+     - The ratio rows judge the systematic ratio at every corner on the channel, each gain at
+       80% of its range's full scale against a dark pixel of the same bank (worst 0.04% for x4
+       and 0.02% for x2). The spread is printed as a sigma over 30 fixed-seed samples of the
+       CTIA alone, as stretch rows that gate nothing. The kit's MIM mismatch gives 0.08% for x2
+       and 0.13% for x4 at tt, below the plan's estimate.
+     - rows gain_ratio_x2, gain_ratio_x4 (ranges bench), gain_ratio_x2_spread and
+       gain_ratio_x4_spread (ctia_range, 30 samples at tt).
+   * - 41
+     - Plan: switches on pix with their gates at vdda (about 2 fF each) would cost 22 dB of
+       supply rejection at x1.
+     - major
+     - Every switch on pix is an NMOS whose gate swings between vss and a rail of two NMOS diodes
+       fed by a p unit, off in power-down. The sequencer latches the gain code in the middle of
+       slot 0, while rst is high, so the switches move only in reset. The rail's own noise
+       reaches pix through the on switches' channels, 13.2 uV at the hold at tt, printed by the
+       noise bench on its own line.
+     - psrr and psrr_x4 benches (psrr_vdda_x4 4.6 e- per mV at tt); noise bench
+       (noise_ctia_rail_uv); ctia_psrr at x4, open (row 44).
+   * - 42
+     - Plan: a parked unit's free plate or a series node floats and collects its switch's junction
+       leakage, a drift for tens of ms after a range change.
+     - major
+     - A parked unit leaves pix and out. Its top plate sits on vref_ctia and its bottom plate on
+       vss, each through a switch, and no node of the integrating path floats at any range. The
+       first cut parked the top plate on vss, which put pix's 0.4 V across every off switch on
+       pix: 57 pA each at ff_hot, about 210,000 e- in a product frame at x1 and 454 e- of noise.
+       With the plate on vref_ctia each leaks 0.56 pA. The product frame at ff, 85 C, 3.6 V is run
+       dark at each range against the short frames.
+     - ctia_leakage bench; ``make range-record`` (runs/ranges-product-frame.md); row range_change.
+   * - 43
+     - Plan: at x4 the CTIA's closed-loop output resistance triples, and the kick of a signal hold
+       capacitor that held a bright pixel leaves about 1 mV after two slots at ss_cold.
+     - major
+     - sX already closes from slot frame_len-4 (row 35), its opening edge unchanged. The lag at
+       x4 after a bright pixel, and each bank's first pixel after a range change, are judged
+       against steady pixels of the same bank and range.
+     - rows lag_x4 and range_change (ranges bench, every corner); sequencer bench.
+   * - 44
+     - The CTIA alone at x4 reads -44.2 dB (tt) and -42.7 dB (ff_hot) from vdda to the held
+       sample against the x1 row's -52 dB. The OTA's own input-referred supply error is the same
+       at both ranges, and the noise gain, 3.1 at x1 and 9.3 at x4, multiplies it at the output.
+       Referred to the input, x4 (1.5 e- per mV) is better than x1 (1.9).
+     - minor
+     - Open after three recorded attempts (runs/ranges-attempts.md), listed in signoff/pending.
+       It needs the OTA's input-referred supply error about 9 dB lower.
+     - row ctia_supply_rejection_x4 (ctia_psrr).

@@ -293,7 +293,7 @@ Each plot is drawn by `make plots` from the run named in its caption.
 
 Transfer curve and INL from 2% to 95% of full scale at tt, ss_cold and ff_hot, extracted core. Each
 corner's charges are fractions of its own Cint. Run: `signoff sim signoff/weicds.toml inl --corner C
---out build/plots/inl_C`.
+--out build/plots/inl.C`.
 
 ![noise](noise.png)
 
