@@ -817,3 +817,30 @@ proc measure::range_figures {frames reads} {
         ratio_x4_error_pct [expr {([dict get $gains 2] / $x1 / 4.0 - 1) * 100}] \
         change_mv $change changes $changes lag_bright_mv $bright]
 }
+
+# A dark shift read at several gains, split into a part fixed in volts and a charge: the least-squares
+# line shift = volts + electrons * gain, with shifts in mV and gains in uV/e-. Returns {mV e-}.
+proc measure::shift_split {gains shifts} {
+    set count [llength $gains]
+    if {$count < 2 || [llength $shifts] != $count} {
+        error "a shift split needs two or more gains and one shift each"
+    }
+    foreach value [concat $gains $shifts] {
+        if {![string is double -strict $value]} {
+            error "a shift split takes numbers, not '$value'"
+        }
+    }
+    set mean_gain [expr {[tcl::mathop::+ {*}$gains] / double($count)}]
+    set mean_shift [expr {[tcl::mathop::+ {*}$shifts] / double($count)}]
+    set spread 0.0
+    set product 0.0
+    foreach gain $gains shift $shifts {
+        set spread [expr {$spread + ($gain - $mean_gain) ** 2}]
+        set product [expr {$product + ($gain - $mean_gain) * ($shift - $mean_shift)}]
+    }
+    if {$spread == 0} {
+        error "a shift split needs at least two different gains"
+    }
+    set slope [expr {$product / $spread}]
+    return [list [expr {$mean_shift - $slope * $mean_gain}] [expr {$slope * 1e3}]]
+}

@@ -17,6 +17,8 @@ proc sim_figure {text name} {
 }
 
 set rows {}
+set gains {}
+set shifts {}
 foreach code $codes {
     set text [measure::read_text [file join $folder gain$code.txt]]
     set command [lindex [split $text \n] 0]
@@ -24,9 +26,13 @@ foreach code $codes {
     set short [sim_figure $text dark_v]
     set gain [sim_figure $text gain_uv_per_e]
     set shift [expr {($short - $product) * 1e3}]
+    lappend gains $gain
+    lappend shifts $shift
     lappend rows [format "| x%d | %.5f | %.5f | %.2f | %.0f | %.4f | \`%s\` |" [expr {1 << $code}] \
         $product $short $shift [expr {$shift * 1e3 / $gain}] $gain $command]
 }
+
+lassign [measure::shift_split $gains $shifts] fixed_mv charge_e
 
 set leakage [measure::read_text [file join $folder leakage.log]]
 if {![regexp -line {^ctia_leakage ff_hot: (.*)$} $leakage -> printed]} {
@@ -55,6 +61,11 @@ reset and signal samples lowers the output.
 |---|---|---|---|---|---|---|
 [join $rows \n]
 
+A line through the shifts against each range's gain splits them into a part fixed in volts,
+[format %.2f $fixed_mv] mV, which the hold nodes and the read path leave over the long frame at
+every range, and a charge, [format %.0f $charge_e] e-, which leaves the summing node in the frame and
+grows fourfold in mV at x4.
+
 # Leakage paths on the summing node
 
 Each off switch that touches pix, as the CTIA draws it, with pix at 0.4 V (\`signoff sim
@@ -66,5 +77,8 @@ signoff/weicds.toml ctia_leakage --corner ff_hot\`, currents out of pix in fA):
 | Top-plate park switch of a unit in use, to vref_ctia | x1 (b, c, d), x2 (b) | [format %.1f $leak(park_fa)] |
 | Reset switch, open, out 50 mV above pix | every range | [format %.1f $leak(reset_fa)] |
 
-Three switches of the first two kinds touch pix at every range, beside the reset switch."
+Three switches of the first two kinds touch pix at every range, beside the reset switch. Over the
+199 us between the samples they would take [format %.0f [expr {(3 * max($leak(series_fa), $leak(park_fa)) + $leak(reset_fa)) * 1e-15 * 199e-6 / 1.602177e-19}]] e- from pix, against the [format %.0f $charge_e] e- that
+the product frames show: the bench holds each switch at fixed levels, and in the frame the
+reset switch's far side follows out."
 close $handle

@@ -52,3 +52,14 @@ check_error ranges_bad_code {measure::range_figures [lreplace $range_frames 0 0 
 check_error ranges_no_x2 {measure::range_figures [lreplace $range_frames 16 16 {1 0}] [range_reads]} "*no charge at code 1*"
 check_error ranges_charge_after_change {measure::range_figures [lreplace $range_frames 4 4 {2 0.8}] [range_reads]} "*no dark pixel at its code*"
 check_error ranges_no_twin {measure::range_figures [lreplace $range_frames 19 20 {0 0.8} {0 0.8}] [range_reads]} "*no steady pixel*"
+
+# dark shift split: 9 mV fixed and 1500 e- at 1, 2 and 4 uV/e-, in either order
+proc split_rounded {gains shifts} {
+    lmap value [measure::shift_split $gains $shifts] {format %.3f $value}
+}
+check ranges_split_known {split_rounded {1 2 4} {10.5 12.0 15.0}} {9.000 1500.000}
+check ranges_split_order {split_rounded {4 1 2} {15.0 10.5 12.0}} {9.000 1500.000}
+check ranges_split_no_charge {split_rounded {1 2 4} {9 9 9}} {9.000 0.000}
+check_error ranges_split_one_gain {measure::shift_split {1 1} {2 3}} "*two different gains*"
+check_error ranges_split_garbled {measure::shift_split {1 x} {2 3}} "*takes numbers*"
+check_error ranges_split_unequal {measure::shift_split {1 2 4} {2 3}} "*one shift each*"

@@ -2,20 +2,21 @@
 
 weicds is one readout channel of a long linear visible-light sensor on SKY130 (sky130A, the
 g5v0d10v5 devices). A CTIA integrates the photodiode current on a 160 fF MIM capacitor, so 1.0 V
-of output is one million electrons. Two banks of hold capacitors alternate frame by frame, each
+of output is one million electrons. The capacitor is four 40 fF units, and each channel's own
+static gain code leaves two or three of them out of use for 2 or 4 uV/e- (x2 and x4). Two banks of hold capacitors alternate frame by frame, each
 taking a reset sample right after reset and a signal sample at the end of integration
 (four-sampling CDS). While one bank samples, the other is read through two PMOS source followers
 onto 3 pF buses, and a resistive difference amplifier forms reset minus signal about vref_out.
 Every pixel subtracts its own reset level, at a 6 MHz pixel rate. A beta-multiplier reference
-biases the channel and turns it off in power-down, nine level shifters lift the sequencer's 1.8 V
-controls to the analog supply, and a SystemVerilog sequencer runs the timing.
+biases the channel and turns it off in power-down, eleven level shifters lift the sequencer's
+1.8 V controls to the analog supply, and a SystemVerilog sequencer runs the timing.
 
 ```
  pix ─┬─[CTIA]──ctia_out──12k──┬─r1─[C_RA]─sel_a─┐            ┌─ rst bus 3 pF ─┐
-      │  Cint 160 fF           ├─s1─[C_SA]─sel_a─┼─┐ pre→vss  │                │
+      │  Cint 4 x 40 fF        ├─s1─[C_SA]─sel_a─┼─┐ pre→vss  │                │
  0.2 pF + I_pd  reset switch   ├─r2─[C_RB]─sel_b─┘ ├─[SF rst]─┘   [diff amp x1.1]── vout (2 pF)
                                └─s2─[C_SB]─sel_b───┴─[SF sig]── sig bus 3 pF ─┘     vref_out
- clk, rst_n, pd, frame_len, read_slot ─[sequencer, 1.8 V]─[kit buffers]─[9 level shifters]
+ clk, rst_n, pd, frame_len, read_slot, gain ─[sequencer, 1.8 V]─[kit buffers]─[11 level shifters]
  [beta-multiplier reference, start-up, power-down] ─ vbn, vbp to every block
 ```
 
@@ -154,7 +155,7 @@ specification is open.
 On a fresh machine of this workplace, which carries ngspice with d_cosim, Icarus Verilog, Magic,
 Netgen, the sky130A PDK and signoff:
 
-    make sim CORNER=ss TEMP=-20 VDD=3.0   # one 1200-slot frame and its read, any corner
+    make sim CORNER=ss TEMP=-20 VDD=3.0   # one 1200-slot frame and its read, any corner (GAIN=0..2)
     make noise                            # the noise estimate at tt
     make layout && make drc lvs pex       # draws the core, then checks and extracts it
     make wake                             # wake-up from power-down at every corner
@@ -169,7 +170,9 @@ peak and the supply current and power. Once `make layout` has drawn the core, bo
 extracted netlist (extracted again when the layout is newer), and before that the core's
 schematic. The passives follow the locked corner of the same process (high resistance and
 capacitance for ss, as ss_cold, low for ff, as ff_hot, nominal otherwise), and RES and CAP
-(nom, high or low) name others. Its first lines say which netlists and passives it ran.
+(nom, high or low) name others. GAIN (0, 1 or 2) sets the range and CHARGE the pixel's
+electrons, half of that range's full scale when left empty. Its first lines say which netlists,
+passives and range it ran.
 `make sim-record` runs it at tt, at the specification's call `make sim CORNER=ss TEMP=-20
 VDD=3.0` and at ff, 85 C, 3.6 V, and writes the output of each into runs/make-sim.md. There the
 5e5 e- pixel of the product frame reads 500218 e- at tt, 500235 e- at ss, -20 C, 3.0 V and
@@ -183,9 +186,14 @@ extract it through signoff/weicds_core.toml, and `make layout-png` draws doc/lay
 model for records too long for CI: runs/model-transfer.md (the transfer curve and INL at 1%
 steps from 0 to 120% of full scale at each corner) and runs/model-ptc.md (a photon transfer curve
 at tt, with shot noise from each step's charge and the noise estimate as read noise, seed 7). It
-takes about 4 minutes. `make plots` runs the inl, noise, settle and wake benches into build/plots
-and draws doc/transfer.png, doc/noise.png, doc/settling.png and doc/wakeup.png with gnuplot
-(Debian's gnuplot-nox, which CI does not need).
+takes about 4 minutes. `make plots` runs the inl, noise, settle, wake and psrr benches into
+build/plots, and the inl bench at x2 and x4, and draws doc/transfer.png, doc/ranges.png,
+doc/noise.png, doc/settling.png, doc/wakeup.png and doc/psrr.png with gnuplot (Debian's
+gnuplot-nox, which CI does not need).
+
+`make range-record` runs a dark product frame at ff, 85 C, 3.6 V at each range against the short
+frames' dark pixel, with the leakage bench at ff_hot, and writes runs/ranges-product-frame.md. It
+takes about 25 minutes on 4 cores.
 
 `make psrr-record` runs the supply-rejection bench at each corner and writes runs/psrr.md: the
 whole curve to 6.3 MHz for vdda and vddl, and the short frames' shares at the reset sample, the
