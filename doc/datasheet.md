@@ -236,6 +236,46 @@ Worst dark-pixel change per mV of vdda ripple against frequency at tt, ss_cold a
 extracted core, .ac with the short frames' excess at 683 kHz added. Run: `signoff sim
 signoff/weicds.toml psrr --corner C --out build/psrr/C` (`make psrr-record`).
 
+## Gain ranges
+
+Each channel takes its own static gain code, so the columns of a sensor run their ranges side by
+side and the controller can pick each column's range from the last line. Cint is four 40 fF MIM
+units (4.32 um squares). Unit a is always in use, b joins it at x2, and c and d at x1.
+
+| gain[1:0] | Cint | Conversion gain at the CTIA | Full scale (1.0 V at the CTIA's output) |
+|---|---|---|---|
+| 0 | 160 fF | 1 uV/e- | 1,000,000 e- |
+| 1 | 80 fF | 2 uV/e- | 500,000 e- |
+| 2 and 3 | 40 fF | 4 uV/e- | 250,000 e- |
+
+A unit out of use leaves both pix and ctia_out. Its top plate rests on vref_ctia and its bottom
+plate on vss, so it neither raises the CTIA's noise gain nor floats, and every off switch on pix
+has only the CTIA's offset across it. The switches on pix are NMOS whose gates swing between vss
+and a rail of two diodes fed from the reference, so an on switch carries no vdda ripple onto pix,
+and they move only at the latch in the middle of slot 0, while the CTIA is in reset. The bottom
+plates' switches are transmission gates at vdda on the driven output. Two more level shifters
+carry the unit lines, eleven in all. range[1:0] names the range at which the pixel now read was
+integrated, which each bank keeps across the frame boundary, so a read right after a change is
+tagged with its own range.
+
+RANGE_FIGURES
+
+The CTIA alone at x4 puts vdda on the held sample at -44.2 dB (tt) to -42.7 dB (ff_hot) against
+the -52 dB of its x1 row, which stays open. The OTA's input-referred supply error is the same at
+both ranges and the noise gain triples at x4; referred to the input, x4 takes 1.5 e- per mV
+against 1.9 at x1 (runs/ranges-attempts.md).
+
+In the 1200-slot frame at ff, 85 C, 3.6 V, the dark pixel lies 11.1 mV (x1), 13.0 mV (x2) and
+16.6 mV (x4) below the short frames' dark pixel. A line through the three splits this into 9.35 mV
+that the hold nodes and read path leave over the long frame at every range and about 1,600 e- that
+leaks out of the summing node (runs/ranges-product-frame.md, `make range-record`).
+
+![transfer at each range](ranges.png)
+
+Output against charge at x1, x2 and x4 at tt, with the INL of each over 2% to 95% of its full
+scale, extracted core. Runs: `signoff sim signoff/weicds.toml inl --corner tt --out
+build/plots/inl.tt`, and inl_x2 and inl_x4 likewise (`make plots`).
+
 ## Real-number model
 
 model/weicds_model.sv models the channel as its equations, driven by the sequencer's own
