@@ -122,21 +122,31 @@ model-check: build $(GDS)
 	signoff sim $(CONFIG) model --corner $(MODEL_CORNER) --out build/model/$(MODEL_CORNER)
 
 # records too long for CI, from the model with each corner's parameters: the transfer curve and
-# INL at 1% steps (runs/model-transfer.md) and a photon transfer curve at tt (runs/model-ptc.md)
+# INL at 1% steps at each range (runs/model-transfer.md) and a photon transfer curve at tt
+# (runs/model-ptc.md)
+# x1 and x2 take the model bench's parameters, x4 those of model_x4, whose read path runs at x4's
+# levels. The runs go one at a time, because each model bench keeps two ngspice runs going.
 MODEL_CORNERS := tt ss_cold ff_hot
+MODEL_PARAMS = build/model/$(1)/spec/model/$(1)/model_params.txt
+MODEL_X4_PARAMS = build/model/x4_$(1)/spec/model_x4/$(1)/model_params.txt
 model-records: build $(GDS)
 	rm -rf build/model build/model_records
-	$(MAKE) --no-print-directory -j2 model-runs
+	$(MAKE) --no-print-directory -j1 model-runs
 	tclsh scripts/model_records.tcl transfer runs/model-transfer.md \
-		$(foreach corner,$(MODEL_CORNERS),$(corner) build/model/$(corner)/spec/model/$(corner)/model_params.txt)
-	tclsh scripts/model_records.tcl ptc runs/model-ptc.md build/model/tt/spec/model/tt/model_params.txt \
+		$(foreach corner,$(MODEL_CORNERS),$(corner) 0 $(call MODEL_PARAMS,$(corner)) \
+			$(corner) 1 $(call MODEL_PARAMS,$(corner)) $(corner) 2 $(call MODEL_X4_PARAMS,$(corner)))
+	tclsh scripts/model_records.tcl ptc runs/model-ptc.md $(call MODEL_PARAMS,tt) \
 		build/model/noise_tt/spec/noise/tt/command.log
 
-model-runs: $(MODEL_CORNERS:%=build/model/%.log) build/model/noise_tt.log
+model-runs: $(MODEL_CORNERS:%=build/model/%.log) $(MODEL_CORNERS:%=build/model/x4_%.log) build/model/noise_tt.log
 
 build/model/noise_tt.log:
 	@mkdir -p $(@D)
 	signoff sim $(CONFIG) noise --corner tt --out build/model/noise_tt > $@ 2>&1 || { cat $@; exit 1; }
+
+build/model/x4_%.log:
+	@mkdir -p $(@D)
+	signoff sim $(CONFIG) model_x4 --corner $* --out build/model/x4_$* > $@ 2>&1 || { cat $@; exit 1; }
 
 build/model/%.log:
 	@mkdir -p $(@D)

@@ -1,6 +1,6 @@
 // Real-number model of one weicds channel, driven by the sequencer's controls.
-// The CTIA integrates the photocurrent on Cint from its reset level, with a small square term,
-// and clips at its swing limits. Each hold capacitor follows the CTIA through its sampling path,
+// The CTIA integrates the photocurrent on the Cint of the range that unit_b and units_cd select,
+// from that range's reset level with its own small square term, and clips at its swing limits. Each hold capacitor follows the CTIA through its sampling path,
 // shares its charge with a follower gate that pre left at vss, and the followers drive the buses
 // along their quadratic transfer with a first-order settle up to their headroom. The difference
 // amplifier forms reset minus signal about vref_out, with each bank's offset and the output's
@@ -18,6 +18,8 @@ module weicds_model (
     input  logic sel_a,
     input  logic sel_b,
     input  logic pd_a,
+    input  logic unit_b,
+    input  logic units_cd,
     input  real  i_pd,
     output real  vout,
     output real  ctia_out,
@@ -32,12 +34,18 @@ module weicds_model (
   // model bench writes that file from the block simulations at its corner.
   real vdda = 3.3;  // V
   real vref_out = 2.0;  // V
-  real cint = 160e-15;  // F, the CTIA's charge-to-voltage step
+  real cint = 160e-15;  // F, the CTIA's charge-to-voltage step at x1
+  real cint_x2 = 80e-15;
+  real cint_x4 = 40e-15;
   real ctia_in_reset_v = 0.4;  // V, while the reset switch is on
-  real ctia_reset_v = 0.42;  // V, after the reset switch opens
+  real ctia_reset_v = 0.43;  // V, after the reset switch opens, whose charge lands on Cint
+  real ctia_reset_v_x2 = 0.45;
+  real ctia_reset_v_x4 = 0.50;
+  real ctia_square = 0.0;  // 1/V, output step v + ctia_square * v^2 for a charge of v * Cint
+  real ctia_square_x2 = 0.0;
+  real ctia_square_x4 = 0.0;
   real ctia_min_v = 0.3;  // V
   real ctia_max_v = 2.0;  // V
-  real ctia_square = 0.0;  // 1/V, output step v + ctia_square * v^2 for a charge of v * Cint
   real tau_sample_ns = 30.0;  // hold capacitor through its sampling path
   real share_rst = 0.94;  // hold capacitor over hold plus gate line
   real share_sig_a = 0.94;
@@ -67,11 +75,17 @@ module weicds_model (
     if (name == "vdda") vdda = value;
     else if (name == "vref_out") vref_out = value;
     else if (name == "cint") cint = value;
+    else if (name == "cint_x2") cint_x2 = value;
+    else if (name == "cint_x4") cint_x4 = value;
     else if (name == "ctia_in_reset_v") ctia_in_reset_v = value;
     else if (name == "ctia_reset_v") ctia_reset_v = value;
+    else if (name == "ctia_reset_v_x2") ctia_reset_v_x2 = value;
+    else if (name == "ctia_reset_v_x4") ctia_reset_v_x4 = value;
+    else if (name == "ctia_square") ctia_square = value;
+    else if (name == "ctia_square_x2") ctia_square_x2 = value;
+    else if (name == "ctia_square_x4") ctia_square_x4 = value;
     else if (name == "ctia_min_v") ctia_min_v = value;
     else if (name == "ctia_max_v") ctia_max_v = value;
-    else if (name == "ctia_square") ctia_square = value;
     else if (name == "tau_sample_ns") tau_sample_ns = value;
     else if (name == "share_rst") share_rst = value;
     else if (name == "share_sig_a") share_sig_a = value;
@@ -119,11 +133,23 @@ module weicds_model (
     return target + (value - target) * $exp(-STEP_NS / tau_ns);
   endfunction
 
+  // Ranges: 0 is x1 (units a to d in use), 1 is x2 (a and b), 2 is x4 (a alone). Lines that are
+  // not yet driven read as x1, which the sequencer holds outside frames.
+  function automatic int feedback_range(input logic unit_b, input logic units_cd);
+    return unit_b === 1'b0 ? 2 : (units_cd === 1'b0 ? 1 : 0);
+  endfunction
+
+  function automatic real of_range(input int range, input real x1, input real x2, input real x4);
+    return range == 2 ? x4 : (range == 1 ? x2 : x1);
+  endfunction
+
   // the CTIA's output for a charge integrated since reset
-  function automatic real ctia_level(input real charge);
-    real step;
-    step = charge / cint;
-    return clip(ctia_reset_v + step + ctia_square * step * step, ctia_min_v, ctia_max_v);
+  function automatic real ctia_level(input real charge, input int range);
+    real step, reset_v, square;
+    step    = charge / of_range(range, cint, cint_x2, cint_x4);
+    reset_v = of_range(range, ctia_reset_v, ctia_reset_v_x2, ctia_reset_v_x4);
+    square  = of_range(range, ctia_square, ctia_square_x2, ctia_square_x4);
+    return clip(reset_v + step + square * step * step, ctia_min_v, ctia_max_v);
   endfunction
 
   // a follower's bus for its gate
@@ -135,10 +161,10 @@ module weicds_model (
   endfunction
 
   // settled output for a pixel of a given charge, read through bank A or B
-  function automatic real expected_vout(input real charge, input bit bank_b);
+  function automatic real expected_vout(input real charge, input bit bank_b, input int range = 0);
     real reset_bus, signal_bus;
-    reset_bus  = follower(share_rst * ctia_reset_v, sf_gain_rst, sf_shift_rst, sf_square_rst);
-    signal_bus = follower((bank_b ? share_sig_b : share_sig_a) * ctia_level(charge), sf_gain_sig,
+    reset_bus  = follower(share_rst * ctia_level(0.0, range), sf_gain_rst, sf_shift_rst, sf_square_rst);
+    signal_bus = follower((bank_b ? share_sig_b : share_sig_a) * ctia_level(charge, range), sf_gain_sig,
                           sf_shift_sig, sf_square_sig);
     return vref_out + amp_gain * (reset_bus - signal_bus) + (bank_b ? offset_b_v : offset_a_v);
   endfunction
@@ -149,6 +175,7 @@ module weicds_model (
 
   // state
   real charge = 0.0;
+  int range = 0;
   real hold_ra = 0.0, hold_sa = 0.0, hold_rb = 0.0, hold_sb = 0.0;
   real gate_rst = 0.0, gate_sig = 0.0;
   logic read_b = 1'b0;
@@ -163,14 +190,16 @@ module weicds_model (
   end
 
   always #(STEP_NS) begin
-    // CTIA: reset, else integrate on Cint
+    // CTIA: reset, else integrate on the range's Cint
+    if (unit_b === 1'b0 && units_cd === 1'b1) $fatal(1, "weicds_model: units c and d in use without unit b");
+    range = feedback_range(unit_b, units_cd);
     if (rst || pd_a) charge = 0.0;
     else begin
       electrons = i_pd * STEP_NS * 1e-9 / ELECTRON;
       if (noise != 0 && electrons > 0.0) electrons = electrons + $sqrt(electrons) * gaussian();
       charge = charge + electrons * ELECTRON;
     end
-    ctia_out = rst || pd_a ? ctia_in_reset_v : ctia_level(charge);
+    ctia_out = rst || pd_a ? ctia_in_reset_v : ctia_level(charge, range);
 
     // sampling paths
     if (r1) hold_ra = settle(hold_ra, ctia_out, tau_sample_ns);

@@ -1,8 +1,9 @@
 // The sequencer and the real-number model under the channel benches' clock, reset and
 // power-down, with one charge a frame from a file (electrons, one line a frame, from frame 0).
-// Each read prints "read INDEX BANK VOUT" at the falling edge of valid, where the output is
-// sampled. Charges arrive as 250 ns photocurrent pulses from slot 5 of their frame, as in the
-// transistor benches, so the two take their samples at the same times.
+// Each read prints "read INDEX BANK VOUT RANGE" at the falling edge of valid, where the output is
+// sampled, with the range that the sequencer tags the pixel with. +gain sets the gain code.
+// Charges arrive as 250 ns photocurrent pulses from slot 5 of their frame, as in the transistor
+// benches, so the two take their samples at the same times.
 
 `timescale 1ns / 1ps
 
@@ -17,11 +18,13 @@ module weicds_model_run;
 
   int frame_len = 10;
   int read_slot = 0;
+  int gain = 0;
   int frames;
   real charges[$];
 
   logic clk = 1'b0, rst_n = 1'b0, pd = 1'b1;
-  logic rst, r1, s1, r2, s2, pre, sel_a, sel_b, pd_a, ready, valid;
+  logic rst, r1, s1, r2, s2, pre, sel_a, sel_b, pd_a, unit_b, units_cd, ready, valid;
+  logic [1:0] range;
   real i_pd = 0.0;
   real vout, ctia_out, bus_rst, bus_sig;
 
@@ -31,6 +34,7 @@ module weicds_model_run;
       .pd       (pd),
       .frame_len(12'(frame_len)),
       .read_slot(12'(read_slot)),
+      .gain     (2'(gain)),
       .rst      (rst),
       .r1       (r1),
       .s1       (s1),
@@ -40,8 +44,11 @@ module weicds_model_run;
       .sel_a    (sel_a),
       .sel_b    (sel_b),
       .pd_a     (pd_a),
+      .unit_b   (unit_b),
+      .units_cd (units_cd),
       .ready    (ready),
-      .valid    (valid)
+      .valid    (valid),
+      .range    (range)
   );
 
   weicds_model model (
@@ -54,6 +61,8 @@ module weicds_model_run;
       .sel_a   (sel_a),
       .sel_b   (sel_b),
       .pd_a    (pd_a),
+      .unit_b  (unit_b),
+      .units_cd(units_cd),
       .i_pd    (i_pd),
       .vout    (vout),
       .ctia_out(ctia_out),
@@ -63,12 +72,17 @@ module weicds_model_run;
 
   // stimulus
   initial begin
-    string path;
+    string path, code;
     int handle, status;
     real electrons;
     if (!$value$plusargs("charges=%s", path)) $fatal(1, "weicds_model_run: no +charges=FILE");
     void'($value$plusargs("frame_len=%d", frame_len));
     void'($value$plusargs("read_slot=%d", read_slot));
+    if ($value$plusargs("gain=%s", code)) begin
+      if (code.len() != 1 || code[0] < "0" || code[0] > "3")
+        $fatal(1, "weicds_model_run: +gain takes a code from 0 to 3, not %s", code);
+      gain = code.atoi();
+    end
     handle = $fopen(path, "r");
     if (handle == 0) $fatal(1, "weicds_model_run: cannot read %s", path);
     while (!$feof(handle)) begin
@@ -103,7 +117,7 @@ module weicds_model_run;
   // reads, until the last frame's pixel is out
   int reads = 0;
   always @(negedge valid) begin
-    $display("read %0d %0d %.6f", reads, sel_b, vout);
+    $display("read %0d %0d %.6f %0d", reads, sel_b, vout, range);
     reads++;
     if (reads >= frames) $finish;
   end

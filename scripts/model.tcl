@@ -9,6 +9,106 @@ namespace eval model {
     variable wake_pre 0.5e-6
 }
 
+# the gain ranges as the sequencer tags them: full scale in electrons, and the suffix that the
+# range's CTIA parameters carry (the sequencer takes gain code 3 as range 2)
+namespace eval model {
+    variable ranges {
+        0 {full_scale 1e6 suffix ""}
+        1 {full_scale 5e5 suffix _x2}
+        2 {full_scale 2.5e5 suffix _x4}
+    }
+}
+
+proc model::range_value {range name} {
+    variable ranges
+    if {![dict exists $ranges $range]} {
+        error "no range '$range': ranges are 0 (x1), 1 (x2) and 2 (x4)"
+    }
+    return [dict get $ranges $range $name]
+}
+
+proc model::full_scale {range} {
+    return [range_value $range full_scale]
+}
+
+proc model::suffix {range} {
+    return [range_value $range suffix]
+}
+
+# the model bench's gain code from its arguments, 0 where none is given
+proc model::gain_code {arguments} {
+    if {[llength $arguments] == 0} {
+        return 0
+    }
+    if {[llength $arguments] != 1 || [lindex $arguments 0] ni {0 1 2}} {
+        error "the model bench takes one gain code, 0, 1 or 2, not '[join $arguments]'"
+    }
+    return [lindex $arguments 0]
+}
+
+# the CTIA's parameters at one range from its own run's figures, each named with the range's
+# suffix, and the charges (electrons) of its low and high steps
+# Its output drifts a little in the dark after reset (the reset switch's charge settling), so
+# each charge's step is taken less the dark frame's.
+proc model::ctia_parameters {text suffix low_electrons high_electrons} {
+    set electron 1.602177e-19
+    foreach name {in_reset_v dark_reset_v dark_signal_v low_reset_v low_signal_v high_reset_v high_signal_v} {
+        set $name [measure::printed $text $name$suffix]
+    }
+    set dark [expr {$dark_signal_v - $dark_reset_v}]
+    set low_step [expr {$low_signal_v - $low_reset_v}]
+    set high_step [expr {$high_signal_v - $high_reset_v}]
+    lassign [through_origin [expr {$low_electrons * $electron}] [expr {$low_step - $dark}] \
+        [expr {$high_electrons * $electron}] [expr {$high_step - $dark}]] slope curve
+    if {$slope <= 0} {
+        error "the CTIA's steps$suffix do not rise with charge"
+    }
+    return [dict create cint [expr {1.0 / $slope}] ctia_square [expr {$curve / ($slope * $slope)}] \
+        ctia_reset_v $low_reset_v ctia_in_reset_v $in_reset_v low_step $low_step high_step $high_step]
+}
+
+# a 1.8 V logic line's level in a channel run, 0 or 1, and never a level between the two
+proc model::logic_level {value vddl} {
+    if {![string is double -strict $value] || ![string is double -strict $vddl] || $value != $value || $vddl <= 0} {
+        error "logic_level takes numbers, not '$value' and '$vddl'"
+    }
+    if {$value < 0.1 * $vddl} {
+        return 0
+    }
+    if {$value > 0.9 * $vddl} {
+        return 1
+    }
+    error "a logic line at $value V is neither low nor high with vddl at $vddl V"
+}
+
+# the range that the range lines select
+proc model::lines_range {unit_b units_cd} {
+    switch -- "$unit_b$units_cd" {
+        11 { return 0 }
+        10 { return 1 }
+        00 { return 2 }
+    }
+    error "no range has unit_b $unit_b and units_cd $units_cd"
+}
+
+# how many of a list of ranges differ from the expected one
+proc model::range_errors {ranges expected} {
+    range_value $expected full_scale
+    if {[llength $ranges] == 0} {
+        error "range_errors needs at least one range"
+    }
+    set count 0
+    foreach range $ranges {
+        if {![string is integer -strict $range]} {
+            error "range_errors takes range numbers, not '$range'"
+        }
+        if {$range != $expected} {
+            incr count
+        }
+    }
+    return $count
+}
+
 # each frame as {bank reset_level signal_level}: a zero pixel on each bank after wake-up, a second
 # zero pixel on each, the low and the high step on each, a reset-side step on A at the high
 # level, and a last frame in which that one is read
@@ -377,14 +477,15 @@ proc model::worst_by_charge {charges errors} {
     return $worst
 }
 
-# the model run's reads as {bank vout}, in order
+# the model run's reads as {bank vout range}, in order
 proc model::reads {text count} {
     set reads {}
-    foreach {line index bank value} [regexp -all -inline -line {^read (\d+) ([01]) (\S+)$} $text] {
-        if {$index != [llength $reads] || ![string is double -strict $value]} {
+    foreach line [regexp -all -inline -line {^read .*$} $text] {
+        if {![regexp {^read (\d+) ([01]) (\S+) ([0-3])$} $line -> index bank value range] \
+                || $index != [llength $reads] || ![string is double -strict $value]} {
             error "model run: unreadable read line '$line'"
         }
-        lappend reads [list $bank $value]
+        lappend reads [list $bank $value $range]
     }
     if {[llength $reads] != $count} {
         error "model run: [llength $reads] reads, expected $count"
@@ -410,15 +511,17 @@ proc model::temporal_noise {reads} {
 }
 
 # charges (electrons) at which the CTIA's output and the signal follower's bus reach their swing
-# limits, from a dict of the model's parameters
-proc model::charge_limits {parameters} {
+# limits at a range, from a dict of the model's parameters
+proc model::charge_limits {parameters {range 0}} {
     set electron 1.602177e-19
+    set suffix [suffix $range]
     foreach name {cint ctia_reset_v ctia_max_v ctia_square bus_max_v sf_shift_sig sf_gain_sig sf_square_sig
             share_sig_a share_sig_b} {
-        if {![dict exists $parameters $name]} {
-            error "no $name among the model's parameters"
+        set key [expr {$name in {cint ctia_reset_v ctia_square} ? "$name$suffix" : $name}]
+        if {![dict exists $parameters $key]} {
+            error "no $key among the model's parameters"
         }
-        set $name [dict get $parameters $name]
+        set $name [dict get $parameters $key]
     }
     set swing [small_root $ctia_square 1.0 [expr {$ctia_reset_v - $ctia_max_v}]]
     set ctia [expr {$swing * $cint / $electron}]

@@ -196,11 +196,11 @@ check_error small_root_none {model::small_root -1.0 1.0 -1.0} "no real root*"
 
 # the model's reads: in order, and all of them
 check model_reads {
-    model::reads "read 0 0 2.008\nread 1 1 1.5159\nsome other line\nread 2 0 1.517" 3
-} {{0 2.008} {1 1.5159} {0 1.517}}
-check_error model_reads_short {model::reads "read 0 0 2.008\nread 1 1 1.5159" 3} "*2 reads, expected 3*"
-check_error model_reads_order {model::reads "read 0 0 2.008\nread 2 1 1.5159\nread 1 0 1.5" 3} "*unreadable*"
-check_error model_reads_garbled {model::reads "read 0 0 2.008\nread 1 1 1.5x59\nread 2 0 1.5" 3} "*unreadable read line*"
+    model::reads "read 0 0 2.008 0\nread 1 1 1.5159 0\nsome other line\nread 2 0 1.517 0" 3
+} {{0 2.008 0} {1 1.5159 0} {0 1.517 0}}
+check_error model_reads_short {model::reads "read 0 0 2.008 0\nread 1 1 1.5159 0" 3} "*2 reads, expected 3*"
+check_error model_reads_order {model::reads "read 0 0 2.008 0\nread 2 1 1.5159 0\nread 1 0 1.5 0" 3} "*unreadable*"
+check_error model_reads_garbled {model::reads "read 0 0 2.008 0\nread 1 1 1.5x59 0\nread 2 0 1.5 0" 3} "*unreadable read line*"
 
 # inlined decks: leaf cells that the netlist holds are dropped, the rest read in
 check deck_inline {
@@ -297,3 +297,118 @@ check local_sequencer {
     deck::local_sequencer "sim_args=\[\"/Project/build/rtl/weicds_seq.vvp\"\]" /Project
 } "sim_args=\[\"weicds_seq.vvp\"\]"
 check_error local_sequencer_missing {deck::local_sequencer "no cosim here" /Project} "*does not load the sequencer*"
+
+# gain codes of the model bench's argument, and each range's full scale and suffix
+check gain_code_default {model::gain_code {}} 0
+check gain_code_x4 {model::gain_code {2}} 2
+check_error gain_code_three {model::gain_code {3}} "*0, 1 or 2*"
+check_error gain_code_garbled {model::gain_code {x4}} "*0, 1 or 2*"
+check_error gain_code_two {model::gain_code {1 2}} "*0, 1 or 2*"
+check full_scales {lmap range {0 1 2} {model::full_scale $range}} {1e6 5e5 2.5e5}
+check suffixes {lmap range {0 1 2} {model::suffix $range}} {{} _x2 _x4}
+check_error full_scale_none {model::full_scale 3} "no range '3'*"
+
+# the CTIA's figures at two ranges in one log: 160 fF at x1 and 40 fF at x4, each with its own
+# reset level, square term and a 10 uV dark drift, steps at 20% and 80% of each full scale
+proc ctia_log {} {
+    set lines {}
+    foreach {suffix cint square reset full} {"" 160e-15 -0.002 0.43 1e6 _x4 40e-15 -0.004 0.51 2.5e5} {
+        lappend lines "in_reset_v$suffix = 0.4003" "dark_reset_v$suffix = $reset" \
+            "dark_signal_v$suffix = [expr {$reset + 10e-6}]"
+        foreach level {low high} fraction {0.2 0.8} {
+            set step [expr {$fraction * $full * 1.602177e-19 / $cint}]
+            lappend lines "${level}_reset_v$suffix = $reset" \
+                "${level}_signal_v$suffix = [expr {$reset + 10e-6 + $step + $square * $step * $step}]"
+        }
+    }
+    return [join $lines \n]
+}
+check ctia_parameters_x4 {
+    set figures [model::ctia_parameters [ctia_log] _x4 5e4 2e5]
+    list [format %.4f [expr {[dict get $figures cint] * 1e15}]] [format %.6f [dict get $figures ctia_square]] \
+        [dict get $figures ctia_reset_v]
+} {40.0000 -0.004000 0.51}
+check ctia_parameters_x1 {
+    set figures [model::ctia_parameters [ctia_log] "" 2e5 8e5]
+    list [format %.4f [expr {[dict get $figures cint] * 1e15}]] [format %.6f [dict get $figures ctia_square]] \
+        [dict get $figures ctia_reset_v]
+} {160.0000 -0.002000 0.43}
+check_error ctia_parameters_missing {model::ctia_parameters [ctia_log] _x2 1e5 4e5} "no in_reset_v_x2 in the log"
+check_error ctia_parameters_garbled {
+    model::ctia_parameters [string map {"high_signal_v_x4 = " "high_signal_v_x4 = x"} [ctia_log]] _x4 5e4 2e5
+} "no high_signal_v_x4 in the log"
+check_error ctia_parameters_falling {
+    model::ctia_parameters [ctia_log] _x4 -5e4 -2e5
+} "*do not rise with charge"
+
+# logic lines and range lines of a channel run
+check logic_level_high {model::logic_level 1.79 1.8} 1
+check logic_level_low {model::logic_level 0.02 1.62} 0
+check_error logic_level_between {model::logic_level 0.9 1.8} "*neither low nor high*"
+check_error logic_level_garbled {model::logic_level 1.x8 1.8} "*takes numbers*"
+check lines_ranges {list [model::lines_range 1 1] [model::lines_range 1 0] [model::lines_range 0 0]} {0 1 2}
+check_error lines_range_cd_alone {model::lines_range 0 1} "no range has unit_b 0 and units_cd 1"
+
+# range tags against the expected range
+check range_errors_one {model::range_errors {2 2 1 2} 2} 1
+check range_errors_x1 {model::range_errors {2 2 1 2} 0} 4
+check range_errors_none {model::range_errors {1 1} 1} 0
+check_error range_errors_empty {model::range_errors {} 2} "*at least one*"
+check_error range_errors_garbled {model::range_errors {2 x 2} 2} "*range numbers*"
+check_error range_errors_expected {model::range_errors {2 2} 4} "no range '4'*"
+
+# the model's reads carry the range tag, and a read line without one fails
+check model_reads_range {model::reads "read 0 0 2.008 2\nread 1 1 1.5159 2" 2} {{0 2.008 2} {1 1.5159 2}}
+check_error model_reads_no_range {model::reads "read 0 0 2.008 2\nread 1 1 1.5159" 2} "*unreadable read line*"
+check_error model_reads_bad_range {model::reads "read 0 0 2.008 x" 1} "*unreadable read line*"
+
+# swing limits at x4 take the x4 Cint: a million electrons on 160 fF and 250,000 on 40 fF both
+# give 1 V of step
+check charge_limit_x4 {
+    set parameters [dict merge [limit_parameters] {cint_x4 40.054425e-15 ctia_reset_v_x4 0.4 ctia_square_x4 0.0}]
+    expr {[lindex [model::charge_limits $parameters 2] 0] / 1e6}
+} 0.25 1e-6
+check_error charge_limit_x4_missing {model::charge_limits [limit_parameters] 2} "no cint_x4*"
+
+# The model with the sequencer: a dark pixel and two of 1e5 electrons at x1 and at x4. With the
+# reset follower's gain at 0.9 against 0.97 the dark output shows the range's reset level,
+# 2 - 1.07 x 0.07 x 0.94 x level, and each pixel falls by 1.07 x 0.97 x 0.94 of its step, less
+# the 0.03% that the bus and output time constants leave at the sample.
+set model_folder [file join [file dirname $here] build model_test]
+file mkdir $model_folder
+set model_image [file join $model_folder model.vvp]
+model::build [file dirname $here] $model_image
+set handle [open [file join $model_folder params.txt] w]
+puts $handle "cint 160e-15\ncint_x4 40e-15\nctia_reset_v 0.43\nctia_reset_v_x4 0.50\nsf_gain_rst 0.9"
+close $handle
+set handle [open [file join $model_folder charges.txt] w]
+puts $handle "0\n1e5\n1e5"
+close $handle
+proc model_reads {args} {
+    global model_folder model_image
+    set text [exec vvp -n $model_image +model_params=[file join $model_folder params.txt] \
+        +charges=[file join $model_folder charges.txt] {*}$args]
+    return [model::reads $text 3]
+}
+# the second pixel's swing as a fraction of the expected one
+proc model_swing {reads cint} {
+    set expected [expr {1.07 * 0.97 * 0.94 * 1e5 * 1.602177e-19 / $cint}]
+    expr {([lindex $reads 0 1] - [lindex $reads 2 1]) / $expected}
+}
+check model_run_dark_x1 {lindex [model_reads +gain=0] 0 1} [expr {2.0 - 1.07 * 0.07 * 0.94 * 0.43}] 2e-5
+check model_run_dark_x4 {lindex [model_reads +gain=2] 0 1} [expr {2.0 - 1.07 * 0.07 * 0.94 * 0.50}] 2e-5
+check model_run_swing_x1 {model_swing [model_reads +gain=0] 160e-15} 1.0 1e-3
+check model_run_swing_x2 {model_swing [model_reads +gain=1] 80e-15} 1.0 1e-3
+check model_run_swing_x4 {model_swing [model_reads +gain=2] 40e-15} 1.0 1e-3
+check model_run_tags {
+    lmap gain {0 1 2 3} {lsort -unique [lmap read [model_reads +gain=$gain] {lindex $read 2}]}
+} {0 1 2 2}
+check_error model_run_gain_garbled {model_reads +gain=x} "*+gain takes a code from 0 to 3*"
+check_error model_run_gain_high {model_reads +gain=4} "*+gain takes a code from 0 to 3*"
+check_error model_run_unknown_range {
+    set handle [open [file join $model_folder bad_params.txt] w]
+    puts $handle "cint_x3 40e-15"
+    close $handle
+    exec vvp -n $model_image +model_params=[file join $model_folder bad_params.txt] \
+        +charges=[file join $model_folder charges.txt]
+} "*unknown parameter cint_x3*"
