@@ -107,6 +107,8 @@ module weicds_seq_tb;
       .sel_a   (sel_a),
       .sel_b   (sel_b),
       .pd_a    (pd_a),
+      .unit_b  (unit_b),
+      .units_cd(units_cd),
       .i_pd    (i_pd),
       .vout    (vout),
       .ctia_out(ctia_out),
@@ -398,7 +400,7 @@ module weicds_seq_tb;
     last_delivered = read_sample;
 `ifdef WEICDS_MODEL
     if (phase == PIXEL_ORDER) begin
-      expected = model.expected_vout(sample_charge[read_sample], sample_bank[read_sample]);
+      expected = model.expected_vout(sample_charge[read_sample], sample_bank[read_sample], sample_range[read_sample]);
       checks[PIXEL_ORDER]++;
       if (magnitude(vout - expected) / pixel_tolerance(read_sample) > pixel_worst) begin
         pixel_worst = magnitude(vout - expected) / pixel_tolerance(read_sample);
@@ -501,7 +503,12 @@ module weicds_seq_tb;
       if (range_lines !== lines_of(frame_range))
         fail(phase, $sformatf("slot %0d of frame %0d: unit_b units_cd = %b, expected %b for range %0d", slot_count % length,
                               frame_now(), range_lines, lines_of(frame_range), frame_range));
-      if (ready === 1'b1 && slot_count % length == 0) frame_range = range_of(gain);
+      if (ready === 1'b1 && slot_count % length == 0) begin
+        frame_range = range_of(gain);
+`ifdef WEICDS_MODEL
+        if (phase == PIXEL_ORDER) pixel_current();
+`endif
+      end
     end
   end
 
@@ -937,7 +944,16 @@ module weicds_seq_tb;
 
   // A new photocurrent starts with each frame, while rst holds the CTIA. The CDS swing stays under
   // 0.9 V and the CTIA's whole swing over length-2 slots under 1.4 V, clear of its clip.
+  // The pixel's swing is drawn as the frame starts, and its current follows once the frame's range
+  // is latched, on Cint of that range.
   real pixel_volts = 0.0;
+
+`ifdef WEICDS_MODEL
+  task automatic pixel_current();
+    set_current(pixel_volts * model.of_range(frame_range, model.cint, model.cint_x2, model.cint_x4) /
+                ((length - 6) * SLOT_NS * 1e-9));
+  endtask
+`endif
 
   task automatic frame_started();
     real top, volts;
@@ -948,7 +964,6 @@ module weicds_seq_tb;
       if (top > 0.9) top = 0.9;
       do volts = top * pick(0, 100000) / 100000.0; while (magnitude(volts - pixel_volts) < 0.03);
       pixel_volts = volts;
-      set_current(volts * model.cint / ((length - 6) * SLOT_NS * 1e-9));
     end
 `endif
   endtask
@@ -962,8 +977,8 @@ module weicds_seq_tb;
 
   function automatic real pixel_tolerance(input int index);
     real swing;
-    swing = magnitude(model.expected_vout(sample_charge[index], sample_bank[index]) -
-                      model.expected_vout(0.0, sample_bank[index]));
+    swing = magnitude(model.expected_vout(sample_charge[index], sample_bank[index], sample_range[index]) -
+                      model.expected_vout(0.0, sample_bank[index], sample_range[index]));
     return 0.2e-3 + pixel_residue + swing * model.STEP_NS / sample_window[index];
   endfunction
 
