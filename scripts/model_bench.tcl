@@ -147,7 +147,7 @@ wrdata [file join $folder ctia_out.txt] [join $outputs]
 .endc"]
 
 # Cint, the square term and the reset level of each range, and the level in reset and the swing
-# limits of the range judged, which the ranges share within 0.1 mV and 30 mV
+# limits of the range judged, which the ranges share within 0.1 mV and 0.1 V
 # The swing limits are where the ramps leave their lines by 1% of full scale, each line fitted
 # clear of the ramp's first 0.1 V, where it still lags.
 set ctia_text [deck::finish $ctia]

@@ -74,7 +74,9 @@ proc transfer {output columns} {
         set parameters [model::read_parameters $params]
         lassign [model::charge_limits $parameters $range] ctia_limit follower_limit
         set run [params_run $params]
-        lappend runs $run
+        if {$run ni $runs} {
+            lappend runs $run
+        }
         lappend summary [format "| %s | x%d | %s | %.4f | %.4f | %.2f | %.2f | %.1f |" $corner [expr {1 << $range}] \
             $run [expr {$slope * 1e6}] $inl [expr {$ctia_limit / $full_scale}] [expr {$follower_limit / $full_scale}] \
             [expr {[dict get $parameters cint$suffix] * 1e15}]]
@@ -99,7 +101,7 @@ proc transfer {output columns} {
     puts $handle ""
     puts $handle "Each row takes the model's parameters from the model bench run named in it, at its corner:"
     puts $handle ""
-    foreach run [lsort -unique $runs] {
+    foreach run $runs {
         puts $handle "- $run: `[run_command $run]`"
     }
     puts $handle ""

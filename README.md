@@ -107,7 +107,13 @@ the CTIA and the followers. It then runs the model and the transistor channel on
 and judges them at 25%, 50% and 90% of full scale, away from the calibration points. The two agree
 within 0.28, 0.12 and 0.26 mV at tt, 0.90, 0.74 and 0.76 mV at ss_cold and 0.84, 0.64 and 1.34 mV
 at ff_hot (mid-scale, 25% and 90%), in CI's run. The model bench prints every parameter, so `make model-check`
-shows them at one corner. runs/model-attempts.md records its four attempts.
+shows them at one corner. runs/model-attempts.md records its four attempts. The model follows
+the range lines with the Cint, reset level and square term that the CTIA alone gives at each
+range, and the bench takes the gain code as an argument: bench model_x4 runs it at x4 (row
+model_match_x4), where the model and the channel agree within 0.51, 0.14 and 0.27 mV at tt, 2.16,
+0.68 and 0.69 mV at ss_cold and 0.67, 0.52 and 1.27 mV at ff_hot (mid-scale, 25% and 90%, in the
+runs of `make model-records`).
+Every read must carry the range tag of the range asked for, in the model and in the channel.
 
 The sequencer's own testbench, rtl/weicds_seq_tb.sv, runs in Icarus with twelve self-checking
 cases: sel of the read bank high through valid, pre clear of every sampling and select edge, no
@@ -179,11 +185,11 @@ VDD=3.0` and at ff, 85 C, 3.6 V, and writes the output of each into runs/make-si
 build/layout/weicds_core.gds in a few seconds, `make drc`, `make lvs` and `make pex` check and
 extract it through signoff/weicds_core.toml, and `make layout-png` draws doc/layout.png.
 
-`make model-records` runs the model bench at each corner and the noise bench at tt, then uses the
-model for records too long for CI: runs/model-transfer.md (the transfer curve and INL at 1%
-steps from 0 to 120% of full scale at each corner) and runs/model-ptc.md (a photon transfer curve
-at tt, with shot noise from each step's charge and the noise estimate as read noise, seed 7). It
-takes about 4 minutes. `make plots` runs the inl, noise, settle and wake benches into build/plots
+`make model-records` runs the model and model_x4 benches at each corner, one at a time, and the
+noise bench at tt, then uses the model for records too long for CI: runs/model-transfer.md (the
+transfer curve and INL at 1% steps from 0 to 120% of full scale at each corner and range) and
+runs/model-ptc.md (a photon transfer curve at tt, with shot noise from each step's charge and the
+noise estimate as read noise, seed 7). It takes about 17 minutes. `make plots` runs the inl, noise, settle and wake benches into build/plots
 and draws doc/transfer.png, doc/noise.png, doc/settling.png and doc/wakeup.png with gnuplot
 (Debian's gnuplot-nox, which CI does not need).
 

@@ -232,8 +232,11 @@ signoff/weicds.toml psrr --corner C --out build/psrr/C` (`make psrr-record`).
 ## Real-number model
 
 model/weicds_model.sv models the channel as its equations, driven by the sequencer's own
-controls (model/weicds_model_run.sv runs it with rtl/weicds_seq.sv). The CTIA's output is its
-reset level plus the integrated charge over Cint, clipped at its swing limits. Each hold
+controls (model/weicds_model_run.sv runs it with rtl/weicds_seq.sv, the gain code given as
++gain). The CTIA's output is its reset level plus the integrated charge over Cint, clipped at its
+swing limits. Cint, the reset level and the CTIA's square term are taken for each range, and the
+model uses those of the range that unit_b and units_cd select. Each read the model prints
+carries the sequencer's range tag. Each hold
 capacitor follows the CTIA through its sampling path, then shares its charge with a follower gate
 that pre left at vss. The buses follow their gates with a first-order settle up to the followers'
 headroom, and the output is vref_out plus the amplifier's gain times reset bus minus signal bus,
@@ -248,33 +251,43 @@ The gains are chords between the 20% and 80% pixels and the offsets come from ea
 dark pixel. Every control in those runs goes through a kit buffer and a level shifter, as in the
 channel. It then runs the model and the transistor channel on the same pixels and prints the
 worst difference at mid-scale, at 25% and at 90% of full scale, none of them a calibration point.
+The bench takes the gain code as its argument (0 when none is given) and scales every level to
+that range's full scale. It runs the CTIA alone at all three ranges, so its parameter file holds
+each range's Cint, reset level and square term, and it counts the reads of the model and the
+channel whose range tag, or whose range lines in the channel, differ from the range asked for.
+Any such read fails the bench. The model row is judged at x1 (bench model) and at x4 (bench
+model_x4, `tclsh scripts/model_bench.tcl 2`).
 
-The parameters at each corner below come from `make model-records`, whose model bench runs use
-the drawn core's extracted netlist. The swing limits are where a charge ramp leaves its straight
-line by 10 mV (1% of full scale), and the followers' headroom where the bus leaves its line by
-10 mV in the ramp.
+The parameters at each corner below come from the model bench runs of `make model-records`
+(bench model, at x1), which use the drawn core's extracted netlist. The swing limits are where a
+charge ramp leaves its straight line by 10 mV (1% of full scale), and the followers' headroom
+where the bus leaves its line by 10 mV in the ramp.
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Cint (fF) | 160.1 | 182.3 | 139.5 |
-| CTIA square term (1/V) | -7.1e-04 | -1.0e-03 | -5.7e-04 |
+| Cint, x1 / x2 / x4 (fF) | 159.7 / 79.9 / 39.9 | 185.7 / 92.8 / 46.4 | 136.2 / 68.1 / 34.1 |
+| CTIA square term, x1 / x2 / x4 (1/V) | -8.2e-04 / -8.0e-04 / -7.9e-04 | -1.1e-03 / -1.4e-03 / -2.1e-03 | -6.2e-04 / -5.9e-04 / -5.6e-04 |
 | CTIA level in reset (V) | 0.4003 | 0.4008 | 0.4001 |
-| CTIA level after reset (V) | 0.4284 | 0.4210 | 0.4375 |
-| CTIA linear swing, low / high (V) | 0.35 / 3.12 | 0.38 / 2.86 | 0.19 / 3.27 |
-| Sampling time constant (ns) | 30.0 | 36.2 | 24.5 |
-| Charge sharing, reset side | 0.9364 | 0.9433 | 0.9293 |
-| Charge sharing, signal side, bank A / B | 0.9378 / 0.9384 | 0.9445 / 0.9448 | 0.9308 / 0.9312 |
-| Follower gain, reset / signal | 0.9453 / 0.9531 | 0.9515 / 0.9561 | 0.9374 / 0.9472 |
-| Follower square term, reset / signal (1/V) | -3.6e-03 / -1.5e-04 | -8.7e-03 / -2.0e-03 | -3.5e-05 / 1.4e-03 |
-| Follower shift, reset / signal (V) | 1.1296 / 1.1147 | 1.2155 / 1.2021 | 1.0489 / 1.0328 |
+| CTIA level after reset, x1 / x2 / x4 (V) | 0.4284 / 0.4565 / 0.5127 | 0.4205 / 0.4400 / 0.4788 | 0.4384 / 0.4766 / 0.5529 |
+| CTIA linear swing, low / high (V) | 0.15 / 3.07 | 0.11 / 2.85 | 0.22 / 3.21 |
+| Sampling time constant (ns) | 30.0 | 36.1 | 24.6 |
+| Charge sharing, reset side | 0.9364 | 0.9433 | 0.9292 |
+| Charge sharing, signal side, bank A / B | 0.9374 / 0.9384 | 0.9445 / 0.9448 | 0.9308 / 0.9312 |
+| Follower gain, reset / signal | 0.9453 / 0.9531 | 0.9513 / 0.9561 | 0.9375 / 0.9473 |
+| Follower square term, reset / signal (1/V) | -3.6e-03 / -1.6e-04 | -8.6e-03 / -1.9e-03 | -1.3e-04 / 1.3e-03 |
+| Follower shift, reset / signal (V) | 1.1295 / 1.1148 | 1.2156 / 1.2021 | 1.0489 / 1.0328 |
 | Followers' headroom, bus (V) | 3.147 | 2.893 | 3.388 |
-| Bus time constant, reset / signal (ns) | 5.04 / 3.87 | 6.31 / 5.00 | 3.84 / 2.96 |
+| Bus time constant, reset / signal (ns) | 5.04 / 3.87 | 6.31 / 5.01 | 3.84 / 2.96 |
 | Difference amplifier gain | 1.0961 | 1.0953 | 1.0954 |
-| Output offset, bank A / B (mV) | -12.05 / -11.69 | -8.78 / -8.98 | -17.09 / -16.88 |
+| Output offset, bank A / B (mV) | -12.05 / -11.49 | -8.79 / -8.99 | -17.08 / -16.87 |
 | Output time constant (ns) | 36.3 | 45.6 | 28.8 |
 
+Cint, the reset level and the square term come from the CTIA alone at each range. The CTIA's
+level in reset is the same at every range within 0.1 mV and its swing limits within 0.1 V, so
+the model carries those of the range that the bench judges (x1 above).
+
 Records too long for CI use the model with these parameters: runs/model-transfer.md holds the
-transfer curve and INL at 1% steps from 0 to 120% of full scale at each corner, and
+transfer curve and INL at 1% steps from 0 to 120% of full scale at each corner and range, and
 runs/model-ptc.md a photon transfer curve at tt, with shot noise drawn from each step's charge and
 the noise estimate as read noise (`make model-records`).
 

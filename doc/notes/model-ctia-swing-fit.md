@@ -16,6 +16,7 @@ time it has fallen to 0.3 V). The old bottom limit at x1, 0.35 V, was the same a
 The rising fit now starts 0.3 V above the reset level (0.3 to 1.0 V above it). The falling ramp
 starts from about 1.3 V, which a rising pulse of 0.3 us after its reset gives, and its line is
 fitted from 0.5 to 0.1 V above the reset level. At tt the limits are then 3.07 / 3.04 / 3.04 V
-at the top and 0.15 / 0.16 / 0.17 V at the bottom (x1 / x2 / x4), so the ranges share them and
-the model carries one pair, from the range it is judged at. No read reaches either limit, so the
-bench's judged figures do not move.
+at the top and 0.15 / 0.16 / 0.17 V at the bottom (x1 / x2 / x4). The ranges differ by at most
+0.1 V at every corner (ff_hot: 3.21 V at x1 against 3.12 V at x4), so the model carries one pair,
+from the range it is judged at. No read reaches either limit, and the bench's judged figures at
+x1 did not move (0.433, 0.213 and 0.609 mV at tt before and after).
