@@ -5,12 +5,12 @@ source [file join [file dirname [info script]] measure.tcl]
 source [file join [file dirname [info script]] deck.tcl]
 source [file join [file dirname [info script]] model.tcl]
 
+set gain [model::gain_code $argv]
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD PDK_ROOT} {
     if {![info exists env($name)]} {
         error "$name is not set: run this through signoff"
     }
 }
-set gain [model::gain_code $argv]
 set root [file normalize [file join [file dirname [info script]] ..]]
 set folder $env(SIGNOFF_DIR)
 set vdd $env(SIGNOFF_VDD)
