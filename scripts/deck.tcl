@@ -144,3 +144,14 @@ proc deck::channel_netlist {path} {
     set bank [expr {[regexp -nocase -line {^\S+\s+xbank_ra\s} $netlist] ? "xcore.xbank_" : "xcore.xbank."}]
     return [list $netlist $cells $bank]
 }
+
+# A channel bench's clock, pd released in the first slot, and its photocurrent pulses: each
+# instance of channel_charge on pix_q is a 250 ns pulse of current from start.
+proc deck::channel_drive {} {
+    return {vclk clk_src vss pulse(0 {vddl} 0 1n 1n {slot/2 - 1n} {slot})
+vpd pd_src vss pwl(0 {vddl} 100n {vddl} 101n 0)
+.subckt channel_charge pix vss start=0 current=0
+ipulse pix vss pwl(0 0 {start} 0 {start+5n} {current} {start+250n} {current} {start+255n} 0)
+.ends channel_charge
+vq pix pix_q 0}
+}

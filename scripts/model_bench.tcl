@@ -55,17 +55,12 @@ set pulses {}
 for {set frame 0} {$frame < [llength $charges]} {incr frame} {
     set current [expr {[lindex $charges $frame] * $electron / 250e-9}]
     set start "{t_frame0 + $frame*frame_len*slot + 5*slot + 20n}"
-    lappend pulses "xq$frame pix_q vss model_charge start=$start current=$current"
+    lappend pulses "xq$frame pix_q vss channel_charge start=$start current=$current"
 }
 set channel [start channel ".param frame_len=$frame_len read_slot=$read_slot
 .param gain=$gain
 $channel_text
-vclk clk_src vss pulse(0 {vddl} 0 1n 1n {slot/2 - 1n} {slot})
-vpd pd_src vss pwl(0 {vddl} 100n {vddl} 101n 0)
-.subckt model_charge pix vss start=0 current=0
-ipulse pix vss pwl(0 0 {start} 0 {start+5n} {current} {start+250n} {current} {start+255n} 0)
-.ends model_charge
-vq pix pix_q 0
+[deck::channel_drive]
 [join $pulses \n]
 .csparam tstop={t_frame0 + [expr {[llength $charges] + 1}]*frame_len*slot + (read_slot + 4)*slot}
 .control

@@ -54,7 +54,7 @@ proc charge_sources {frames} {
         lassign $row code fraction
         if {$fraction > 0} {
             set current [expr {$fraction * 1e6 / (1 << $code) * $electron / 250e-9}]
-            lappend lines "xq$frame pix_q vss range_charge start={t_frame0 + $frame*frame_len*slot + 5*slot + 20n} current=$current"
+            lappend lines "xq$frame pix_q vss channel_charge start={t_frame0 + $frame*frame_len*slot + 5*slot + 20n} current=$current"
         }
         incr frame
     }
@@ -80,12 +80,7 @@ for {set k 0} {$k < $count} {incr k} {
 }
 set deck [deck::write $folder ranges "weicds gain ranges" $cells ".param frame_len=$frame_len read_slot=$read_slot gain=0
 $channel_text
-vclk clk_src vss pulse(0 {vddl} 0 1n 1n {slot/2 - 1n} {slot})
-vpd pd_src vss pwl(0 {vddl} 100n {vddl} 101n 0)
-.subckt range_charge pix vss start=0 current=0
-ipulse pix vss pwl(0 0 {start} 0 {start+5n} {current} {start+250n} {current} {start+255n} 0)
-.ends range_charge
-vq pix pix_q 0
+[deck::channel_drive]
 [charge_sources $frames]
 .csparam tstop={t_frame0 + [expr {$count + 1}]*frame_len*slot + (read_slot + 4)*slot}
 .control

@@ -236,7 +236,7 @@ side by side. The two stretch rows are printed as missed (noise 176.2 e- against
 range 73.59 dB at ff_hot against 74) and gate nothing. signoff/pending also keeps the CTIA's
 low-end block target, which no row judges.
 
-Five planted faults are patches in tests/faults that signoff applies to a copy. In the layout
+Six planted faults are patches in tests/faults that signoff applies to a copy. In the layout
 script one hold unit of C_RA is wired to C_SA (the array's last row reads DCBB), which LVS must
 refuse. In the CTIA the output compensation capacitor is typed 3.67 um wide in place of 36.7 um,
 which ctia_phase_margin must catch at every corner, and the pix-side input device's well is tied
@@ -245,7 +245,9 @@ That fault is aimed at the CTIA's own row because psrr_vdda is open. In the chan
 sel_a input takes the sequencer's 1.8 V line in place of the level shifter's output, so bank A's
 select switches leave a dead band at ss_cold that model_match must catch (the model's block runs
 drive sel_a through their own level shifter and cannot absorb it). In the sequencer sel falls
-together with valid, which the testbench's sel_through_valid case must catch.
+together with valid, which the testbench's sel_through_valid case must catch. In the channel the two range
+lines are crossed on their way into the CTIA, so x2 integrates on units a, c and d (120 fF) and
+gain_ratio_x2 must catch it (-33.3% at tt against 1%).
 
 ## Layout of the repository
 
