@@ -195,9 +195,10 @@ seqflow:
 	tclsh scripts/seqflow.tcl
 
 # datasheet plots: the runs go into build/plots, the PNGs into doc (gnuplot, Debian's gnuplot-nox)
-PLOT_RUNS := inl.tt inl.ss_cold inl.ff_hot inl_x2.tt inl_x4.tt noise.tt settle.ss_cold wake.tt psrr.tt psrr.ss_cold psrr.ff_hot
+# The supply-rejection plot takes make psrr-record's runs, whose logs keep a missed row's exit status.
+PLOT_RUNS := inl.tt inl.ss_cold inl.ff_hot inl_x2.tt inl_x4.tt noise.tt settle.ss_cold wake.tt
 
-plots: gnuplot-present build layout
+plots: gnuplot-present build layout psrr-record
 	rm -f $(PLOT_RUNS:%=build/plots/%.log)
 	$(MAKE) --no-print-directory -j2 plot-runs
 	tclsh scripts/plot_transfer.tcl doc/transfer.png build/plots/inl.tt build/plots/inl.ss_cold build/plots/inl.ff_hot
@@ -205,7 +206,7 @@ plots: gnuplot-present build layout
 	tclsh scripts/plot_noise.tcl doc/noise.png build/plots/noise.tt
 	tclsh scripts/plot_settling.tcl doc/settling.png build/plots/settle.ss_cold
 	tclsh scripts/plot_wakeup.tcl doc/wakeup.png build/plots/wake.tt
-	tclsh scripts/plot_psrr.tcl doc/psrr.png build/plots/psrr.tt build/plots/psrr.ss_cold build/plots/psrr.ff_hot
+	tclsh scripts/plot_psrr.tcl doc/psrr.png $(PSRR_CORNERS:%=build/psrr/%)
 
 gnuplot-present:
 	@command -v gnuplot > /dev/null || { echo "make plots: gnuplot is missing (apt-get install -y gnuplot-nox)"; exit 1; }

@@ -1,4 +1,4 @@
-# from signoff sim signoff/weicds.toml psrr --corner C --out build/plots/psrr.C, for C in tt, ss_cold and ff_hot
+# from signoff sim signoff/weicds.toml psrr --corner C --out build/psrr/C, for C in tt, ss_cold and ff_hot
 source [file join [file dirname [info script]] psrr_runs.tcl]
 
 if {$argc < 2} {
