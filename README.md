@@ -245,9 +245,10 @@ That fault is aimed at the CTIA's own row because psrr_vdda is open. In the chan
 sel_a input takes the sequencer's 1.8 V line in place of the level shifter's output, so bank A's
 select switches leave a dead band at ss_cold that model_match must catch (the model's block runs
 drive sel_a through their own level shifter and cannot absorb it). In the sequencer sel falls
-together with valid, which the testbench's sel_through_valid case must catch. In the channel the two range
-lines are crossed on their way into the CTIA, so x2 integrates on units a, c and d (120 fF) and
-gain_ratio_x2 must catch it (-33.3% at tt against 1%).
+together with valid, which the testbench's sel_through_valid case must catch. In the CTIA the two range
+lines are crossed on their way into the top-plate gate drivers, so at x2 unit a integrates alone
+and ctia_gain_ratio_x2 must catch it (+100.1% at tt against 1%). The channel's own ratio row
+would see it too, but its bench takes minutes a corner where the CTIA's takes seconds.
 
 ## Layout of the repository
 
