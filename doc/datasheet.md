@@ -216,7 +216,9 @@ The curve below comes from .ac runs of the whole channel held in its sampling an
 three timings, separate the shares at the reset sample, the signal sample and the read. Their sum
 exceeds the .ac figure by about 4.5 e- per mV at every corner, almost all of it in the two
 samples, and that excess is added to the whole curve as if it were flat. Figures from `make
-psrr-record` (runs/psrr.md), extracted core:
+psrr-record` (runs/psrr.md), extracted core, on the channel before the gain ranges. That record
+has not been rewritten for the ranged channel, whose figures from CI stand in the performance
+table:
 
 | Figure (e- per mV of ripple) | tt | ss_cold | ff_hot |
 |---|---|---|---|
