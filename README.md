@@ -26,7 +26,7 @@ The core (bank, followers and select switches) is drawn in Magic and extracted, 
 channel bench simulates that extracted netlist. The other blocks are schematics. Each figure
 below is the worst over the three locked corners, tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -20 C,
 high resistance and capacitance) and ff_hot (ff, 3.6 V, 85 C, low resistance and capacitance),
-from CI's `signoff run signoff/weicds.toml` on a clean clone of commit 9d4a82f (its report.json
+from CI's `signoff run signoff/weicds.toml` on a clean clone of commit 61fd72a (its report.json
 and bench logs). The offset figure is the sigma of 30 fixed-seed mismatch samples at tt. The
 noise figure is an estimate from `.noise` and kT/C terms, because ngspice has no periodic noise
 analysis and its devices are silent in transient. Its read path takes the followers' schematic
@@ -35,41 +35,56 @@ schematic" because the blocks other than the core stay schematics.
 
 | Row | Limit | Figure | Where | Source | Bench |
 |---|---|---|---|---|---|
-| Conversion gain, typical | 0.95 to 1.05 uV/e- | 0.980 | tt | extracted core | frame |
-| Conversion gain, every corner | 0.8 to 1.2 uV/e- | 0.867 to 1.110 | ss_cold, ff_hot | extracted core | frame |
-| INL, 2% to 95% of full scale | 0.3% | 0.080% | ss_cold | extracted core | inl |
-| Input-referred noise | 200 e- rms | 176.2 | tt | estimate, extracted wiring | noise |
+| Conversion gain, typical | 0.95 to 1.05 uV/e- | 0.982 | tt | extracted core | frame |
+| Conversion gain, every corner | 0.8 to 1.2 uV/e- | 0.851 to 1.137 | ss_cold, ff_hot | extracted core | frame |
+| INL, 2% to 95% of full scale | 0.3% | 0.086% | ss_cold | extracted core | inl |
+| Input-referred noise | 200 e- rms | 178.4 | tt | estimate, extracted wiring | noise |
 | Bus settling to 1 mV, reset rise / fall | 75 ns | 47.1 / 26.9 | ss_cold | extracted core | settle |
 | Bus settling to 1 mV, signal rise / fall | 75 ns | 34.2 / 44.8 | ss_cold | extracted core | settle |
-| Bank A to B offset, sigma of 30 samples | 2 mV | 0.089 | tt | extracted core | offset |
-| Active power at 3.3 V | 7.5 mW | 6.62 | tt | extracted core | power |
-| Power-down current, vdda + vref_out + vref_ctia | 2 uA | 0.274 | ff_hot | extracted core | powerdown |
+| Bank A to B offset, sigma of 30 samples | 2 mV | 0.122 | tt | extracted core | offset |
+| Active power at 3.3 V | 7.5 mW | 6.65 | tt | extracted core | power |
+| Power-down current, vdda + vref_out + vref_ctia | 2 uA | 0.276 | ff_hot | extracted core | powerdown |
 | Wake-up to first pixel within 1 mV | 5 us | 4.42 | ss_cold | extracted core | wake |
-| CTIA phase margin, reset and integrating | 60 deg | 66.2 | ss_cold | schematic | stability |
+| CTIA phase margin, reset and integrating | 60 deg | 66.3 | ss_cold | schematic | stability |
 | Difference amplifier phase margin, 2 pF | 60 deg | 74.3 | ff_hot | schematic | stability |
 | Reference start-up, supply ramp and pd release | 2 us | 1.64 | ss_cold | schematic | startup |
-| Noise, stretch | 140 e- rms | 176.2 (missed) | tt | estimate, extracted wiring | noise |
-| Dynamic range, stretch | 74 dB | 73.59 (missed) | ff_hot | estimate, extracted wiring | noise |
-| Lag, dark after bright, read slot 5 (own row) | 1 mV | 0.636 | ff_hot | extracted core | frame |
-| Dark spread, read slot frame_len-1 (own row) | 1 mV | 0.373 | ss_cold | extracted core | frame_late |
-| INL under constant light, 40-slot frames (own row) | 0.3% | 0.136% | ss_cold | extracted core | inl_light |
+| Noise, stretch | 140 e- rms | 178.4 (missed) | tt | estimate, extracted wiring | noise |
+| Dynamic range, stretch | 74 dB | 73.39 (missed) | ff_hot | estimate, extracted wiring | noise |
+| Lag, dark after bright, read slot 5 (own row) | 1 mV | 0.697 | ff_hot | extracted core | frame |
+| Dark spread, read slot frame_len-1 (own row) | 1 mV | 0.316 | ss_cold | extracted core | frame_late |
+| INL under constant light, 40-slot frames (own row) | 0.3% | 0.132% | ss_cold | extracted core | inl_light |
 | CTIA phase margin at ff, 85 C, 3.0 V (own row) | 60 deg | 68.3 | ff_hot at 3.0 V | schematic | stability |
-| CTIA gain-boost loop phase margin (own row) | 60 deg | 74.0 | ff_hot | schematic | stability |
+| CTIA gain-boost loop phase margin (own row) | 60 deg | 73.9 | ff_hot | schematic | stability |
 | Difference amplifier gain margin, 2 pF (own row) | 10 dB | 24.96 | ff_hot | schematic | stability |
-| Overload recovery, next two dark pixels of each bank after 1.5 to 10 times full scale (own row) | 1 mV | 0.621 | ff_hot | extracted core | overload |
-| vdda ripple against a dark pixel of the 1200-slot frame, 10 kHz to 1 MHz (own row) | 10 e-/mV | 12.13 (missed, open) | ss_cold | .ac and short frames, extracted core | psrr |
-| vddl ripple against a dark pixel, 10 kHz to 1 MHz (own row) | 10 e-/mV | 1.5e-9 | ss_cold | .ac, extracted core | psrr |
-| Short frames under vdda ripple, worst misfit against the fitted ripple (own row) | 25% | 0.8% | ss_cold | extracted core | psrr |
-| CTIA alone, vdda to the held sample, 10 kHz to 1 MHz (own row) | -52 dB | -53.8 | ff_hot | schematic | ctia_psrr |
+| Overload recovery, next two dark pixels of each bank after 1.5 to 10 times full scale (own row) | 1 mV | 0.583 | ss_cold | extracted core | overload |
+| vdda ripple against a dark pixel of the 1200-slot frame, 10 kHz to 1 MHz (own row) | 10 e-/mV | 12.59 (missed, open) | ss_cold | .ac and short frames, extracted core | psrr |
+| vddl ripple against a dark pixel, 10 kHz to 1 MHz (own row) | 10 e-/mV | 1.638e-09 | ss_cold | .ac, extracted core | psrr |
+| Short frames under vdda ripple, worst misfit against the fitted ripple (own row) | 25% | 1.2% | ss_cold | extracted core | psrr |
+| CTIA alone, vdda to the held sample, 10 kHz to 1 MHz (own row) | -52 dB | -53.4 | ff_hot | schematic | ctia_psrr |
 | Read path, vdda to vout, 10 kHz to 1 MHz (own row) | -46 dB | -49.4 | ff_hot | schematic | diffamp_psrr |
-| Drift before wake-up release, vout / buses / hold nodes (own rows) | 0.1 mV | 0.0004 / 0.0032 / 0.0144 | ff_hot | extracted core | wake |
-| Model against the channel, mid-scale output | 3 mV | 0.90 | ss_cold | model and extracted core | model |
-| Model against the channel at 25% / 90% of full scale (own rows) | 3 mV | 0.74 / 1.34 | ss_cold / ff_hot | model and extracted core | model |
+| Drift before wake-up release, vout / buses / hold nodes (own rows) | 0.1 mV | -0.0004 / 0.0032 / 0.0141 | ff_hot | extracted core | wake |
+| Model against the channel, mid-scale output | 3 mV | 0.91 | ss_cold | model and extracted core | model |
+| Model against the channel at 25% / 90% of full scale (own rows) | 3 mV | 0.71 / 1.36 | ss_cold / ff_hot | model and extracted core | model |
 | Sequencer testbench failures | 0 | 0 | none | RTL and model in Icarus | seqbench |
 | Sequencer reset test, unknown outputs | 0 | 0 | none | RTL in Icarus | seqbench |
-| Sequencer setup / hold slack, ss 100 C 1.60 V, 5% derate | 0 ns | 15.14 / 0.919 | slow | routed layout | seqflow |
-| Sequencer setup / hold slack, ff -40 C 1.95 V, 5% derate | 0 ns | 17.92 / 0.208 | fast | routed layout | seqflow |
+| Sequencer setup / hold slack, ss 100 C 1.60 V, 5% derate | 0 ns | 15.135 / 0.919 | slow | routed layout | seqflow |
+| Sequencer setup / hold slack, ff -40 C 1.95 V, 5% derate | 0 ns | 17.924 / 0.208 | fast | routed layout | seqflow |
 | Sequencer routed DRC violations | 0 | 0 | none | routed layout | seqflow |
+| Gain ratio x2 / x1, error against 2.00 (own row) | 1% | 0.021% | tt | extracted core | ranges |
+| Gain ratio x4 / x1, error against 4.00 (own row) | 1% | -0.035% | ss_cold | extracted core | ranges |
+| CTIA alone, Cint ratio x1 / x2 and x1 / x4, error (own rows) | 1% | 0.007% / 0.074% | ss_cold | schematic | ctia_range |
+| Spread of the CTIA's ratio x2 / x4, sigma of 30 samples (printed) | 1% | 0.082% / 0.127% | tt | schematic | ctia_range |
+| INL at x4, 2% to 95% of full scale (own row) | 0.3% | 0.238% | ss_cold | extracted core | inl_x4 |
+| Input-referred noise at x4 (own row) | 100 e- rms | 80.8 | tt | estimate, extracted wiring | noise_x4 |
+| Lag at x4, dark after bright (own row) | 1 mV | -0.085 | ff_hot | extracted core | ranges |
+| First pixel of each bank after a range change (own row) | 1 mV | 0.440 | ff_hot | extracted core | ranges |
+| Reads with a wrong range tag (own row) | 0 | 0 | tt | extracted core | ranges |
+| CTIA phase margin integrating at x2 and x4 (own row) | 60 deg | 87.0 | ss_cold | schematic | stability |
+| Model against the channel at x4, mid-scale (own row) | 3 mV | 2.15 | ss_cold | model and extracted core | model_x4 |
+| vdda ripple at x4, 10 kHz to 1 MHz (own row) | 10 e-/mV | 5.27 | ss_cold | .ac and short frames, extracted core | psrr_x4 |
+| vddl ripple at x4 (own row) | 10 e-/mV | 4.504e-10 | ss_cold | .ac, extracted core | psrr_x4 |
+| Short frames at x4, worst misfit (own row) | 25% | 2.2% | ss_cold | extracted core | psrr_x4 |
+| CTIA alone at x4, vdda to the held sample (own row) | -52 dB | -42.7 (missed, open) | ff_hot | schematic | ctia_psrr |
 
 The noise at tt is made of the CTIA (113.6 uV after CDS from 100 Hz, and a bound of 0.7 uV
 below it), the kT/C of the reset and signal samples (45.6 uV each), the precharge kT/C after
@@ -227,13 +242,16 @@ repository. It runs the benches at every corner and holds each figure to the spe
 for the drawn core it also runs DRC, LVS and extraction. Only its last line `SIGNOFF PASS` is
 signed off. CI (`.ci/run`) builds the sequencer and the layout, runs `make check`, prints
 signoff/pending and runs `signoff run` whole on signoff/weicds_core.toml and
-signoff/weicds.toml. On a clean clone of commit 9d4a82f with an empty HOME it exited 0 in a wall
-time of 1181 s on 8 cores: signoff/weicds_core.toml ended in `SIGNOFF PASS`, and
-signoff/weicds.toml in `SIGNOFF OPEN`, because its one failing row, psrr_vdda (12.13 e- per mV at
-ss_cold against 10), stands in signoff/pending. So the channel is not signed off. The benches of
-every corner, the 30 offset samples, the model bench, the sequencer's testbench and its flow run
-side by side. The two stretch rows are printed as missed (noise 176.2 e- against 140, dynamic
-range 73.59 dB at ff_hot against 74) and gate nothing. signoff/pending also keeps the CTIA's
+signoff/weicds.toml. On a clean clone of commit 61fd72a with an empty HOME it exited 0 in a wall
+time of 2405 s on 8 cores, over the 30 minutes that CI is meant to take (the two supply-rejection
+benches and the two model benches run longest, and the planted faults follow them; listed in
+signoff/pending). signoff/weicds_core.toml ended in `SIGNOFF PASS`, and signoff/weicds.toml in
+`SIGNOFF OPEN`, because its two failing rows, psrr_vdda (12.59 e- per mV at ss_cold against 10)
+and ctia_supply_rejection_x4 (-42.7 dB at ff_hot against -52), stand in signoff/pending. So the
+channel is not signed off. The benches of every corner, the 30 offset and ratio samples, the model
+benches, the sequencer's testbench and its flow run side by side. The two stretch rows are
+printed as missed (noise 178.4 e- against 140, dynamic range 73.39 dB at ff_hot against 74) and
+gate nothing. signoff/pending also keeps the CTIA's
 low-end block target, which no row judges.
 
 Six planted faults are patches in tests/faults that signoff applies to a copy. In the layout

@@ -115,7 +115,7 @@ frame 0 and raises ready.
 ## Performance
 
 Each figure is the worst over the three corners, from CI's `signoff run signoff/weicds.toml` (and
-signoff/weicds_core.toml for the drawn core's rows) on a clean clone of commit 9d4a82f, bench
+signoff/weicds_core.toml for the drawn core's rows) on a clean clone of commit 61fd72a, bench
 named, unless the run column says otherwise. "Extracted core" means that the channel ran
 with the drawn core's extracted netlist and the other blocks as schematics, "schematic" that the
 block's schematic alone was simulated, "estimate" that the figure comes from `.noise` and kT/C
@@ -124,46 +124,56 @@ Icarus and from its routed layout.
 
 | Row | Limit | Worst | Corner | Source | Run |
 |---|---|---|---|---|---|
-| Conversion gain, typical | 0.95 to 1.05 uV/e- | 0.980 | tt | extracted core | frame |
-| Conversion gain, every corner | 0.8 to 1.2 uV/e- | 0.867 and 1.110 | ss_cold, ff_hot | extracted core | frame |
-| INL, 2% to 95% of full scale | 0.3% | 0.080% | ss_cold | extracted core | inl |
-| Input-referred noise | 200 e- rms | 176.2 | tt | estimate, extracted wiring | noise |
-| Bus settling to 1 mV after 1.0 V, reset rise / fall | 75 ns | 47.1 / 26.9 | ss_cold | extracted core | settle |
-| Bus settling to 1 mV after 1.0 V, signal rise / fall | 75 ns | 34.2 / 44.8 | ss_cold | extracted core | settle |
-| Bank A to B offset, sigma of 30 mismatch samples | 2 mV | 0.089 | tt | extracted core | offset |
-| Active power from 3.3 V | 7.5 mW | 6.62 | tt | extracted core | power |
-| Power-down current, vdda, vref_out and vref_ctia | 2 uA | 0.274 | ff_hot | extracted core | powerdown |
-| Wake-up to first pixel within 1 mV (frame_len 10) | 5 us | 4.42 | ss_cold | extracted core | wake |
-| CTIA phase margin, reset and integrating | 60 deg | 66.2 | ss_cold | schematic | stability |
+| Conversion gain, typical | 0.95 to 1.05 uV/e- | 0.982 | tt | extracted core | frame |
+| Conversion gain, every corner | 0.8 to 1.2 uV/e- | 0.851 to 1.137 | ss_cold, ff_hot | extracted core | frame |
+| INL, 2% to 95% of full scale | 0.3% | 0.086% | ss_cold | extracted core | inl |
+| Input-referred noise | 200 e- rms | 178.4 | tt | estimate, extracted wiring | noise |
+| Bus settling to 1 mV, reset rise / fall | 75 ns | 47.1 / 26.9 | ss_cold | extracted core | settle |
+| Bus settling to 1 mV, signal rise / fall | 75 ns | 34.2 / 44.8 | ss_cold | extracted core | settle |
+| Bank A to B offset, sigma of 30 samples | 2 mV | 0.122 | tt | extracted core | offset |
+| Active power at 3.3 V | 7.5 mW | 6.65 | tt | extracted core | power |
+| Power-down current, vdda + vref_out + vref_ctia | 2 uA | 0.276 | ff_hot | extracted core | powerdown |
+| Wake-up to first pixel within 1 mV | 5 us | 4.42 | ss_cold | extracted core | wake |
+| CTIA phase margin, reset and integrating | 60 deg | 66.3 | ss_cold | schematic | stability |
 | Difference amplifier phase margin, 2 pF | 60 deg | 74.3 | ff_hot | schematic | stability |
 | Reference start-up, supply ramp and pd release | 2 us | 1.64 | ss_cold | schematic | startup |
-| Model against the channel, mid-scale output | 3 mV | 0.90 | ss_cold | model and extracted core | model |
+| Noise, stretch | 140 e- rms | 178.4 (missed) | tt | estimate, extracted wiring | noise |
+| Dynamic range, stretch | 74 dB | 73.39 (missed) | ff_hot | estimate, extracted wiring | noise |
+| Lag, dark after bright, read slot 5 (own row) | 1 mV | 0.697 | ff_hot | extracted core | frame |
+| Dark spread, read slot frame_len-1 (own row) | 1 mV | 0.316 | ss_cold | extracted core | frame_late |
+| INL under constant light, 40-slot frames (own row) | 0.3% | 0.132% | ss_cold | extracted core | inl_light |
+| CTIA phase margin at ff, 85 C, 3.0 V (own row) | 60 deg | 68.3 | ff_hot at 3.0 V | schematic | stability |
+| CTIA gain-boost loop phase margin (own row) | 60 deg | 73.9 | ff_hot | schematic | stability |
+| Difference amplifier gain margin, 2 pF (own row) | 10 dB | 24.96 | ff_hot | schematic | stability |
+| Overload recovery, next two dark pixels of each bank after 1.5 to 10 times full scale (own row) | 1 mV | 0.583 | ss_cold | extracted core | overload |
+| vdda ripple against a dark pixel of the 1200-slot frame, 10 kHz to 1 MHz (own row) | 10 e-/mV | 12.59 (missed, open) | ss_cold | .ac and short frames, extracted core | psrr |
+| vddl ripple against a dark pixel, 10 kHz to 1 MHz (own row) | 10 e-/mV | 1.638e-09 | ss_cold | .ac, extracted core | psrr |
+| Short frames under vdda ripple, worst misfit against the fitted ripple (own row) | 25% | 1.2% | ss_cold | extracted core | psrr |
+| CTIA alone, vdda to the held sample, 10 kHz to 1 MHz (own row) | -52 dB | -53.4 | ff_hot | schematic | ctia_psrr |
+| Read path, vdda to vout, 10 kHz to 1 MHz (own row) | -46 dB | -49.4 | ff_hot | schematic | diffamp_psrr |
+| Drift before wake-up release, vout / buses / hold nodes (own rows) | 0.1 mV | -0.0004 / 0.0032 / 0.0141 | ff_hot | extracted core | wake |
+| Model against the channel, mid-scale output | 3 mV | 0.91 | ss_cold | model and extracted core | model |
+| Model against the channel at 25% / 90% of full scale (own rows) | 3 mV | 0.71 / 1.36 | ss_cold / ff_hot | model and extracted core | model |
 | Sequencer testbench failures | 0 | 0 | none | RTL and model in Icarus | seqbench |
 | Sequencer reset test, unknown outputs | 0 | 0 | none | RTL in Icarus | seqbench |
-| Sequencer setup slack, ss 100 C 1.60 V, 5% derate | 0 ns | 15.14 | slow | routed layout | seqflow |
-| Sequencer hold slack, ss 100 C 1.60 V, 5% derate | 0 ns | 0.919 | slow | routed layout | seqflow |
-| Sequencer setup slack, ff -40 C 1.95 V, 5% derate | 0 ns | 17.92 | fast | routed layout | seqflow |
-| Sequencer hold slack, ff -40 C 1.95 V, 5% derate | 0 ns | 0.208 | fast | routed layout | seqflow |
+| Sequencer setup / hold slack, ss 100 C 1.60 V, 5% derate | 0 ns | 15.135 / 0.919 | slow | routed layout | seqflow |
+| Sequencer setup / hold slack, ff -40 C 1.95 V, 5% derate | 0 ns | 17.924 / 0.208 | fast | routed layout | seqflow |
 | Sequencer routed DRC violations | 0 | 0 | none | routed layout | seqflow |
-| Noise, stretch | 140 e- rms | 176.2 (missed) | tt | estimate, extracted wiring | noise |
-| Dynamic range, stretch | 74 dB | 73.59 (missed) | ff_hot | estimate, extracted wiring | noise |
-| Lag, dark pixel after a bright one, read slot 5 | 1 mV | 0.636 | ff_hot | extracted core | frame |
-| Dark spread, read slot frame_len-1 | 1 mV | 0.373 | ss_cold | extracted core | frame_late |
-| INL under constant light, 40-slot frames | 0.3% | 0.136% | ss_cold | extracted core | inl_light |
-| CTIA phase margin at ff, 85 C, 3.0 V | 60 deg | 68.3 | ff_hot at 3.0 V | schematic | stability |
-| CTIA gain-boost loop phase margin, reset and integrating | 60 deg | 74.0 | ff_hot | schematic | stability |
-| Next two dark pixels of each bank after 1.5 to 10 times full scale | 1 mV | 0.621 | ff_hot | extracted core | overload |
-| Drift of vout over the last us before wake-up release | 0.1 mV | 0.0004 | ff_hot | extracted core | wake |
-| Drift of either bus over the last us before release | 0.1 mV | 0.0032 | ff_hot | extracted core | wake |
-| Drift of any hold node over the last us before release | 0.1 mV | 0.0144 | ff_hot | extracted core | wake |
-| Model against the channel at 25% of full scale | 3 mV | 0.74 | ss_cold | model and extracted core | model |
-| Model against the channel at 90% of full scale | 3 mV | 1.34 | ff_hot | model and extracted core | model |
-| Difference amplifier gain margin, 2 pF | 10 dB | 24.96 | ff_hot | schematic | stability |
-| vdda ripple against a dark pixel of the 1200-slot frame, 10 kHz to 1 MHz | 10 e-/mV | 12.13 (missed, open) | ss_cold | .ac and short frames, extracted core | psrr |
-| vddl ripple against a dark pixel, 10 kHz to 1 MHz | 10 e-/mV | 1.5e-9 | ss_cold | .ac, extracted core | psrr |
-| Short frames under vdda ripple, worst misfit against the fitted ripple | 25% | 0.8% | ss_cold | extracted core | psrr |
-| CTIA alone, vdda to the held sample, 10 kHz to 1 MHz | -52 dB | -53.8 | ff_hot | schematic | ctia_psrr |
-| Read path, vdda to vout, 10 kHz to 1 MHz | -46 dB | -49.4 | ff_hot | schematic | diffamp_psrr |
+| Gain ratio x2 / x1, error against 2.00 (own row) | 1% | 0.021% | tt | extracted core | ranges |
+| Gain ratio x4 / x1, error against 4.00 (own row) | 1% | -0.035% | ss_cold | extracted core | ranges |
+| CTIA alone, Cint ratio x1 / x2 and x1 / x4, error (own rows) | 1% | 0.007% / 0.074% | ss_cold | schematic | ctia_range |
+| Spread of the CTIA's ratio x2 / x4, sigma of 30 samples (printed) | 1% | 0.082% / 0.127% | tt | schematic | ctia_range |
+| INL at x4, 2% to 95% of full scale (own row) | 0.3% | 0.238% | ss_cold | extracted core | inl_x4 |
+| Input-referred noise at x4 (own row) | 100 e- rms | 80.8 | tt | estimate, extracted wiring | noise_x4 |
+| Lag at x4, dark after bright (own row) | 1 mV | -0.085 | ff_hot | extracted core | ranges |
+| First pixel of each bank after a range change (own row) | 1 mV | 0.440 | ff_hot | extracted core | ranges |
+| Reads with a wrong range tag (own row) | 0 | 0 | tt | extracted core | ranges |
+| CTIA phase margin integrating at x2 and x4 (own row) | 60 deg | 87.0 | ss_cold | schematic | stability |
+| Model against the channel at x4, mid-scale (own row) | 3 mV | 2.15 | ss_cold | model and extracted core | model_x4 |
+| vdda ripple at x4, 10 kHz to 1 MHz (own row) | 10 e-/mV | 5.27 | ss_cold | .ac and short frames, extracted core | psrr_x4 |
+| vddl ripple at x4 (own row) | 10 e-/mV | 4.504e-10 | ss_cold | .ac, extracted core | psrr_x4 |
+| Short frames at x4, worst misfit (own row) | 25% | 2.2% | ss_cold | extracted core | psrr_x4 |
+| CTIA alone at x4, vdda to the held sample (own row) | -52 dB | -42.7 (missed, open) | ff_hot | schematic | ctia_psrr |
 | Drawn core, bus settling to 1 mV, own loads | 75 ns | 38.3 | ss_cold | extracted core | core_step (signoff/weicds_core.toml) |
 | Drawn core, pre / pd_a_b / load_bias coupling to gate_rst less gate_sig | 0.1 fF | 0.001 / 0.002 / 0.012 | none | extracted core | couplings (signoff/weicds_core.toml) |
 
@@ -260,7 +270,7 @@ carry the unit lines, eleven in all. range[1:0] names the range at which the pix
 integrated, which each bank keeps across the frame boundary, so a read right after a change is
 tagged with its own range.
 
-RANGE_FIGURES
+The rows of the ranges stand in the performance table above, from CI's run on commit 61fd72a.
 
 The CTIA alone at x4 puts vdda on the held sample at -44.2 dB (tt) to -42.7 dB (ff_hot) against
 the -52 dB of its x1 row, which stays open. The OTA's input-referred supply error is the same at
