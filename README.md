@@ -86,8 +86,9 @@ schematic" because the blocks other than the core stay schematics.
 | Short frames at x4, worst misfit (own row) | 25% | 2.2% | ss_cold | extracted core | psrr_x4 |
 | CTIA alone at x4, vdda to the held sample (own row) | -52 dB | -42.7 (missed, open) | ff_hot | schematic | ctia_psrr |
 
-The noise at tt is made of the CTIA (113.6 uV after CDS from 100 Hz, and a bound of 0.7 uV
-below it), the kT/C of the reset and signal samples (45.6 uV each), the precharge kT/C after
+The noise at tt (CI on 61fd72a, 178.8 uV in all) is made of the CTIA (116.7 uV after CDS from
+100 Hz, with its range switches as their measured on-resistance), the range gate rail's noise
+through the on switches (13.2 uV), the kT/C of the reset and signal samples (45.6 uV each), the precharge kT/C after
 charge sharing (11.3 uV each gate), the followers and buses (23.5 uV), the select switches'
 on-resistance (22.5 uV), the difference amplifier (112.1 uV from 0.1 Hz) and the read path's
 1/f noise from 1 mHz to 0.1 Hz (10.9 uV), all referred to the CTIA output, where 1 uV is one
