@@ -35,17 +35,6 @@ proc model::suffix {range} {
     return [range_value $range suffix]
 }
 
-# the model bench's gain code from its arguments, 0 where none is given
-proc model::gain_code {arguments} {
-    if {[llength $arguments] == 0} {
-        return 0
-    }
-    if {[llength $arguments] != 1 || [lindex $arguments 0] ni {0 1 2}} {
-        error "the model bench takes one gain code, 0, 1 or 2, not '[join $arguments]'"
-    }
-    return [lindex $arguments 0]
-}
-
 # the CTIA's parameters at one range from its own run's figures, each named with the range's
 # suffix, and the charges (electrons) of its low and high steps
 # Its output drifts a little in the dark after reset (the reset switch's charge settling), so

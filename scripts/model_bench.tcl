@@ -4,8 +4,9 @@
 source [file join [file dirname [info script]] measure.tcl]
 source [file join [file dirname [info script]] deck.tcl]
 source [file join [file dirname [info script]] model.tcl]
+source [file join [file dirname [info script]] ranges.tcl]
 
-set gain [model::gain_code $argv]
+set gain [ranges::gain_code $argv]
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD PDK_ROOT} {
     if {![info exists env($name)]} {
         error "$name is not set: run this through signoff"

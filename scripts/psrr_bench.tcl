@@ -9,17 +9,21 @@
 # the curve.
 source [file join [file dirname [info script]] measure.tcl]
 source [file join [file dirname [info script]] deck.tcl]
+source [file join [file dirname [info script]] ranges.tcl]
 
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST PDK_ROOT} {
     if {![info exists env($name)]} {
         error "$name is not set: run this through signoff"
     }
 }
-if {$argc > 1 || ($argc == 1 && [lindex $argv 0] ni {0 1 2})} {
-    error "usage: psrr_bench.tcl ?GAIN?, with GAIN 0 (x1, the default), 1 (x2) or 2 (x4)"
+set gain_code [ranges::gain_code $argv]
+lassign [ranges::ctia_range $gain_code] - unit_b units_cd
+set range_lines {}
+foreach line {unit_b units_cd} {
+    if {[set $line] eq "vdda"} {
+        lappend range_lines $line
+    }
 }
-set gain_code [expr {$argc == 1 ? [lindex $argv 0] : 0}]
-set range_lines [dict get {0 {unit_b units_cd} 1 {unit_b} 2 {}} $gain_code]
 set root [file normalize [file join [file dirname [info script]] ..]]
 set folder $env(SIGNOFF_DIR)
 lassign [deck::channel_netlist $env(SIGNOFF_NETLIST)] netlist cells bank

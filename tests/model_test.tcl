@@ -299,11 +299,6 @@ check local_sequencer {
 check_error local_sequencer_missing {deck::local_sequencer "no cosim here" /Project} "*does not load the sequencer*"
 
 # gain codes of the model bench's argument, and each range's full scale and suffix
-check gain_code_default {model::gain_code {}} 0
-check gain_code_x4 {model::gain_code {2}} 2
-check_error gain_code_three {model::gain_code {3}} "*0, 1 or 2*"
-check_error gain_code_garbled {model::gain_code {x4}} "*0, 1 or 2*"
-check_error gain_code_two {model::gain_code {1 2}} "*0, 1 or 2*"
 check full_scales {lmap range {0 1 2} {model::full_scale $range}} {1e6 5e5 2.5e5}
 check suffixes {lmap range {0 1 2} {model::suffix $range}} {{} _x2 _x4}
 check_error full_scale_none {model::full_scale 3} "no range '3'*"
