@@ -73,7 +73,7 @@ xmp9a pcb pcb pstack pstack sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 nf=1 ad=11.6 a
 xmp9b pstack pstack vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * start-up
-* kick is precharged high in power-down and coupled high by the supply ramp, then
+* kick is precharged high in power-down and coupled high by a fast supply ramp, then
 * discharged for good once ncore is up, so nothing flows here after start
 * pulls pcore down so the core starts from above its operating point
 xms1 pcore kick kmid vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

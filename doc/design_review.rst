@@ -8,8 +8,9 @@ whole (cells, benches, measurements, model, layout script and extraction) and by
 specification's calls on a fresh clone. Row 33 is the channel's recovery from a pixel far beyond
 full scale, rows 34 to 36 its supply rejection and the timing change made with it, rows 37
 to 39 what a reading of the changed CTIA, reference and amplifier found, with runs at the
-crossings, and rows 40 to 44 the plan's gain ranges and what their first cut showed. Each row below is a failing case that held for the plan, how severe it
-was, what was changed, and the run that now covers it. Figures are from the schematic, in the
+crossings, rows 40 to 44 the plan's gain ranges and what their first cut showed, and row 45 the
+power-up sequence. Each row below is a failing case that held for the plan, how severe it was,
+what was changed, and the run that now covers it. Figures are from the schematic, in the
 run named (``signoff run`` or ``signoff sim`` at the corner given), with the core extracted
 from its layout where the row says so.
 
@@ -417,3 +418,9 @@ from its layout where the row says so.
      - Open after three recorded attempts (runs/ranges-attempts.md), listed in signoff/pending.
        It needs the OTA's input-referred supply error about 9 dB lower.
      - row ctia_supply_rejection_x4 (ctia_psrr).
+   * - 45
+     - With pd low through a slow supply ramp, xms3's leakage drained kick and the reference
+       stayed off at ff, 85 C.
+     - major
+     - pd is held high at power-up until vdda and vddl settle.
+     - startup bench (pd release). Slow ramps in side runs only.

@@ -27,8 +27,11 @@ channel bench simulates that extracted netlist. The other blocks are schematics.
 below is the worst over the three locked corners, tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -20 C,
 high resistance and capacitance) and ff_hot (ff, 3.6 V, 85 C, low resistance and capacitance),
 from CI's `signoff run signoff/weicds.toml` on a clean clone of commit 61fd72a (its report.json
-and bench logs). The offset figure is the sigma of 30 fixed-seed mismatch samples at tt. The
-noise figure is an estimate from `.noise` and kT/C terms, because ngspice has no periodic noise
+and bench logs). The offset figure is the sigma of 30 fixed-seed mismatch samples at tt, on one
+mid-scale pixel (5e5 e-) of each bank in 10-slot frames. The bank difference depends on the
+signal level and is larger on dark pixels, which the row does not measure. INL is the largest
+distance of a pixel's output from the least-squares line through the pixels from 2% to 95% of
+full scale, in percent of full scale. The noise figure is an estimate from `.noise` and kT/C terms, because ngspice has no periodic noise
 analysis and its devices are silent in transient. Its read path takes the followers' schematic
 with the extracted wiring of the gate lines and buses added. signoff words each row "met on the
 schematic" because the blocks other than the core stay schematics.
@@ -41,13 +44,13 @@ schematic" because the blocks other than the core stay schematics.
 | Input-referred noise | 200 e- rms | 178.4 | tt | estimate, extracted wiring | noise |
 | Bus settling to 1 mV, reset rise / fall | 75 ns | 47.1 / 26.9 | ss_cold | extracted core | settle |
 | Bus settling to 1 mV, signal rise / fall | 75 ns | 34.2 / 44.8 | ss_cold | extracted core | settle |
-| Bank A to B offset, sigma of 30 samples | 2 mV | 0.122 | tt | extracted core | offset |
+| Bank A to B offset at mid-scale, sigma of 30 samples | 2 mV | 0.122 | tt | extracted core | offset |
 | Active power at 3.3 V | 7.5 mW | 6.65 | tt | extracted core | power |
 | Power-down current, vdda + vref_out + vref_ctia | 2 uA | 0.276 | ff_hot | extracted core | powerdown |
 | Wake-up to first pixel within 1 mV | 5 us | 4.42 | ss_cold | extracted core | wake |
 | CTIA phase margin, reset and integrating | 60 deg | 66.3 | ss_cold | schematic | stability |
 | Difference amplifier phase margin, 2 pF | 60 deg | 74.3 | ff_hot | schematic | stability |
-| Reference start-up, supply ramp and pd release | 2 us | 1.64 | ss_cold | schematic | startup |
+| Reference start-up, 1 us supply ramp with pd low, and pd release | 2 us | 1.64 | ss_cold | schematic | startup |
 | Noise, stretch | 140 e- rms | 178.4 (missed) | tt | estimate, extracted wiring | noise |
 | Dynamic range, stretch | 74 dB | 73.39 (missed) | ff_hot | estimate, extracted wiring | noise |
 | Lag, dark after bright, read slot 5 (own row) | 1 mV | 0.697 | ff_hot | extracted core | frame |
@@ -97,6 +100,11 @@ switch (1.25 kOhm) at the dark hold level, and the gate lines come from the extr
 follower gate carries 140.9 fF and the charge sharing is 0.934 at tt. The first pixel after
 wake-up lies within 0.18 mV of its settled value at every corner (CI's run), after a 10 us sleep in which
 vout is held at vss, the signal bus follows it and the reset bus rests at vref_out.
+
+At power-up, pd must be held high until vdda and vddl have settled. The reference then starts on
+the release of pd, as in a wake-up. With pd low through a slow supply ramp the reference stayed
+off at 85 C on fast devices, and the channel then gives no output until pd is pulsed. The
+start-up row is judged on a 1 us supply ramp with pd low and on a release of pd.
 
 The drawn core alone is judged by its own configuration, `signoff run signoff/weicds_core.toml`:
 DRC and LVS clean, an area of 40988 um2, each bus settling to 1 mV after a 1.0 V step in
@@ -164,7 +172,10 @@ After a pixel at 1.5 to 10 times full scale, the next two dark pixels of each ba
 0.62 mV of the quiet dark level (overload bench, ff_hot). sX now closes in slot frame_len-4 and
 still opens at the end of frame_len-2, so the CTIA has three slots to recover from the kick of a
 hold capacitor that held a bright pixel, and the core's m5 shields between the hold tracks run
-down to the hold rails (doc/notes/channel-overload-recovery.md).
+down to the hold rails (doc/notes/channel-overload-recovery.md). The channel has no protection
+against light far beyond full scale. A steady photocurrent large enough to drive the CTIA to its
+rail before the reset sample leaves the two samples nearly equal, so such a pixel reads close to
+dark (the eclipse effect).
 
 signoff/pending lists what is still open: the vdda supply-rejection row (missed after three
 recorded attempts, runs/psrr-attempts.md), two supply-rejection cases at the crossings that a

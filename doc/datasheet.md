@@ -39,7 +39,7 @@ The reference, CTIA, difference amplifier and level shifters are schematics, and
 | vout | about 1.0 to 2.0 V | CDS output, sampled at the falling edge of valid, into 2 pF |
 | clk | vddl | 6 MHz pixel clock, one slot of 166.7 ns a period |
 | rst_n | vddl | sequencer reset, low active, released on a rising clk edge |
-| pd | vddl | power-down request, high is off, asynchronous |
+| pd | vddl | power-down request, high is off, asynchronous. Held high at power-up until vdda and vddl have settled. |
 | frame_len[11:0] | vddl, static | frame length in slots, 10 to 4095 (smaller values act as 10) |
 | read_slot[11:0] | vddl, static | this channel's read slot (values at or past frame_len act as frame_len-1) |
 | gain[1:0] | vddl, static in a frame | gain code: 0 is x1 (160 fF), 1 is x2 (80 fF), 2 and 3 are x4 (40 fF) |
@@ -112,6 +112,10 @@ vref_out through the resistor network, so that a channel wakes from the same lev
 it slept. pd is released through two flip-flops, then the sequencer counts 12 slots before it starts
 frame 0 and raises ready.
 
+At power-up, pd must be held high until vdda and vddl have settled. The reference then starts on
+the release of pd, as in a wake-up. With pd low through a slow supply ramp the reference stayed
+off at 85 C on fast devices, and the channel then gives no output until pd is pulsed.
+
 ## Performance
 
 Each figure is the worst over the three corners, from CI's `signoff run signoff/weicds.toml` (and
@@ -130,13 +134,13 @@ Icarus and from its routed layout.
 | Input-referred noise | 200 e- rms | 178.4 | tt | estimate, extracted wiring | noise |
 | Bus settling to 1 mV, reset rise / fall | 75 ns | 47.1 / 26.9 | ss_cold | extracted core | settle |
 | Bus settling to 1 mV, signal rise / fall | 75 ns | 34.2 / 44.8 | ss_cold | extracted core | settle |
-| Bank A to B offset, sigma of 30 samples | 2 mV | 0.122 | tt | extracted core | offset |
+| Bank A to B offset at mid-scale, sigma of 30 samples | 2 mV | 0.122 | tt | extracted core | offset |
 | Active power at 3.3 V | 7.5 mW | 6.65 | tt | extracted core | power |
 | Power-down current, vdda + vref_out + vref_ctia | 2 uA | 0.276 | ff_hot | extracted core | powerdown |
 | Wake-up to first pixel within 1 mV | 5 us | 4.42 | ss_cold | extracted core | wake |
 | CTIA phase margin, reset and integrating | 60 deg | 66.3 | ss_cold | schematic | stability |
 | Difference amplifier phase margin, 2 pF | 60 deg | 74.3 | ff_hot | schematic | stability |
-| Reference start-up, supply ramp and pd release | 2 us | 1.64 | ss_cold | schematic | startup |
+| Reference start-up, 1 us supply ramp with pd low, and pd release | 2 us | 1.64 | ss_cold | schematic | startup |
 | Noise, stretch | 140 e- rms | 178.4 (missed) | tt | estimate, extracted wiring | noise |
 | Dynamic range, stretch | 74 dB | 73.39 (missed) | ff_hot | estimate, extracted wiring | noise |
 | Lag, dark after bright, read slot 5 (own row) | 1 mV | 0.697 | ff_hot | extracted core | frame |
@@ -206,13 +210,22 @@ the output sample and to the thermal noise of the select switches, which stay on
 extracted gate and bus wiring. The dynamic range row divides the linear full scale by this
 estimate.
 
+INL is the largest distance of a pixel's output from the least-squares line through the pixels
+from 2% to 95% of full scale, in percent of full scale.
+
 The kit's ngspice model of res_high_po has no voltage coefficient (it is commented out in the
 model file), so the simulated linearity of the difference amplifier does not see one. In silicon
 the amplifier's linearity rests on its resistors being drawn from one matched unit, so that a
 voltage coefficient tracks between the input and feedback legs.
 
-The offset row is the sigma of 30 fixed-seed mismatch samples at tt. The other rows are single
-runs at each corner.
+The offset row is the sigma of 30 fixed-seed mismatch samples at tt, on one mid-scale pixel
+(5e5 e-) of each bank in 10-slot frames. The bank difference depends on the signal level and is
+larger on dark pixels, which the row does not measure. The other rows are single runs at each
+corner.
+
+The channel has no protection against light far beyond full scale. A steady photocurrent large
+enough to drive the CTIA to its rail before the reset sample leaves the two samples nearly equal,
+so such a pixel reads close to dark (the eclipse effect).
 
 ## Supply rejection
 
